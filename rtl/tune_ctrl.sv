@@ -1,0 +1,48 @@
+//------------------------------------------------------------------------------
+// tune_ctrl.sv  enable sequencing for the tuning loop
+//------------------------------------------------------------------------------
+module tune_ctrl (
+  input  logic clk,
+  input  logic en,
+  output logic run,
+  output logic fast,
+  output logic ready
+);
+
+  localparam int FAST_CYCLES  = 48;
+  localparam int READY_CYCLES = 64;
+
+  //---------------------------------------------------------------- synchroniser
+  // en is asynchronous: it clears everything at once and is released
+  // through two flops
+  logic [1:0] sync;
+  logic       enabled;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) sync <= 2'b00;
+    else     sync <= {sync[0], 1'b1};
+
+  assign enabled = sync[1];
+
+  //---------------------------------------------------------------- clock run
+  // run moves on the falling edge, while clk is low, so the gated phases
+  // start with a whole high time
+  always_ff @(negedge clk or negedge en)
+    if (!en) run <= 1'b0;
+    else     run <= enabled;
+
+  //---------------------------------------------------------------- start-up count
+  logic [6:0] count;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      count <= '0;
+      fast  <= 1'b1;
+      ready <= 1'b0;
+    end else if (enabled && !ready) begin
+      count <= count + 7'd1;
+      if (count == 7'(FAST_CYCLES - 1))  fast  <= 1'b0;
+      if (count == 7'(READY_CYCLES - 1)) ready <= 1'b1;
+    end
+
+endmodule

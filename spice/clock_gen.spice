@@ -1,0 +1,69 @@
+*------------------------------------------------------------------------------
+* clock_gen.spice  non-overlapping phases for the switched capacitor
+*------------------------------------------------------------------------------
+.subckt clock_gen clk run p1 p1b p2 p2b vdd vss
+
+*------------------------------------------------------------------ run gating
+* run only moves while clk is low, so the first phase is whole
+xgn1   gate_a clk   vss   vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgn2   clkb   run   gate_a vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgp1   clkb   clk   vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgp2   clkb   run   vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn    clkg   clkb  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp    clkg   clkb  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn    runb   run   vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp    runb   run   vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+*------------------------------------------------------------------ phase 1 latch
+* NOR of clkb and the delayed phase 2
+xan1   nor1   clkb  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xan2   nor1   back2 vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xap1   nor1_a clkb  vdd   vdd sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xap2   nor1   back2 nor1_a vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*------------------------------------------------------------------ phase 2 latch
+* NOR of clk, the delayed phase 1 and runb, so phase 2 also rests low
+xbn1   nor2   clkg  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2   nor2   back1 vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn3   nor2   runb  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp1   nor2_a clkg  vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbp2   nor2_b back1 nor2_a vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbp3   nor2   runb  nor2_b vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+*------------------------------------------------------------------ gap delays
+* four slow inverters (L 0.8) set the non-overlap gap
+xd1n1  d1_1   nor1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p1  d1_1   nor1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1n2  d1_2   d1_1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p2  d1_2   d1_1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1n3  d1_3   d1_2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p3  d1_3   d1_2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1n4  back1  d1_3  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p4  back1  d1_3  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xd2n1  d2_1   nor2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p1  d2_1   nor2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n2  d2_2   d2_1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p2  d2_2   d2_1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n3  d2_3   d2_2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p3  d2_3   d2_2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n4  back2  d2_3  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p4  back2  d2_3  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+*------------------------------------------------------------------ phase drivers
+* 0.3 pF of switch gates a phase; p and pb come out one stage apart
+xo1n1  p1b    back1 vss   vss sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xo1p1  p1b    back1 vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xo1n2  p1     p1b   vss   vss sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xo1p2  p1     p1b   vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xo2n1  p2b    back2 vss   vss sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xo2p1  p2b    back2 vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xo2n2  p2     p2b   vss   vss sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xo2p2  p2     p2b   vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+*------------------------------------------------------------------ wire load
+cw_p1  p1     vss   30f
+cw_p1b p1b    vss   30f
+cw_p2  p2     vss   30f
+cw_p2b p2b    vss   30f
+.ends clock_gen
