@@ -1,0 +1,71 @@
+#------------------------------------------------------------------------------
+# posts.py  post scripts of the filter and im3 testbenches
+#------------------------------------------------------------------------------
+import os
+import sys
+
+from measure.intermod import im3_dbc
+from measure.record import RecordError, first_crossing, phasor, read_record, window
+from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, gain_db
+
+SPAN = 2e-6
+STEP = 0.05e-9
+READY_MARGIN = 0.2e-6
+IM3_TONES_HZ = (10e6, 11e6)
+
+
+def ready_window(columns):
+    """Last SPAN of the record, which must open after READY."""
+    time, ready = columns["time"], columns["ready"]
+    t_ready = first_crossing(time, ready, 0.5 * max(ready.max(), 1e-3))
+    if t_ready is None or ready.max() < 1.0:
+        raise RecordError("READY never rose")
+    start = time[-1] - SPAN
+    if start < t_ready + READY_MARGIN:
+        raise RecordError(f"window opens at {start * 1e6:.3f} us, before READY at {t_ready * 1e6:.3f} us")
+    return t_ready, start
+
+
+def filter_figures(path):
+    columns = read_record(path, ["vin", "vout", "ready"])
+    t_ready, start = ready_window(columns)
+    grid, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
+    _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
+
+    gains = gain_db([phasor(grid, vin, f) for f in TONES_HZ], [phasor(grid, vout, f) for f in TONES_HZ])
+    passband = gains[TONES_HZ.index(PASSBAND_HZ)]
+    return {
+        "ready_us": t_ready * 1e6,
+        "passband_db": passband,
+        "cutoff_mhz": cutoff_hz(TONES_HZ, gains, passband) / 1e6,
+        "atten_100m_db": attenuation_db(TONES_HZ, gains, passband),
+    }
+
+
+def im3_figures(path):
+    columns = read_record(path, ["vin", "vout", "ready"])
+    t_ready, start = ready_window(columns)
+    grid, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
+    _, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
+    return {
+        "ready_us": t_ready * 1e6,
+        "tone_in_mvpp": 2e3 * abs(phasor(grid, vin, IM3_TONES_HZ[0])),
+        "im3_dbc": im3_dbc(grid, vout, *IM3_TONES_HZ),
+    }
+
+
+def main():
+    figures = {"filter": filter_figures, "im3": im3_figures}[sys.argv[1]]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(os.path.join(folder, f"{sys.argv[1]}.dat"))
+    except RecordError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+#------------------------------------------------------------------------------
+# test_measure.py  cutoff, attenuation and IM3 measurements
+#------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
+
+from measure.intermod import im3_dbc
+from measure.posts import filter_figures, im3_figures
+from measure.record import RecordError, phasor, read_record
+from measure.response import TONES_HZ, attenuation_db, cutoff_hz, gain_db
+from signals import butterworth, multitone_record, two_tone, write_record
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+#---------------------------------------------------------------- cutoff
+@pytest.mark.parametrize("cutoff", [50e6, 46.5e6, 53.5e6])
+def test_butterworth_gives_its_corner(cutoff):
+    gains = 20 * np.log10(np.abs(butterworth(np.array(TONES_HZ), cutoff)))
+    found = cutoff_hz(TONES_HZ, gains, gains[0])
+    assert found == pytest.approx(cutoff, rel=0.005)
+
+
+def test_cutoff_of_half_bandwidth_filter():
+    frequencies = np.array([2e6, 15e6, 20e6, 24e6, 27e6, 30e6, 40e6])
+    gains = 20 * np.log10(np.abs(butterworth(frequencies, 25e6)))
+    assert cutoff_hz(frequencies, gains, gains[0]) == pytest.approx(25e6, rel=0.005)
+
+
+def test_cutoff_ignores_flat_gain_offset():
+    gains = 20 * np.log10(np.abs(butterworth(np.array(TONES_HZ), 50e6))) - 6.0
+    assert cutoff_hz(TONES_HZ, gains, gains[0]) == pytest.approx(50e6, rel=0.005)
+
+
+def test_cutoff_not_bracketed_fails():
+    gains = np.zeros(len(TONES_HZ))
+    with pytest.raises(RecordError):
+        cutoff_hz(TONES_HZ, gains, 0.0)
+
+
+def test_attenuation_at_100mhz():
+    gains = 20 * np.log10(np.abs(butterworth(np.array(TONES_HZ), 50e6)))
+    expected = 10 * np.log10(1 + 2.0 ** 6)
+    assert attenuation_db(TONES_HZ, gains, gains[0]) == pytest.approx(expected, abs=0.15)
+
+
+def test_attenuation_sign():
+    gains = 20 * np.log10(np.abs(butterworth(np.array(TONES_HZ), 50e6)))
+    assert attenuation_db(TONES_HZ, gains, gains[0]) > 17
+
+
+#---------------------------------------------------------------- whole record
+def test_filter_record(tmp_path):
+    path = tmp_path / "filter.dat"
+    write_record(path, multitone_record(48e6, gain=0.9))
+    figures = filter_figures(str(path))
+    assert figures["cutoff_mhz"] == pytest.approx(48.0, rel=0.005)
+    assert figures["passband_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    assert figures["atten_100m_db"] == pytest.approx(10 * np.log10(1 + (100 / 48) ** 6), abs=0.2)
+
+
+def test_truncated_record_fails(tmp_path):
+    record = multitone_record(50e6)
+    keep = record["time"] < 2.5e-6
+    path = tmp_path / "filter.dat"
+    write_record(path, {name: values[keep] for name, values in record.items()})
+    with pytest.raises(RecordError):
+        filter_figures(str(path))
+
+
+def test_record_cut_mid_line_fails(tmp_path):
+    path = tmp_path / "filter.dat"
+    write_record(path, multitone_record(50e6))
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2 - 7])
+    with pytest.raises(RecordError):
+        filter_figures(str(path))
+
+
+def test_window_before_ready_fails(tmp_path):
+    path = tmp_path / "filter.dat"
+    write_record(path, multitone_record(50e6, ready_at=2.0e-6))
+    with pytest.raises(RecordError):
+        filter_figures(str(path))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError):
+        filter_figures(str(tmp_path / "absent.dat"))
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "no_ready_column.dat", "ready_never_rises.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(RecordError):
+        filter_figures(os.path.join(CASES, name))
+
+
+def test_phasor_rejects_partial_periods():
+    time = np.arange(0, 1.03e-6, 0.05e-9)
+    with pytest.raises(RecordError):
+        phasor(time, np.cos(2 * np.pi * 10e6 * time), 10e6)
+
+
+#---------------------------------------------------------------- IM3
+def test_known_im3():
+    time, signal = two_tone(-45.0, -60.0)
+    assert im3_dbc(time, signal, 10e6, 11e6) == pytest.approx(-45.0, abs=0.05)
+
+
+@pytest.mark.parametrize("lower, upper", [(-45.0, -52.0), (-52.0, -45.0)])
+def test_swapped_tone_order_same_worst(lower, upper):
+    time, signal = two_tone(lower, upper)
+    forward = im3_dbc(time, signal, 10e6, 11e6)
+    backward = im3_dbc(time, signal, 11e6, 10e6)
+    assert forward == pytest.approx(backward, abs=1e-9)
+    assert forward == pytest.approx(max(lower, upper), abs=0.05)
+
+
+def test_cubic_nonlinearity():
+    amplitude, k = 0.075, 2.0
+    time = np.arange(0, 2e-6, 0.05e-9)
+    x = amplitude * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 11e6 * time))
+    y = x - k * x ** 3
+    fundamental = amplitude * (1 - k * amplitude ** 2 * 9 / 4)
+    expected = 20 * np.log10(0.75 * k * amplitude ** 3 / fundamental)
+    assert im3_dbc(time, y, 10e6, 11e6) == pytest.approx(expected, abs=0.05)
+
+
+def im3_case(ready_at):
+    time, signal = two_tone(-48.0, -55.0)
+    time = time + 1.5e-6
+    early = np.array([0.0, 1.0e-6])
+    columns = {
+        "time": np.concatenate([early, time]),
+        "vin": np.concatenate([np.zeros(2), signal]),
+        "vout": np.concatenate([np.zeros(2), signal]),
+    }
+    columns["ready"] = np.where(columns["time"] >= ready_at, 1.8, 0.0)
+    return columns
+
+
+def test_im3_record(tmp_path):
+    path = tmp_path / "im3.dat"
+    write_record(path, im3_case(1.0e-6))
+    figures = im3_figures(str(path))
+    assert figures["im3_dbc"] == pytest.approx(-48.0, abs=0.05)
+    assert figures["tone_in_mvpp"] == pytest.approx(150.0, rel=0.01)
+
+
+def test_im3_window_before_ready_fails(tmp_path):
+    path = tmp_path / "im3.dat"
+    write_record(path, im3_case(1.6e-6))
+    with pytest.raises(RecordError):
+        im3_figures(str(path))
+
+
+def test_read_record_columns(tmp_path):
+    path = tmp_path / "r.dat"
+    write_record(path, {"time": np.arange(20) * 1e-9, "vin": np.ones(20)})
+    columns = read_record(str(path), ["vin"])
+    assert columns["vin"].sum() == 20
+    with pytest.raises(RecordError):
+        read_record(str(path), ["vout"])
