@@ -4,6 +4,8 @@
 import os
 import sys
 
+import numpy as np
+
 from measure.intermod import im3_dbc
 from measure.record import RecordError, first_crossing, phasor, read_record, window
 from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, gain_db
@@ -12,6 +14,7 @@ SPAN = 2e-6
 STEP = 0.05e-9
 READY_MARGIN = 0.2e-6
 IM3_TONES_HZ = (10e6, 11e6)
+SUPPLY_TONE_HZ = 1e6
 
 
 def ready_window(columns):
@@ -54,8 +57,24 @@ def im3_figures(path):
     }
 
 
+def psr_figures(path):
+    columns = read_record(path, ["vsupply", "vout", "ready"])
+    t_ready, start = ready_window(columns)
+    grid, supply = window(columns["time"], columns["vsupply"], start, SPAN, STEP)
+    _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
+    ripple = abs(phasor(grid, supply, SUPPLY_TONE_HZ))
+    leak = abs(phasor(grid, vout, SUPPLY_TONE_HZ))
+    if ripple <= 0:
+        raise RecordError("the supply carries no tone")
+    return {
+        "ready_us": t_ready * 1e6,
+        "supply_tone_mv": ripple * 1e3,
+        "psr_db": 20 * np.log10(ripple / max(leak, 1e-15)),
+    }
+
+
 def main():
-    figures = {"filter": filter_figures, "im3": im3_figures}[sys.argv[1]]
+    figures = {"filter": filter_figures, "im3": im3_figures, "psr": psr_figures}[sys.argv[1]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = figures(os.path.join(folder, f"{sys.argv[1]}.dat"))

@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 
 from measure.intermod import im3_dbc
-from measure.posts import filter_figures, im3_figures
+from measure.posts import filter_figures, im3_figures, psr_figures
 from measure.record import RecordError, phasor, read_record
 from measure.response import TONES_HZ, attenuation_db, cutoff_hz, gain_db
 from signals import butterworth, multitone_record, two_tone, write_record
@@ -166,3 +166,27 @@ def test_read_record_columns(tmp_path):
     assert columns["vin"].sum() == 20
     with pytest.raises(RecordError):
         read_record(str(path), ["vout"])
+
+
+#---------------------------------------------------------------- supply rejection
+def psr_case(leak):
+    time = np.arange(0, 3.5e-6, 0.05e-9)
+    supply = 1.8 + 0.02 * np.sin(2 * np.pi * 1e6 * time)
+    vout = leak * 0.02 * np.sin(2 * np.pi * 1e6 * time + 0.4) + 1e-3 * np.sin(2 * np.pi * 20e6 * time)
+    return {"time": time, "vsupply": supply, "vout": vout, "ready": np.where(time > 1e-6, 1.8, 0.0)}
+
+
+@pytest.mark.parametrize("leak, expected", [(10 ** (-35 / 20), 35.0), (10 ** (-17.5 / 20), 17.5)])
+def test_psr_known(tmp_path, leak, expected):
+    path = tmp_path / "psr.dat"
+    write_record(path, psr_case(leak))
+    assert psr_figures(str(path))["psr_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_psr_without_supply_column_fails(tmp_path):
+    case = psr_case(0.01)
+    del case["vsupply"]
+    path = tmp_path / "psr.dat"
+    write_record(path, case)
+    with pytest.raises(RecordError):
+        psr_figures(str(path))

@@ -1,0 +1,25 @@
+* im3 testbench: two tones at 10 and 11 MHz of 150 mVpp differential each after READY
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.spice
+.param vdd=1.8 sc_equivalent=0 en_dc=0 tone=37.5m
+vquiet vdd_t 0     0
+
+*------------------------------------------------------------------ two tones
+* 75 mV peak differential a tone, set at the pins by the 50 ohm source
+vt1p   inp_s t1p   sin(0 {tone}  10meg 0 0 0)
+vt2p   t1p   0     sin(0 {tone}  11meg 0 0 90)
+vt1n   inn_s t1n   sin(0 {-tone} 10meg 0 0 0)
+vt2n   t1n   0     sin(0 {-tone} 11meg 0 0 90)
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(ready)
+tran 0.1n 5.8u 0 0.1n
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata im3.dat vin vout ready
+.endc
+.end

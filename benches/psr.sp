@@ -1,0 +1,24 @@
+* psr testbench: supply tone at 1 MHz to the differential output after READY
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include harness.spice
+.param vdd=1.8 sc_equivalent=0 en_dc=0 ripple=20m
+
+*------------------------------------------------------------------ supply tone
+vripple vdd_t 0    sin(0 {ripple} 1meg 0 0 0)
+
+*------------------------------------------------------------------ quiet input
+vinp   inp_s 0     0
+vinn   inn_s 0     0
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(ready)
+tran 0.1n 5.8u 0 0.1n
+let vsupply = v(vdd)
+let vout = v(outp) - v(outn)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata psr.dat vsupply vout ready
+.endc
+.end
