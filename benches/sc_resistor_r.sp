@@ -64,14 +64,14 @@ let r_spn = 0
 foreach gap 1 3
   alterparam gap_ns = $gap
   reset
-  tran 0.1n 2.5u 0 0.1n
+  tran 0.1n 3u 0 0.1n
   let i_sc = (i(vma)+i(vmb))/2
   let v_spn = v(sp)-v(sn)
   let v_ab = v(a)-v(b)
-  meas tran i_late avg i_sc from=2u to=2.5u
-  meas tran spn_late avg v_spn from=2u to=2.5u
-  meas tran spn_early avg v_spn from=1.5u to=2u
-  meas tran ab_late avg v_ab from=2u to=2.5u
+  meas tran i_late avg i_sc from=2.5u to=3u
+  meas tran spn_late avg v_spn from=2.5u to=3u
+  meas tran spn_early avg v_spn from=2u to=2.5u
+  meas tran ab_late avg v_ab from=2.5u to=3u
   let r_spn = spn_late/i_late
   let r_ab = ab_late/i_late
   let drift_ppm = (spn_late-spn_early)/spn_late*1e6

@@ -5,24 +5,24 @@
 
 *------------------------------------------------------------------ pass transistor
 * W 100 at minimum L carries 4.2 mA with 0.26 V across it at ss, -20 C, gate at 0.2 V
-xpass  vrail  gate   vdd    vdd    sky130_fd_pr__pfet_01v8  w=100  l=0.15 ad=29   as=29   pd=200.58 ps=200.58
+xpass  vrail  gate   vdd    vdd    sky130_fd_pr__pfet_01v8      w=100   l=0.15  ad=29     as=29     pd=200.58  ps=200.58
 
 *------------------------------------------------------------------ rail decoupling
 * 2 x 300/10 nMOS capacitor gives about 50 pF in inversion above 0.6 V
-* distributed channel resistance puts the ESR near 7 ohm, far below the 40 ohm rail
-xdec1  vss    vrail  vss    vss    sky130_fd_pr__nfet_01v8  w=300  l=10   ad=87   as=87   pd=600.58 ps=600.58
-xdec2  vss    vrail  vss    vss    sky130_fd_pr__nfet_01v8  w=300  l=10   ad=87   as=87   pd=600.58 ps=600.58
+* estimated ESR from the distributed channel is about 7 ohm, well below the 40 ohm rail
+xdec1  vss    vrail  vss    vss    sky130_fd_pr__nfet_01v8      w=300   l=10    ad=87     as=87     pd=600.58  ps=600.58
+xdec2  vss    vrail  vss    vss    sky130_fd_pr__nfet_01v8      w=300   l=10    ad=87     as=87     pd=600.58  ps=600.58
 
 *------------------------------------------------------------------ enable inverter
 * minimum logic devices, the load is two switch gates
-xinvn  en_b   en     vss    vss    sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58   ps=2.58
-xinvp  en_b   en     vdd    vdd    sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58   ps=4.58
+xinvn  en_b   en     vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
+xinvp  en_b   en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 *------------------------------------------------------------------ shutdown switches
 * gate pull-up only has to beat the released amplifier output
-* rail discharge drains 50 pF and the gm cells to ground within a few ns
-xgoff  gate   en     vdd    vdd    sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58   ps=4.58
-xroff  vrail  en_b   vss    vss    sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16 as=1.16 pd=8.58   ps=8.58
+* the rail discharge only holds the rail down; the gm cells drain most of the charge
+xgoff  gate   en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
+xroff  vrail  en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58    ps=8.58
 
 *------------------------------------------------------------------ wire load
 cw_gate  gate   vss  20f

@@ -6,14 +6,14 @@
 *------------------------------------------------------------------ flip switches
 * 6/0.15 keeps each nFET near 150 ohm at a 0.6 V common mode
 * equal pFETs cancel part of the gate feedthrough
-xfan   a      x      p1     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfap   a      x      p1b    vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfbn   b      y      p1     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfbp   b      y      p1b    vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfcn   b      x      p2     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfcp   b      x      p2b    vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfdn   a      y      p2     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfdp   a      y      p2b    vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfan   a      p1     x      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfap   a      p1b    x      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfbn   b      p1     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfbp   b      p1b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfcn   b      p2     x      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfcp   b      p2b    x      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *------------------------------------------------------------------ switched capacitor
 * four 2.5 pF plates make C_sc 10 pF, so R is 1250 ohm at 20 MHz
@@ -30,38 +30,50 @@ xch3   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 
+*------------------------------------------------------------------ late track phases
+* The samplers open about 0.3 ns after the flip switches, inside the gap, so they
+* settle onto the frozen plates instead of lagging the plate ramp. Keep the gap above 0.8 ns.
+xl1n   p1_lb  p1     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xl1p   p1_lb  p1     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl2n   p1_l   p1_lb  vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xl2p   p1_l   p1_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl3n   p2_lb  p2     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xl3p   p2_lb  p2     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl4n   p2_l   p2_lb  vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
 *------------------------------------------------------------------ sampler A
-* tracks x and y in phase 1 and dumps in phase 2
-* 1/0.15 settles 1 pF in about 1 ns and injects well under 1 fC
-xsa1n  x      ap     p1     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa1p  x      ap     p1b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa2n  y      an     p1     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa2p  y      an     p1b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa3n  ap     sp     p2     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa3p  ap     sp     p2b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa4n  an     sn     p2     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsa4p  an     sn     p2b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xcap   ap     vss    sky130_fd_pr__cap_mim_m3_1   w=22.21 l=22.21
-xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=22.21 l=22.21
+* tracks x and y in late phase 1 and dumps in phase 2
+* 2/0.15 into 0.25 pF settles in about 0.1 ns
+xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa3n  ap     p2     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa3p  ap     p2b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa4n  an     p2     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsa4p  an     p2b    sn     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xcap   ap     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
+xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
 
 *------------------------------------------------------------------ sampler B
-* tracks y and x in phase 2, when x sits on b, and dumps in phase 1
-xsb1n  y      bp     p2     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb1p  y      bp     p2b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb2n  x      bn     p2     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb2p  x      bn     p2b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb3n  bp     sp     p1     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb3p  bp     sp     p1b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb4n  bn     sn     p1     vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsb4p  bn     sn     p1b    vdd    sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xcbp   bp     vss    sky130_fd_pr__cap_mim_m3_1   w=22.21 l=22.21
-xcbn   bn     vss    sky130_fd_pr__cap_mim_m3_1   w=22.21 l=22.21
+* tracks y and x in late phase 2, when x sits on b, and dumps in phase 1
+xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb3n  bp     p1     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb3p  bp     p1b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb4n  bn     p1     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb4p  bn     p1b    sn     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xcbp   bp     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
+xcbn   bn     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
 
 *------------------------------------------------------------------ output hold
-* 4 pF a side moves 20 percent toward the sample each dump
+* 2 pF a side moves 11 percent toward the sample each dump
 * the sampler caps are grounded pairs, so sp and sn take the plate common mode
-xchp   sp     vss    sky130_fd_pr__cap_mim_m3_1   w=44.57 l=44.57
-xchn   sn     vss    sky130_fd_pr__cap_mim_m3_1   w=44.57 l=44.57
+xchp   sp     vss    sky130_fd_pr__cap_mim_m3_1   w=31.47 l=31.47
+xchn   sn     vss    sky130_fd_pr__cap_mim_m3_1   w=31.47 l=31.47
 
 *------------------------------------------------------------------ wire load
 cw_a   a      vss    40f

@@ -40,6 +40,7 @@ def write_subckt(design, top, orders, out):
     ports = [names[module["ports"][port]["bits"][0]] for port in module["ports"]]
 
     out.write(f"* {top}.spice  written by synth/netlist_spice.py from Yosys output\n")
+    out.write(f".include {KIT_SPICE}\n")
     out.write(f".subckt {top} {' '.join(ports)} vdd vss\n")
     for count, (_, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]

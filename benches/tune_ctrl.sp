@@ -1,0 +1,42 @@
+* tune_ctrl testbench: run, fast and READY of the synthesised cells after enable
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/tune_ctrl.spice
+.include ../spice/clock_gen.spice
+.param vdd=1.8
+
+*------------------------------------------------------------------ supplies
+vdd    vdd   0     {vdd}
+
+*------------------------------------------------------------------ clock and enable
+vclk   clk_s 0     pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
+rclk   clk_s clk   50
+ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.9005u {vdd})
+ren    en_s  en    1k
+
+*------------------------------------------------------------------ logic and its loads
+xctrl  clk en run fast ready vdd 0 tune_ctrl
+xclock clk run p1 p1b p2 p2b vdd 0 clock_gen
+cfast  fast  0     60f
+cready ready 0     20f
+
+.control
+set num_threads=1
+save v(run) v(fast) v(ready) v(p1) v(vdd)
+tran 0.2n 4.5u
+let half = v(vdd)[0]/2
+meas tran t_run when v(run)=$&half rise=1
+meas tran t_fast when v(fast)=$&half fall=1
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_p1 when v(p1)=$&half rise=1
+meas tran ready_off find v(ready) at=3.85u
+meas tran fast_on find v(fast) at=3.85u
+meas tran t_ready2 when v(ready)=$&half rise=2
+let run_cycles = (t_run - 100n)/50n
+let fast_cycles = (t_fast - t_run)/50n
+let ready_cycles = (t_ready - t_run)/50n
+let first_phase_ns = (t_p1 - t_run)*1e9
+let ready_cleared = ready_off < half
+let fast_restored = fast_on > half
+print run_cycles fast_cycles ready_cycles first_phase_ns ready_cleared fast_restored
+.endc
+.end
