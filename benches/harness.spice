@@ -30,7 +30,6 @@ ren    en_s  en    1k
 rsp    inp_s inp   50
 rsn    inn_s inn   50
 
-*------------------------------------------------------------------ dut and loads
-xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
+*------------------------------------------------------------------ output loads
 clp    outp  0     250f
 cln    outn  0     250f

@@ -1,7 +1,8 @@
 * im3 testbench: two tones at 10 and 11 MHz of 150 mVpp differential each after READY
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 en_dc=0 tone=37.5m
 .include harness.spice
-.param vdd=1.8 sc_equivalent=0 en_dc=0 tone=37.5m
+xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ two tones
@@ -14,7 +15,8 @@ vt2n   t1n   0     sin(0 {-tone} 11meg 0 0 90)
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(ready)
-tran 0.1n 5.8u 0 0.1n
+option klu
+tran 0.2n 4.7u 0 0.2n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let ready = v(ready)

@@ -1,7 +1,9 @@
 * noise testbench: differential output noise over 1 to 50 MHz, an estimate from .noise
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 en_dc={vdd}
 .include harness.spice
-.param vdd=1.8 sc_equivalent=1 en_dc={vdd}
+.include orgmtune_ac.spice
+xdut   inp inn outp outn clk en ibias ready vrail vdd 0 gate gate orgmtune_ac
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ input

@@ -1,7 +1,8 @@
 * psr testbench: supply tone at 1 MHz to the differential output after READY
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 en_dc=0 ripple=20m
 .include harness.spice
-.param vdd=1.8 sc_equivalent=0 en_dc=0 ripple=20m
+xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
 
 *------------------------------------------------------------------ supply tone
 vripple vdd_t 0    sin(0 {ripple} 1meg 0 0 0)
@@ -13,7 +14,8 @@ vinn   inn_s 0     0
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(ready)
-tran 0.1n 5.8u 0 0.1n
+option klu
+tran 0.2n 4.7u 0 0.2n
 let vsupply = v(vdd)
 let vout = v(outp) - v(outn)
 let ready = v(ready)

@@ -51,8 +51,8 @@ vmb    b_dut  b      0
 xdut   a_dut  b_dut  p1     p1b    p2     p2b    vdd    0      sp     sn     sc_resistor
 
 *------------------------------------------------------------------ amplifier input gates
-xgp    sp     0      sky130_fd_pr__cap_mim_m3_1   w=5    l=5
-xgn    sn     0      sky130_fd_pr__cap_mim_m3_1   w=5    l=5
+xgp    sp     0      sky130_fd_pr__cap_mim_m3_1   w=32   l=32
+xgn    sn     0      sky130_fd_pr__cap_mim_m3_1   w=32   l=32
 
 .control
 set num_threads=1

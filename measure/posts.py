@@ -10,28 +10,31 @@ from measure.intermod import im3_dbc
 from measure.record import RecordError, first_crossing, phasor, read_record, window
 from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, gain_db
 
-SPAN = 2e-6
+SPAN = 1e-6
+STOP = 4.7e-6
 STEP = 0.05e-9
 READY_MARGIN = 0.2e-6
 IM3_TONES_HZ = (10e6, 11e6)
 SUPPLY_TONE_HZ = 1e6
 
 
-def ready_window(columns):
-    """Last SPAN of the record, which must open after READY."""
+def ready_window(columns, stop):
+    """The SPAN before stop, which must open after READY."""
     time, ready = columns["time"], columns["ready"]
+    if time[-1] < stop - STEP:
+        raise RecordError(f"record ends at {time[-1] * 1e6:.3f} us, before {stop * 1e6:.3f} us")
     t_ready = first_crossing(time, ready, 0.5 * max(ready.max(), 1e-3))
     if t_ready is None or ready.max() < 1.0:
         raise RecordError("READY never rose")
-    start = time[-1] - SPAN
+    start = stop - SPAN
     if start < t_ready + READY_MARGIN:
         raise RecordError(f"window opens at {start * 1e6:.3f} us, before READY at {t_ready * 1e6:.3f} us")
     return t_ready, start
 
 
-def filter_figures(path):
+def filter_figures(path, stop=STOP):
     columns = read_record(path, ["vin", "vout", "ready"])
-    t_ready, start = ready_window(columns)
+    t_ready, start = ready_window(columns, stop)
     grid, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
     _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
 
@@ -45,9 +48,9 @@ def filter_figures(path):
     }
 
 
-def im3_figures(path):
+def im3_figures(path, stop=STOP):
     columns = read_record(path, ["vin", "vout", "ready"])
-    t_ready, start = ready_window(columns)
+    t_ready, start = ready_window(columns, stop)
     grid, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
     _, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
     return {
@@ -57,9 +60,9 @@ def im3_figures(path):
     }
 
 
-def psr_figures(path):
+def psr_figures(path, stop=STOP):
     columns = read_record(path, ["vsupply", "vout", "ready"])
-    t_ready, start = ready_window(columns)
+    t_ready, start = ready_window(columns, stop)
     grid, supply = window(columns["time"], columns["vsupply"], start, SPAN, STEP)
     _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
     ripple = abs(phasor(grid, supply, SUPPLY_TONE_HZ))

@@ -52,7 +52,7 @@ def first_crossing(time, signal, level):
 
 def window(time, signal, start, span, step):
     """Signal resampled uniformly over [start, start + span)."""
-    if start < time[0] or start + span > time[-1] * (1 + 1e-9):
+    if start < time[0] or start + span > time[-1] + step:
         raise RecordError(
             f"window {start * 1e6:.3f} to {(start + span) * 1e6:.3f} us lies outside the record "
             f"({time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us)")

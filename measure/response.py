@@ -6,8 +6,8 @@ from scipy.interpolate import PchipInterpolator
 
 from measure.record import RecordError
 
-PASSBAND_HZ = 5.5e6
-TONES_HZ = [5.5e6, 35.5e6, 43.5e6, 47.5e6, 52.5e6, 56.5e6, 63.5e6, 96.5e6, 103.5e6]
+PASSBAND_HZ = 5e6
+TONES_HZ = [5e6, 35e6, 43e6, 47e6, 53e6, 57e6, 63e6, 97e6, 103e6]
 
 
 def gain_db(phasors_in, phasors_out):

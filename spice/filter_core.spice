@@ -26,22 +26,19 @@ xc23   n2p    n2n    outp   outn   vrail  vq     vss    gm_cell
 xterm3 outn   outp   outp   outn   vrail  vq     vss    gm_cell
 
 *------------------------------------------------------------------ integrating capacitors
-* The cell output conductance (Ao near 12) loads every node, and with the ladder values of
-* 1, 2, 1 times gm/wc the response reaches only 14 dB at 100 MHz. C1, C2 and C3 are refitted
-* to 1.505, 1.381 and 1.525 times gm/wc against that loss, which restores the Butterworth shape.
-* Each floating MIM holds C/2 less the node parasitics, so a side sees C.
-* node 1: 7.67 pF less 0.42 pF of four cell outputs, two cell inputs and wire
-xcm1a  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.85
-xcm1b  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.85
-xcm1c  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.85
-* node 2: 7.03 pF less 0.28 pF of two cell outputs, two cell inputs and wire
-xcm2a  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=23.15
-xcm2b  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=23.15
-xcm2c  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=23.15
-* node 3: 7.77 pF less 0.52 pF of two cell outputs, two cell inputs, wire and the 250 fF output load
-xcm3a  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=24.86
-xcm3b  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=24.86
-xcm3c  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=24.86
+* ladder values 1, 2, 1 times gm/wc (5.09, 10.19, 5.09 pF a side); each floating MIM
+* holds half of that less the node parasitics, so a side sees the whole value
+* node 1: 5.09 pF less 0.42 pF of four cell outputs, two cell inputs and wire
+xcm1a  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.04
+xcm1b  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.04
+* node 2: 10.19 pF less 0.28 pF of two cell outputs, two cell inputs and wire
+xcm2a  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
+xcm2b  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
+xcm2c  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
+xcm2d  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
+* node 3: 5.09 pF less 0.52 pF of two cell outputs, two cell inputs, wire and the 250 fF output load
+xcm3a  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=23.52
+xcm3b  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=23.52
 
 *------------------------------------------------------------------ wire load
 * 100 to 200 um of metal a net, node 2 the longest

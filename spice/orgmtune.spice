@@ -1,8 +1,6 @@
 *------------------------------------------------------------------------------
 * orgmtune.spice  tuned gm-C filter, top level
 *------------------------------------------------------------------------------
-* Decks set .param sc_equivalent: 1 puts the kit resistor of sc_equiv in
-* place of the switched capacitor for .op, .ac and .noise.
 .subckt orgmtune inp inn outp outn clk en ibias ready vrail vdd vss
 
 *------------------------------------------------------------------ control
@@ -15,11 +13,7 @@ xcore  corep coren outp  outn  vrail vrail vss                     filter_core
 
 *------------------------------------------------------------------ tuning loop
 xrep   repp  repn  refp  refn  ibias vrail vrail vdd vss           replica
-.if (sc_equivalent == 1)
-xsc    repp  repn  p1    p1b   p2    p2b  vdd  vss  sp   sn       sc_equiv
-.else
 xsc    repp  repn  p1    p1b   p2    p2b  vdd  vss  sp   sn       sc_resistor
-.endif
 xamp   sp    sn    refp  refn  gate  en   ibias vdd vss            error_amp
 xpass  gate  vrail en    vdd   vss                                 pass_device
 

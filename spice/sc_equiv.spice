@@ -27,14 +27,14 @@ xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 
 *------------------------------------------------------------------ sampler stand-in
-* 25 kohm a side is 1/(2 f C_sample) of the ping-pong sampler, so the
-* output hold keeps the sampler's pole near 1.6 MHz in the AC loop
+* 25 kohm a side is 1/(2 f C_sample) of the ping-pong sampler with 1 pF
+* samplers, so the AC loop sees the sampler's pole near 1.8 MHz
 xrsp   a      sp     vss    sky130_fd_pr__res_high_po    w=0.5  l=36.35
 xrsn   b      sn     vss    sky130_fd_pr__res_high_po    w=0.5  l=36.35
 
 *------------------------------------------------------------------ output hold
-xchp   sp     vss    sky130_fd_pr__cap_mim_m3_1   w=44.57 l=44.57
-xchn   sn     vss    sky130_fd_pr__cap_mim_m3_1   w=44.57 l=44.57
+xchp   sp     vss    sky130_fd_pr__cap_mim_m3_1   w=15.7  l=15.7
+xchn   sn     vss    sky130_fd_pr__cap_mim_m3_1   w=15.7  l=15.7
 
 *------------------------------------------------------------------ wire load
 cw_a   a      vss    40f

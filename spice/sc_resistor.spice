@@ -44,7 +44,7 @@ xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad
 
 *------------------------------------------------------------------ sampler A
 * tracks x and y in late phase 1 and dumps in phase 2
-* 2/0.15 into 0.25 pF settles in about 0.1 ns
+* 2/0.15 into 1 pF settles in about 2 ns
 xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -53,8 +53,8 @@ xsa3n  ap     p2     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad
 xsa3p  ap     p2b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa4n  an     p2     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa4p  an     p2b    sn     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xcap   ap     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
-xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
+xcap   ap     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
+xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
 
 *------------------------------------------------------------------ sampler B
 * tracks y and x in late phase 2, when x sits on b, and dumps in phase 1
@@ -66,14 +66,15 @@ xsb3n  bp     p1     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad
 xsb3p  bp     p1b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb4n  bn     p1     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb4p  bn     p1b    sn     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xcbp   bp     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
-xcbn   bn     vss    sky130_fd_pr__cap_mim_m3_1   w=11.03 l=11.03
+xcbp   bp     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
+xcbn   bn     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
 
 *------------------------------------------------------------------ output hold
-* 2 pF a side moves 11 percent toward the sample each dump
+* 0.5 pF a side plus about 2 pF of amplifier gate, so each 1 pF dump moves the
+* hold 29 percent toward the sample and the sampler pole sits near 1.8 MHz
 * the sampler caps are grounded pairs, so sp and sn take the plate common mode
-xchp   sp     vss    sky130_fd_pr__cap_mim_m3_1   w=31.47 l=31.47
-xchn   sn     vss    sky130_fd_pr__cap_mim_m3_1   w=31.47 l=31.47
+xchp   sp     vss    sky130_fd_pr__cap_mim_m3_1   w=15.7  l=15.7
+xchn   sn     vss    sky130_fd_pr__cap_mim_m3_1   w=15.7  l=15.7
 
 *------------------------------------------------------------------ wire load
 cw_a   a      vss    40f

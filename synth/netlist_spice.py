@@ -11,14 +11,21 @@ KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
-def kit_pin_orders(path):
-    orders = {}
+def kit_cells(path):
+    """Pin order and text of every cell in the kit's SPICE."""
+    orders, texts, name = {}, {}, None
     with open(path) as handle:
         for line in handle:
             if line.lower().startswith(".subckt"):
                 words = line.split()
-                orders[words[1]] = words[2:]
-    return orders
+                name = words[1]
+                orders[name] = words[2:]
+                texts[name] = []
+            if name:
+                texts[name].append(line)
+            if line.lower().startswith(".ends"):
+                name = None
+    return orders, texts
 
 
 def net_names(module):
@@ -33,14 +40,19 @@ def net_names(module):
     return names
 
 
-def write_subckt(design, top, orders, out):
+def write_subckt(design, top, orders, texts, out):
     module = design["modules"][top]
     names = net_names(module)
     constant = {"0": "vss", "1": "vdd"}
     ports = [names[module["ports"][port]["bits"][0]] for port in module["ports"]]
 
     out.write(f"* {top}.spice  written by synth/netlist_spice.py from Yosys output\n")
-    out.write(f".include {KIT_SPICE}\n")
+
+    # only the cells in use: the whole kit file upsets the passive models' parameters
+    for kind in sorted({cell["type"] for cell in module["cells"].values()}):
+        if kind not in texts:
+            raise SystemExit(f"cell {kind} is not in the kit's SPICE")
+        out.writelines(texts[kind])
     out.write(f".subckt {top} {' '.join(ports)} vdd vss\n")
     for count, (_, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -64,7 +76,7 @@ def main():
     with open(source) as handle:
         design = json.load(handle)
     with open(target, "w") as out:
-        write_subckt(design, top, kit_pin_orders(KIT_SPICE), out)
+        write_subckt(design, top, *kit_cells(KIT_SPICE), out)
 
 
 if __name__ == "__main__":

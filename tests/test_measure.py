@@ -58,7 +58,7 @@ def test_attenuation_sign():
 def test_filter_record(tmp_path):
     path = tmp_path / "filter.dat"
     write_record(path, multitone_record(48e6, gain=0.9))
-    figures = filter_figures(str(path))
+    figures = filter_figures(str(path), stop=3.5e-6)
     assert figures["cutoff_mhz"] == pytest.approx(48.0, rel=0.005)
     assert figures["passband_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
     assert figures["atten_100m_db"] == pytest.approx(10 * np.log10(1 + (100 / 48) ** 6), abs=0.2)
@@ -70,7 +70,7 @@ def test_truncated_record_fails(tmp_path):
     path = tmp_path / "filter.dat"
     write_record(path, {name: values[keep] for name, values in record.items()})
     with pytest.raises(RecordError):
-        filter_figures(str(path))
+        filter_figures(str(path), stop=3.5e-6)
 
 
 def test_record_cut_mid_line_fails(tmp_path):
@@ -79,14 +79,14 @@ def test_record_cut_mid_line_fails(tmp_path):
     text = path.read_text()
     path.write_text(text[: len(text) // 2 - 7])
     with pytest.raises(RecordError):
-        filter_figures(str(path))
+        filter_figures(str(path), stop=3.5e-6)
 
 
 def test_window_before_ready_fails(tmp_path):
     path = tmp_path / "filter.dat"
-    write_record(path, multitone_record(50e6, ready_at=2.0e-6))
+    write_record(path, multitone_record(50e6, ready_at=2.4e-6))
     with pytest.raises(RecordError):
-        filter_figures(str(path))
+        filter_figures(str(path), stop=3.5e-6)
 
 
 def test_missing_file_fails(tmp_path):
@@ -147,16 +147,16 @@ def im3_case(ready_at):
 def test_im3_record(tmp_path):
     path = tmp_path / "im3.dat"
     write_record(path, im3_case(1.0e-6))
-    figures = im3_figures(str(path))
+    figures = im3_figures(str(path), stop=3.5e-6)
     assert figures["im3_dbc"] == pytest.approx(-48.0, abs=0.05)
     assert figures["tone_in_mvpp"] == pytest.approx(150.0, rel=0.01)
 
 
 def test_im3_window_before_ready_fails(tmp_path):
     path = tmp_path / "im3.dat"
-    write_record(path, im3_case(1.6e-6))
+    write_record(path, im3_case(2.4e-6))
     with pytest.raises(RecordError):
-        im3_figures(str(path))
+        im3_figures(str(path), stop=3.5e-6)
 
 
 def test_read_record_columns(tmp_path):
@@ -180,7 +180,7 @@ def psr_case(leak):
 def test_psr_known(tmp_path, leak, expected):
     path = tmp_path / "psr.dat"
     write_record(path, psr_case(leak))
-    assert psr_figures(str(path))["psr_db"] == pytest.approx(expected, abs=0.05)
+    assert psr_figures(str(path), stop=3.5e-6)["psr_db"] == pytest.approx(expected, abs=0.05)
 
 
 def test_psr_without_supply_column_fails(tmp_path):
@@ -189,4 +189,4 @@ def test_psr_without_supply_column_fails(tmp_path):
     path = tmp_path / "psr.dat"
     write_record(path, case)
     with pytest.raises(RecordError):
-        psr_figures(str(path))
+        psr_figures(str(path), stop=3.5e-6)
