@@ -6,25 +6,28 @@ xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ multitone
-* nine tones of 10 mV a side on a 1 MHz grid, clear of multiples of 20 MHz, quadratic phases for a low crest factor
-vt1p   inp_s t1p   sin(0 {tone}  5meg 0 0 0)
-vt2p   t1p   t2p   sin(0 {tone} 35meg 0 0 20)
-vt3p   t2p   t3p   sin(0 {tone} 43meg 0 0 80)
-vt4p   t3p   t4p   sin(0 {tone} 47meg 0 0 180)
-vt5p   t4p   t5p   sin(0 {tone} 53meg 0 0 320)
-vt6p   t5p   t6p   sin(0 {tone} 57meg 0 0 500)
-vt7p   t6p   t7p   sin(0 {tone} 63meg 0 0 720)
-vt8p   t7p   t8p   sin(0 {tone} 97meg 0 0 980)
-vt9p   t8p   0     sin(0 {tone} 103meg 0 0 1280)
-vt1n   inn_s t1n   sin(0 {-tone}  5meg 0 0 0)
-vt2n   t1n   t2n   sin(0 {-tone} 35meg 0 0 20)
-vt3n   t2n   t3n   sin(0 {-tone} 43meg 0 0 80)
-vt4n   t3n   t4n   sin(0 {-tone} 47meg 0 0 180)
-vt5n   t4n   t5n   sin(0 {-tone} 53meg 0 0 320)
-vt6n   t5n   t6n   sin(0 {-tone} 57meg 0 0 500)
-vt7n   t6n   t7n   sin(0 {-tone} 63meg 0 0 720)
-vt8n   t7n   t8n   sin(0 {-tone} 97meg 0 0 980)
-vt9n   t8n   0     sin(0 {-tone} 103meg 0 0 1280)
+* nine tones of 10 mV a side on a 1 MHz grid, clear of multiples of 20 MHz
+* The tones start from zero just after READY. Tones already present when fast
+* falls leave a step on the coupling capacitors that decays over 4 us and
+* leaks into every bin of the window.
+vt1p   inp_s t1p   sin(0 {tone}  5meg 3.45u 0 0)
+vt2p   t1p   t2p   sin(0 {tone} 35meg 3.45u 0 0)
+vt3p   t2p   t3p   sin(0 {tone} 43meg 3.45u 0 0)
+vt4p   t3p   t4p   sin(0 {tone} 47meg 3.45u 0 0)
+vt5p   t4p   t5p   sin(0 {tone} 53meg 3.45u 0 0)
+vt6p   t5p   t6p   sin(0 {tone} 57meg 3.45u 0 0)
+vt7p   t6p   t7p   sin(0 {tone} 63meg 3.45u 0 0)
+vt8p   t7p   t8p   sin(0 {tone} 97meg 3.45u 0 0)
+vt9p   t8p   0     sin(0 {tone} 103meg 3.45u 0 0)
+vt1n   inn_s t1n   sin(0 {-tone}  5meg 3.45u 0 0)
+vt2n   t1n   t2n   sin(0 {-tone} 35meg 3.45u 0 0)
+vt3n   t2n   t3n   sin(0 {-tone} 43meg 3.45u 0 0)
+vt4n   t3n   t4n   sin(0 {-tone} 47meg 3.45u 0 0)
+vt5n   t4n   t5n   sin(0 {-tone} 53meg 3.45u 0 0)
+vt6n   t5n   t6n   sin(0 {-tone} 57meg 3.45u 0 0)
+vt7n   t6n   t7n   sin(0 {-tone} 63meg 3.45u 0 0)
+vt8n   t7n   t8n   sin(0 {-tone} 97meg 3.45u 0 0)
+vt9n   t8n   0     sin(0 {-tone} 103meg 3.45u 0 0)
 
 .control
 set num_threads=1

@@ -6,11 +6,11 @@ xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ two tones
-* 75 mV peak differential a tone, set at the pins by the 50 ohm source
-vt1p   inp_s t1p   sin(0 {tone}  10meg 0 0 0)
-vt2p   t1p   0     sin(0 {tone}  11meg 0 0 90)
-vt1n   inn_s t1n   sin(0 {-tone} 10meg 0 0 0)
-vt2n   t1n   0     sin(0 {-tone} 11meg 0 0 90)
+* 75 mV peak differential a tone, started from zero just after READY
+vt1p   inp_s t1p   sin(0 {tone}  10meg 3.45u 0 0)
+vt2p   t1p   0     sin(0 {tone}  11meg 3.45u 0 0)
+vt1n   inn_s t1n   sin(0 {-tone} 10meg 3.45u 0 0)
+vt2n   t1n   0     sin(0 {-tone} 11meg 3.45u 0 0)
 
 .control
 set num_threads=1

@@ -7,7 +7,6 @@
 .param vdd         = 1.8
 .param vrail_start = 1.25
 .param i_bias      = 10u
-.temp 27
 
 *------------------------------------------------------------------ supplies
 vdd    vdd    0      {vdd}

@@ -59,6 +59,7 @@ set num_threads=1
 save sp sn a b vma#branch vmb#branch
 let r_ab = 0
 let r_spn = 0
+let r_first = 0
 
 * two gaps, same run
 foreach gap 1 3
@@ -79,6 +80,11 @@ foreach gap 1 3
   echo "r_gap{$gap}_ohm = $&r_spn"
   echo "r_ab_gap{$gap}_ohm = $&r_ab"
   print i_ua drift_ppm
+  if r_first = 0
+    let r_first = r_spn
+  end
 end
+let r_gap_change_pct = (r_spn - r_first)/r_first*100
+print r_gap_change_pct
 .endc
 .end

@@ -1,0 +1,32 @@
+* startup testbench with the amplifier offset forced against starting
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 en_dc=0
+.include harness.spice
+xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
+vquiet vdd_t 0     0
+
+*------------------------------------------------------------------ quiet input
+vinp   inp_s 0     0
+vinn   inn_s 0     0
+
+.control
+set num_threads=1
+save v(vrail)
+
+* 50 mV more |Vt| on the sp input device (33 sigma of the pair's offset), so the
+* amplifier reads the sample as too large and works to hold the pass gate off
+op
+let delvto_sp = @m.xdut.xamp.xinsp.msky130_fd_pr__pfet_01v8_lvt[delvto]
+alter @m.xdut.xamp.xinsp.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_sp - 50m
+let forced_offset_mv = 50
+
+option klu
+tran 0.2n 3.5u 0 0.2n
+meas tran vrail_v avg v(vrail) from=3u to=3.5u
+let band = 0.01*vrail_v
+let miss = abs(v(vrail) - vrail_v)
+meas tran t_last when miss=$&band cross=last
+let settle_us = (t_last - 100.25n)*1e6
+print forced_offset_mv vrail_v settle_us
+.endc
+.end

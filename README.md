@@ -1,0 +1,70 @@
+# orgmtune
+
+orgmtune is a fully differential third-order Butterworth gm-C low-pass filter with a
+50 MHz cutoff, for the I or Q baseband of a wideband receiver on SKY130. It is a leapfrog
+ladder of Nauta inverter transconductors. The inverters run from a tuned rail (VRAIL) that a
+master-slave loop regulates until a replica transconductor equals a switched-capacitor
+resistor clocked at 20 MHz. The integrating capacitors and the switched capacitor are both
+MIM, so the cutoff follows a capacitor ratio and the reference clock, and supply, process and
+temperature move only the rail.
+
+```
+ INP/INN --[input_bias]--[filter_core: gm_cell x8, C1 C2 C3]-- OUTP/OUTN
+             ^ fast            | VRAIL
+ VDD --[pass_device]---------- VRAIL ------------------------------+
+          ^ gate                                                   |
+     [error_amp] <-- plate sample sp/sn, refp/refn -- [replica: gm_cell at the trip point]
+          ^ IBIAS 10 uA                                  | outp, outn
+ CLK --[clock_gen]-- p1, p2 ---------------------> [sc_resistor, ping-pong plate sampler]
+ EN ---[tune_ctrl]-- run, fast, READY
+```
+
+## Results
+
+The table gives the figures of the whole circuit, from the schematic with estimated wire
+loads, each from one `signoff sim signoff/orgmtune.toml BENCH --corner CORNER` run of the
+testbench named in the first column. Mismatch figures are the worst of the four fixed-seed
+samples. The noise is an estimate from .noise with sc_equiv in place of the switched
+capacitor.
+
+| Figure (testbench) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Cutoff, MHz (filter) | 50.71 | 52.33 | 49.56 | 46.5 to 53.5 |
+| Cutoff with mismatch, MHz (filter, 4 samples) | 46.80 to 53.27 | | | 46.5 to 53.5 |
+| Attenuation at 100 MHz, dB (filter) | 16.90 | 16.90 | 15.89 | at least 15 |
+| IM3, dBc (im3) | -39.0 | -37.9 | -43.3 | at most -40 |
+| Supply rejection at 1 MHz, dB, worst sample (psr) | 32.6 | 30.2 | PSR_FF | at least 30 |
+| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 77.1 | 68.8 | 84.9 | at most 300 |
+| Rail settling to 1 %, us (startup) | 2.35 | 1.58 | 2.47 | at most 5 |
+| Power, mW (startup) | 6.17 | | | at most 6.5 at tt |
+| Loop phase margin, deg (loop) | 51.0 | 75.5 | 55.2 | at least 45 |
+| Tuned rail, V (startup) | 1.272 | 1.473 | 1.081 | |
+
+Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
+with their best figure. The datasheet is `doc/datasheet.rst`.
+
+## Set-up and use
+
+The tools are those of the chip machine image: ngspice, Yosys with read_slang, Python 3 with
+pip, and `signoff`, which is required. The two commands below do all set-up themselves on a
+fresh machine (the Python packages of `requirements.txt` are installed by pip).
+
+| Command | What it does |
+|---|---|
+| `make main` | Synthesises tune_ctrl to kit cells and runs the whole-circuit filter testbench at tt, printing cutoff and attenuation |
+| `make test` | Runs the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`; this is what `.ci/run` calls |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the top level orgmtune |
+| rtl/, synth/ | tune_ctrl in SystemVerilog, its Yosys script and the JSON-to-SPICE writer |
+| benches/ | ngspice testbenches; harness.spice holds the supplies, clock and loads of the whole-circuit benches |
+| measure/ | cutoff, attenuation, IM3 and supply-rejection measurements used as post scripts |
+| tests/ | pytest tests of the measurements; tests/cases/ holds the inputs that the project writes |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and design failures |
