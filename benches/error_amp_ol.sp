@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.spice
 .include ../spice/error_amp.spice
+.include ../spice/rail_regulator.spice
 .include ../spice/pass_device.spice
 .param vdd=1.8
 
@@ -31,8 +32,10 @@ rdivb  tap    0      110k
 rfb    tap    sp     1g
 cfb    sp     0      1
 
-*------------------------------------------------------------------ amplifier, pass device and rail
-xamp   sp     sn     refp   refn   gate   en     ibias  vdd_a  0      error_amp
+*------------------------------------------------------------------ amplifier, regulator, pass device and rail
+* inputs crossed as in the top level, so ref rises as the sample falls
+xamp   sn     sp     refn   refp   ref    en     ibias  vdd_a  0      error_amp
+xreg   ref    vrail  gate   en     ibias  vdd    0      rail_regulator
 xpass  gate   vrail  en     vdd    0      pass_device
 xr1    t1a    t1b    t1b    t1a    vrail  vrail  0      gm_cell
 xr2    t2a    t2b    t2b    t2a    vrail  vrail  0      gm_cell
@@ -47,17 +50,17 @@ cw_vrail vrail 0     200f
 
 .control
 set num_threads=1
-save sp sn refp refn gate vrail vamp#branch
+save sp sn refp refn ref gate vrail vamp#branch
 
 op
 let offset_mv = ((v(sp)-v(sn))-(v(refp)-v(refn)))*1e3
 let iamp_ua = i(vamp)*1e6
 let vrail_v = v(vrail)
-let gate_v = v(gate)
-print offset_mv iamp_ua vrail_v gate_v
+let ref_v = v(ref)
+print offset_mv iamp_ua vrail_v ref_v
 
 ac dec 20 1 1g
-let gain = -v(gate)/v(sn)
+let gain = v(ref)/v(sn)
 let gain_mag_db = db(gain)
 let gain_ph = 180/pi*cph(gain)
 meas ac gain_db find gain_mag_db at=10

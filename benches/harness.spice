@@ -9,6 +9,7 @@
 .include ../spice/sc_equiv.spice
 .include ../spice/clock_gen.spice
 .include ../spice/error_amp.spice
+.include ../spice/rail_regulator.spice
 .include ../spice/pass_device.spice
 .include ../build/tune_ctrl.spice
 .include ../spice/orgmtune.spice

@@ -1,15 +1,19 @@
-* loop testbench: phase margin of the rail loop, injection at the pass gate, sc_equiv in place
+* loop testbench: phase margins of the tuning and rail loops, sc_equiv in place
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc={vdd}
 .include harness.spice
 .include orgmtune_ac.spice
 vquiet vdd_t 0     0
 
-*------------------------------------------------------------------ loop break
-* series injection: the pass gate is about 75 times the amplifier's output impedance
-* near crossover, so -v(gate_amp)/v(gate) is the loop gain
-xdut   inp inn outp outn clk en ibias ready vrail vdd 0 gate_amp gate orgmtune_ac
-vinj   gate  gate_amp dc 0 ac 1
+*------------------------------------------------------------------ loop breaks
+* series injection into a gate in both loops (the regulator input pair), so the
+* receiving side is far above the driving side's impedance at crossover
+xdut   inp inn outp outn clk en ibias ready vrail vdd 0 ref_amp ref fb orgmtune_ac
+vtune  ref   ref_amp dc 0 ac 1
+vfast  fb    vrail   dc 0 ac 0
+
+*------------------------------------------------------------------ rail impedance probe
+itest  0     vrail   dc 0 ac 0
 
 *------------------------------------------------------------------ quiet input
 vinp   inp_s 0     0
@@ -22,20 +26,50 @@ vinn   inn_s 0     0
 set num_threads=1
 op
 let vrail_op_v = v(vrail)
+let gate_op_v = v(xdut.gate)
 let fast_op_v = v(xdut.fast)
-print vrail_op_v fast_op_v
-ac dec 40 1k 100meg
-let loop_gain = -v(gate_amp)/v(gate)
-let gain_db = db(loop_gain)
-let phase_deg = 180/pi*cph(loop_gain)
-meas ac dc_gain_db find gain_db at=1k
-meas ac ugf when gain_db=0 fall=1
-meas ac phase_ugf find phase_deg at=$&ugf
-let ugf_mhz = ugf/1e6
-let pm_ac_deg = 180 + phase_ugf
+
+* residual at the amplifier inputs, sample less reference
+let amp_error_mv = ((v(xdut.sp)-v(xdut.sn))-(v(xdut.refp)-v(xdut.refn)))*1e3
+print vrail_op_v gate_op_v fast_op_v amp_error_mv
+
+* tuning loop
+ac dec 40 1k 1g
+let tune_gain = -v(ref_amp)/v(ref)
+let tune_db = db(tune_gain)
+let tune_phase = 180/pi*cph(tune_gain)
+meas ac tune_dc_db find tune_db at=1k
+meas ac tune_ugf when tune_db=0 fall=1
+meas ac tune_phase_ugf find tune_phase at=$&tune_ugf
+let ugf_mhz = tune_ugf/1e6
+let pm_ac_deg = 180 + tune_phase_ugf
 
 * the switched capacitor adds a sample delay of half a clock period (25 ns)
-let pm_deg = pm_ac_deg - 360*ugf*25n
-print dc_gain_db ugf_mhz pm_ac_deg pm_deg
+let pm_deg = pm_ac_deg - 360*tune_ugf*25n
+print tune_dc_db ugf_mhz pm_ac_deg pm_deg
+
+* rail loop
+alter @vtune[acmag] = 0
+alter @vfast[acmag] = 1
+ac dec 40 1k 1g
+let fast_gain = -v(vrail)/v(fb)
+let fast_db = db(fast_gain)
+let fast_phase = 180/pi*cph(fast_gain)
+meas ac fast_dc_db find fast_db at=1k
+meas ac fast_ugf when fast_db=0 fall=1
+meas ac fast_phase_ugf find fast_phase at=$&fast_ugf
+let fast_ugf_mhz = fast_ugf/1e6
+* the outer loop's phase can wrap the sweep by whole turns
+let pm_fast_deg = 180 + fast_phase_ugf - 360*floor((180 + fast_phase_ugf)/360)
+print fast_dc_db fast_ugf_mhz pm_fast_deg
+
+* rail impedance with both loops closed
+alter @vfast[acmag] = 0
+alter @itest[acmag] = 1
+ac dec 40 100k 100meg
+let z_rail = mag(v(vrail))
+meas ac z_rail_1m_ohm find z_rail at=1meg
+meas ac z_rail_20m_ohm find z_rail at=20meg
+print z_rail_1m_ohm z_rail_20m_ohm
 .endc
 .end

@@ -3,7 +3,7 @@
 .param vdd=1.8 en_dc={vdd}
 .include harness.spice
 .include orgmtune_ac.spice
-xdut   inp inn outp outn clk en ibias ready vrail vdd 0 gate gate orgmtune_ac
+xdut   inp inn outp outn clk en ibias ready vrail vdd 0 ref ref vrail orgmtune_ac
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ input

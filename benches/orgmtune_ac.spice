@@ -1,13 +1,14 @@
 *------------------------------------------------------------------------------
 * orgmtune_ac.spice  top level with sc_equiv, for .op, .ac and .noise
 *------------------------------------------------------------------------------
-* The wiring of orgmtune, with sc_equiv in place of the switched capacitor and the
-* pass gate brought out as gate_amp (amplifier side) and gate (pass side), so a
-* deck can close the loop or break it for injection.
-.subckt orgmtune_ac inp inn outp outn clk en ibias ready vrail vdd vss gate_amp gate
+* The wiring of orgmtune, with sc_equiv in place of the switched capacitor. The
+* tuning loop is brought out at ref (ref_amp on the amplifier side) and the fast
+* loop at the regulator's sense input (fb), so a deck can close either loop or
+* break it for injection.
+.subckt orgmtune_ac inp inn outp outn clk en ibias ready vrail vdd vss ref_amp ref fb
 
 *------------------------------------------------------------------ control
-xctrl  clk   en    run   fast  ready vdd  vss                      tune_ctrl
+xctrl  clk   en    run   fast  ready chop vdd  vss                 tune_ctrl
 xclock clk   run   p1    p1b   p2    p2b  vdd  vss                 clock_gen
 
 *------------------------------------------------------------------ signal path
@@ -15,15 +16,19 @@ xbias  inp   inn   corep coren fast  vrail vss                     input_bias
 xcore  corep coren outp  outn  vrail vrail vss                     filter_core
 
 *------------------------------------------------------------------ tuning loop
-xrep   repp  repn  refp  refn  ibias vrail vrail vdd vss           replica
+* chopper held straight, as the AC analyses see no clock
+xrep   repp  repn  refp  refn  vss   ibias vrail vrail vdd vss     replica
 xsc    repp  repn  p1    p1b   p2    p2b  vdd  vss  sp   sn       sc_equiv
-xamp   sp    sn    refp  refn  gate_amp en   ibias vdd vss            error_amp
+* inputs crossed, so the amplifier raises ref to raise the rail
+xamp   sn    sp    refn  refp  ref_amp en ibias vdd vss            error_amp
+xreg   ref   fb    gate  en    ibias vdd  vss                      rail_regulator
 xpass  gate  vrail en    vdd   vss                                 pass_device
 
 *------------------------------------------------------------------ wire loads
 * rail runs the length of the core; the rest cross the block once
 cw_vrail vrail vss 400f
 cw_gate  gate  vss 30f
+cw_ref   ref   vss 30f
 cw_sp    sp    vss 15f
 cw_sn    sn    vss 15f
 cw_refp  refp  vss 15f

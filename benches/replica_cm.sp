@@ -22,7 +22,7 @@ ibias  0      ibias  {i_bias}
 xbias  ibias  ibias  0      0      sky130_fd_pr__nfet_01v8      w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 *------------------------------------------------------------------ dut and its resistor
-xdut   outp   outn   refp   refn   ibias  rail   rail   vdd    0      replica
+xdut   outp   outn   refp   refn   0      ibias  rail   rail   vdd    0      replica
 xload  outp   outn   0      vdd    0      vdd    vdd    0      sp     sn     sc_equiv
 xgp    sp     0      sky130_fd_pr__cap_mim_m3_1   w=5    l=5
 xgn    sn     0      sky130_fd_pr__cap_mim_m3_1   w=5    l=5

@@ -13,16 +13,17 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vrail)
 
-* 50 mV more |Vt| on the sp input device (33 sigma of the pair's offset), so the
-* amplifier reads the sample as too large and works to hold the pass gate off
+* 50 mV more |Vt| on the input device that carries sp (xinsn, as the top level
+* crosses the inputs) is 33 sigma of the pair's offset, so the amplifier reads
+* the sample as too large and works to hold ref and the rail at 0 V
 op
-let delvto_sp = @m.xdut.xamp.xinsp.msky130_fd_pr__pfet_01v8_lvt[delvto]
-alter @m.xdut.xamp.xinsp.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_sp - 50m
-let forced_offset_mv = 50
+let delvto_old = @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto]
+alter @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_old - 50m
 
 option klu
-tran 0.2n 3.5u 0 0.2n
-meas tran vrail_v avg v(vrail) from=3u to=3.5u
+tran 0.2n 4.7u 0 0.2n
+let forced_offset_mv = 50
+meas tran vrail_v avg v(vrail) from=4.2u to=4.7u
 let band = 0.01*vrail_v
 let miss = abs(v(vrail) - vrail_v)
 meas tran t_last when miss=$&band cross=last

@@ -2,10 +2,13 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/tune_ctrl.spice
 .include ../spice/clock_gen.spice
+.include ../spice/gm_cell.spice
+.include ../spice/replica.spice
 .param vdd=1.8
 
 *------------------------------------------------------------------ supplies
 vdd    vdd   0     {vdd}
+vrail  vrail 0     1.27
 
 *------------------------------------------------------------------ clock and enable
 vclk   clk_s 0     pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
@@ -14,14 +17,19 @@ ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.900
 ren    en_s  en    1k
 
 *------------------------------------------------------------------ logic and its loads
-xctrl  clk en run fast ready vdd 0 tune_ctrl
+xctrl  clk en run fast ready chop vdd 0 tune_ctrl
 xclock clk run p1 p1b p2 p2b vdd 0 clock_gen
 cfast  fast  0     60f
 cready ready 0     20f
 
+* the replica's chopper is the load of chop; its mirrors are left unbiased
+xrep   outp  outn  refp  refn  chop  0     vrail vrail vdd 0 replica
+coutp  outp  0     1p
+coutn  outn  0     1p
+
 .control
 set num_threads=1
-save v(run) v(fast) v(ready) v(p1) v(vdd)
+save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
 tran 0.2n 4.5u
 let half = v(vdd)[0]/2
 meas tran t_run when v(run)=$&half rise=1
@@ -35,8 +43,18 @@ let run_cycles = (t_run - 100n)/50n
 let fast_cycles = (t_fast - t_run)/50n
 let ready_cycles = (t_ready - t_run)/50n
 let first_phase_ns = (t_p1 - t_run)*1e9
-let ready_cleared = ready_off < half
-let fast_restored = fast_on > half
+let ready_cleared = ready_off lt half
+let fast_restored = fast_on gt half
+
+* the replica's delayed chopper edge against the gap between p2 and p1
+meas tran t_chop when v(xrep.chop_d)=$&half rise=2
+let t_before = t_chop - 10n
+meas tran t_p2_fall when v(p2)=$&half fall=1 from=$&t_before
+meas tran t_p1_rise when v(p1)=$&half rise=1 from=$&t_before
+let chop_after_p2_ns = (t_chop - t_p2_fall)*1e9
+let chop_before_p1_ns = (t_p1_rise - t_chop)*1e9
+let chop_margin_ns = (chop_after_p2_ns + chop_before_p1_ns - abs(chop_after_p2_ns - chop_before_p1_ns))/2
 print run_cycles fast_cycles ready_cycles first_phase_ns ready_cleared fast_restored
+print chop_after_p2_ns chop_before_p1_ns chop_margin_ns
 .endc
 .end

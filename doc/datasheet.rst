@@ -9,12 +9,15 @@ orgmtune is a fully differential third-order Butterworth low-pass filter with a 
 cutoff, for the I or Q baseband of a wideband receiver on SKY130. The signal path is a
 leapfrog ladder of eight Nauta inverter transconductors (gm_cell) with MIM integrating
 capacitors. The inverters run from a tuned rail, VRAIL, which a PMOS pass device supplies
-from VDD. An error amplifier moves the pass gate until a replica gm_cell, driven by 150 mV
-around its own trip point, develops across a 20 MHz flip switched capacitor exactly the same
-150 mV. This sets g = 2/R = 8 f C_sc, so the cutoff follows the ratio of C_sc to the
+from VDD. A fast regulator (rail_regulator) drives the pass gate and holds VRAIL at its
+reference with about 13 MHz of loop bandwidth, so the rail stays stiff against the core's own
+supply current. An error amplifier moves that reference until a replica gm_cell, driven by
+150 mV around its own trip point, develops across a 20 MHz flip switched capacitor exactly
+the same 150 mV. This sets g = 2/R = 8 f C_sc, so the cutoff follows the ratio of C_sc to the
 integrating capacitors and the clock frequency.
 
-The loop compares the voltage across C_sc's own plates at the end of each phase, taken by a
+The replica cell is chopped at 10 MHz, so its offset, about 4.5 % of vid at 1 sigma, does
+not reach the rail. The loop compares the voltage across C_sc's own plates at the end of each phase, taken by a
 ping-pong sampler inside the flip switches. Charge balance makes that voltage exactly
 I/(4 f C_sc), whatever the hold capacitance, the gap and the switch resistance.
 
@@ -41,24 +44,27 @@ vdd, vss      supply     1.71 to 1.89 V, ground
 
 Each analog block is one subcircuit under spice/. The table lists the blocks with their ports.
 
-============  ==========================================  =========================================
-Block         Ports                                       Function
-============  ==========================================  =========================================
-gm_cell       inp inn outp outn vrail vq vss              six lvt inverters, L 0.35 um
-filter_core   inp inn outp outn vrail vq vss              leapfrog ladder, C1 C2 C3 floating MIM
-input_bias    inp inn outp outn fast vrail vss            10 pF coupling, half-rail dividers
-replica       outp outn refp refn ibias vrail vq vdd vss  replica cell and 150 mV tap string
-sc_resistor   a b p1 p1b p2 p2b vdd vss sp sn             10 pF flip capacitor, plate sampler
-sc_equiv      a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
-clock_gen     clk run p1 p1b p2 p2b vdd vss               non-overlapping phases, gap 1.4 to 1.9 ns
-error_amp     sp sn refp refn out en ibias vdd vss        folded cascode DDA and PMOS second stage
-pass_device   gate vrail en vdd vss                       PMOS pass, 50 pF MOS decoupling
-tune_ctrl     clk en run fast ready vdd vss               synchroniser, start-up count (kit cells)
-orgmtune      inp inn outp outn clk en ibias ready        top level, vq tied to vrail
-              vrail vdd vss
-============  ==========================================  =========================================
+==============  ==========================================  =========================================
+Block           Ports                                       Function
+==============  ==========================================  =========================================
+gm_cell         inp inn outp outn vrail vq vss              six lvt inverters, L 0.35 um
+filter_core     inp inn outp outn vrail vq vss              leapfrog ladder, C1 C2 C3 floating MIM
+input_bias      inp inn outp outn fast vrail vss            10 pF coupling, half-rail dividers
+replica         outp outn refp refn chop ibias vrail vq     replica cell with chopper, 150 mV tap
+                vdd vss                                     string
+sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             10 pF flip capacitor, plate sampler
+sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
+clock_gen       clk run p1 p1b p2 p2b vdd vss               non-overlapping phases, gap 1.4 to 1.9 ns
+error_amp       sp sn refp refn out en ibias vdd vss        folded cascode DDA and PMOS second stage
+rail_regulator  ref fb gate en ibias vdd vss                 folded cascode, pass gate capacitor to VDD
+pass_device     gate vrail en vdd vss                       PMOS pass, 50 pF MOS decoupling
+tune_ctrl       clk en run fast ready chop vdd vss          synchroniser, start-up count, chopper
+                                                            toggle (kit cells)
+orgmtune        inp inn outp outn clk en ibias ready        top level, vq tied to vrail
+                vrail vdd vss
+==============  ==========================================  =========================================
 
-Three port lists differ from the plan of the architecture.
+The port lists and blocks below differ from the plan of the architecture.
 
 * replica has a vdd port. The top of its tap string is sourced by a PMOS mirror from VDD and
   the bottom is sunk by an NMOS mirror from the ibias line, so refp - refn is about 146 mV
@@ -66,7 +72,17 @@ Three port lists differ from the plan of the architecture.
 * sc_equiv takes the same ports as sc_resistor (the phase ports are not used), so that the AC
   top level benches/orgmtune_ac.spice differs from orgmtune only in that block and in the
   pass gate, which it brings out for the loop testbench.
-* tune_ctrl has vdd and vss ports, which the kit cells need.
+* tune_ctrl has vdd and vss ports, which the kit cells need, and a chop output that toggles
+  on every rising clock edge once the enable is synchronised.
+* replica has a chop input. Its cell's inputs and outputs swap together once a clock
+  period, so the sample keeps its sign while the cell's own offset current alternates and
+  averages out on the hold. A delay of three long inverters puts the swap in the gap
+  between p2 and p1.
+* rail_regulator is not in the plan. The error amplifier drives its ref input, with the
+  amplifier's inputs crossed at the top level so that ref rises to raise the rail, and
+  rail_regulator drives the pass gate. The AC top level brings out ref (ref_amp on the
+  amplifier side) and the regulator's sense input fb, so the loop testbench breaks each
+  loop at a MOS gate.
 
 The ibias line is the gate of the 10 uA NMOS diode inside error_amp. The replica mirrors
 its string currents from it.
@@ -91,12 +107,15 @@ filter            whole circuit, nine tones from 5 to 103 MHz       cutoff_mhz, 
 im3               whole circuit, 10 and 11 MHz, 150 mVpp each       im3_dbc                     5.0
 psr               whole circuit, 20 mV at 1 MHz on VDD              psr_db                      5.0
 startup           whole circuit from VRAIL = 0                      settle_us, power_mw         5.0
+startup_offset    startup with 50 mV of amplifier offset against    settle_us                   4.0
+                  starting
 noise             whole circuit with sc_equiv, .noise               noise_uvrms (estimate)      0.2
-loop              whole circuit with sc_equiv, injection at gate    pm_deg, ugf_mhz             0.2
+loop              whole circuit with sc_equiv, injection at ref     pm_deg, pm_fast_deg,        0.2
+                  and at fb, current into the rail                  z_rail_1m_ohm
 sc_resistor_r     sc_resistor from a 60 uA source, gaps 1 and 3 ns  r_gap1_ohm, r_gap3_ohm      0.3
 replica_cm        replica at .op, rail at lock and at 0 V           replica_cm_error_mv, vid    0.1
 filter_core_ac    input_bias and filter_core on a bench rail, .ac   cutoff_mhz, atten_100m_db   0.1
-error_amp_ol      error_amp against the pass gate, .ac              gain_db, ugf_mhz            0.1
+error_amp_ol      error_amp into rail_regulator and pass device     gain_db, ugf_mhz            0.1
 pass_device_dc    pass device at 3.5 mA, gate at 0.2 V              drop_v, vrail_off_v         0.1
 clock_gen         clock_gen into 0.3 pF a phase                     gap_min_ns, edge_ns         0.1
 tune_ctrl         synthesised tune_ctrl with clock_gen              run, fast and READY cycles  1.7

@@ -1,6 +1,6 @@
-=================================
+===================================
 orgmtune: design failures and fixes
-=================================
+===================================
 
 Each failure met while the first circuit was brought up is kept below with its cause and
 fix. Figures are from the schematic at tt unless a corner is named.
@@ -55,15 +55,73 @@ frozen plates. The gap must stay above about 0.8 ns.
 Four inverters at L 0.5 gave a gap of 0.77 ns at tt, below the 1 ns that the sampler
 needs. At L 0.8 the gap is 1.56 ns at tt, 1.87 ns at ss_cold and 1.36 ns at ff_hot.
 
-1.7 Intermodulation through the tuned rail (open)
+1.7 Intermodulation through the tuned rail
+------------------------------------------
+
+IM3 was -39.0 dBc at tt and -37.9 dBc at ss_cold, against a limit of -40 dBc, with the
+error amplifier driving the pass gate directly. The supply current of each inverter pair
+contains the square of its input, so the two tones draw current at f2 - f1 (1 MHz) and at
+2 f1, f1 + f2 and 2 f2. Above the 0.4 MHz tuning loop the rail impedance was that of its
+own load, and the rail carried 6.2 mV at 1 MHz, which modulates every cell's gm into the
+IM3 products. Scratch runs of input_bias and filter_core alone at tt separated the causes:
+-47.5 dBc on a stiff rail, -47.8 dBc with 30 ohm above 5 MHz only, and -44.5 dBc with 30 ohm
+at every frequency. The low-frequency rail impedance was therefore the cause. A fast
+regulator (rail_regulator) now drives the pass gate, and the error amplifier sets its
+reference. The rail impedance at 1 MHz is 7.6 ohm at tt (loop testbench), and IM3 is
+-45.3 dBc at tt (im3 testbench).
+
+1.8 Regulator starved at low reference
+--------------------------------------
+
+With ref below the input pair's range, the fold currents of rail_regulator balanced at the
+pass gate and the rail rose to about 0.49 V, where the fb input took the tail current. The
+tuning amplifier then saw a rail that it could not move. A 1.25 uA source into the pass gate
+outweighs the output mirror while the pair is starved, so the pass device stays off until
+ref rises. It costs about 10 mV of offset, which the tuning loop takes up.
+
+1.9 Start-up of the two loops
+-----------------------------
+
+With ref held at 0 V and the amplifier's internal node x parked at VDD, x had to slew 1.1 V
+through the 4.2 pF Miller capacitor before the output stage turned on. The rail rose only
+after 2.9 us, after fast had fallen, and the core input common mode was 110 mV off at READY.
+With ref held at VDD instead, the rail went straight to 1.49 V, the amplifier wound up, and
+the rail rang down to 0.36 V and back, so the input common mode was still 5.5 mV off at READY.
+Now x parks at VSS, with a supply switch in series with the output stage so that nothing
+flows while EN is low. At enable, ref rises at the Miller slew rate with x near its working
+point. The rail settles in 2.54 us at tt, and the input common mode is 2.9 mV off at READY
+(startup testbench).
+
+1.10 Replica offset
+-------------------
+
+With mismatch, the cutoff at tt spread from 48.2 to 54.2 MHz over the four samples of the
+filter testbench (sigma 2.7 MHz), and the rail spread with it. replica_cm with four
+samples showed the replica's output against vid varying by 4.5 % at 1 sigma, from the
+trip points of its six inverters, against 0.7 % for the error amplifier. The replica cell
+is now chopped: its inputs and outputs swap together once a clock period, so its offset
+current alternates and averages out on the hold. The swap is delayed by three long
+inverters into the gap between p2 and p1 (tune_ctrl testbench). The spread at tt fell to
+49.97 to 50.77 MHz. The charge that the cell's output nodes exchange at each swap loads a
+and b by about 3 % more, and C_sc was reduced by the same amount.
+
+1.11 Pass device in triode at ss_cold
+-------------------------------------
+
+With the pass device at W 100, the gate sat at 0.19 to 0.24 V at ss_cold with only 0.24 V
+across the device, so it ran in triode and the fast loop lost its gain. IM3 was -38.1 dBc
+at ss_cold. At W 300 the gate sits near 0.55 V, the fast loop keeps 13 MHz of bandwidth,
+and IM3 at ss_cold is -44.0 dBc.
+
+1.12 Tuning amplifier headroom with the regulator
 -------------------------------------------------
 
-IM3 is -39.0 dBc at tt and -37.9 dBc at ss_cold, against a limit of -40 dBc. The core alone
-on a stiff rail gives -47.7 dBc. The supply current of each inverter pair contains the square
-of its input, so the two tones draw current at f2 - f1 (1 MHz) and at 2 f1, f1 + f2 and
-2 f2. The rail, whose impedance above the loop bandwidth is the 40 ohm of its own load,
-carries 6.2 mV at 1 MHz and 4.4 mV at 21 MHz in the im3 testbench, and this modulates every
-cell's gm into the IM3 products. The row stays in signoff/pending.
+When the error amplifier set the regulator's reference equal to the rail, its output had
+to reach 1.5 V at ss_cold under a 1.71 V supply. The PMOS output stage ran into triode,
+its first stage into the cascodes, and in one of four mismatch samples the amplifier
+railed and the rail did not reach lock. The regulator now senses 0.8 of the rail through a
+compensated poly divider, so ref stays below 1.2 V. The tuning loop gain rose by the same
+factor and the Miller capacitor went from 4.2 to 7.7 pF.
 
 2 Testbenches and flow
 ======================

@@ -6,7 +6,8 @@ module tune_ctrl (
   input  logic en,
   output logic run,
   output logic fast,
-  output logic ready
+  output logic ready,
+  output logic chop
 );
 
   localparam int FAST_CYCLES  = 48;
@@ -44,5 +45,12 @@ module tune_ctrl (
       if (count == 7'(FAST_CYCLES - 1))  fast  <= 1'b0;
       if (count == 7'(READY_CYCLES - 1)) ready <= 1'b1;
     end
+
+  //---------------------------------------------------------------- replica chopper
+  // chop swaps the replica's inputs and outputs once a clock period, on the
+  // rising edge, as phase 2 ends; each state spans one p1 and one p2
+  always_ff @(posedge clk or negedge en)
+    if (!en) chop <= 1'b0;
+    else     chop <= enabled & ~chop;
 
 endmodule

@@ -54,19 +54,23 @@ xloadr mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=16    
 
 *------------------------------------------------------------------ output stage
 * 4 x the mirror load against 4/3 x the sink diode gives 20 uA at zero systematic offset
-xdrive out    x      vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=32    l=16    ad=9.28   as=9.28   pd=64.58   ps=64.58
+xdrive out    x      drive  vdd    sky130_fd_pr__pfet_01v8_lvt  w=32    l=16    ad=9.28   as=9.28   pd=64.58   ps=64.58
+* supply switch, so x can park at vss while en is low without current
+xdsw   drive  en_b   vdd    vdd    sky130_fd_pr__pfet_01v8      w=16    l=0.15  ad=4.64   as=4.64   pd=32.58   ps=32.58
 xsinko out    nsink  vss    vss    sky130_fd_pr__nfet_01v8      w=16    l=16    ad=4.64   as=4.64   pd=32.58   ps=32.58
 
 *------------------------------------------------------------------ compensation
-* 3.3 pF puts the rail loop crossover at 0.1 to 0.3 MHz over corners
-xmiller x      out    sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 7.7 pF puts the tuning loop crossover near 0.33 MHz at every corner
+xmiller x      out    sky130_fd_pr__cap_mim_m3_1 w=62 l=62
 
 *------------------------------------------------------------------ enable
-* en low parks pbias and x at vdd and nsink and ncas at vss, so out is left to the pass device
+* en low parks pbias at vdd and x, nsink and ncas at vss. At enable, out then rises at
+* the slew rate of the Miller integrator with x already near its working point, so the
+* rail comes up behind ref without winding the amplifier up
 xinvn  en_b   en     vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
 xinvp  en_b   en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xpboff pbias  en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
-xxoff  x      en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
+xxoff  x      en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
 xnsoff nsink  en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
 xncoff ncas   en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
 

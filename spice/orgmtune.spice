@@ -4,7 +4,7 @@
 .subckt orgmtune inp inn outp outn clk en ibias ready vrail vdd vss
 
 *------------------------------------------------------------------ control
-xctrl  clk   en    run   fast  ready vdd  vss                      tune_ctrl
+xctrl  clk   en    run   fast  ready chop vdd  vss                 tune_ctrl
 xclock clk   run   p1    p1b   p2    p2b  vdd  vss                 clock_gen
 
 *------------------------------------------------------------------ signal path
@@ -12,19 +12,23 @@ xbias  inp   inn   corep coren fast  vrail vss                     input_bias
 xcore  corep coren outp  outn  vrail vrail vss                     filter_core
 
 *------------------------------------------------------------------ tuning loop
-xrep   repp  repn  refp  refn  ibias vrail vrail vdd vss           replica
+xrep   repp  repn  refp  refn  chop  ibias vrail vrail vdd vss     replica
 xsc    repp  repn  p1    p1b   p2    p2b  vdd  vss  sp   sn       sc_resistor
-xamp   sp    sn    refp  refn  gate  en   ibias vdd vss            error_amp
+* inputs crossed, so the amplifier raises ref to raise the rail
+xamp   sn    sp    refn  refp  ref   en   ibias vdd vss            error_amp
+xreg   ref   vrail gate  en    ibias vdd  vss                      rail_regulator
 xpass  gate  vrail en    vdd   vss                                 pass_device
 
 *------------------------------------------------------------------ wire loads
 * rail runs the length of the core; the rest cross the block once
 cw_vrail vrail vss 400f
 cw_gate  gate  vss 30f
+cw_ref   ref   vss 30f
 cw_sp    sp    vss 15f
 cw_sn    sn    vss 15f
 cw_refp  refp  vss 15f
 cw_refn  refn  vss 15f
 cw_fast  fast  vss 40f
 cw_run   run   vss 10f
+cw_chop  chop  vss 20f
 .ends orgmtune

@@ -4,8 +4,9 @@
 .subckt pass_device gate vrail en vdd vss
 
 *------------------------------------------------------------------ pass transistor
-* W 100 at minimum L carries 4.2 mA with 0.26 V across it at ss, -20 C, gate at 0.2 V
-xpass  vrail  gate   vdd    vdd    sky130_fd_pr__pfet_01v8      w=100   l=0.15  ad=29     as=29     pd=200.58  ps=200.58
+* W 300 keeps the gate near 0.55 V with only 0.24 V across the device at ss_cold, so
+* the fast loop keeps its gain there; W 100 ran the gate down to 0.2 V in triode
+xpass  vrail  gate   vdd    vdd    sky130_fd_pr__pfet_01v8      w=300   l=0.15  ad=87     as=87     pd=600.58  ps=600.58
 
 *------------------------------------------------------------------ rail decoupling
 * 2 x 300/10 nMOS capacitor gives about 50 pF in inversion above 0.6 V

@@ -16,11 +16,12 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *------------------------------------------------------------------ switched capacitor
-* four 2.5 pF plates make C_sc 10 pF, so R is 1250 ohm at 20 MHz
-xcsc1  x      y      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xcsc2  x      y      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xcsc3  x      y      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xcsc4  x      y      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+* four plates make C_sc 9.8 pF, so R is 1280 ohm at 20 MHz; the chopper's charge
+* exchange at a and b loads the node by about 3 percent more, which this takes back
+xcsc1  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
+xcsc2  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
+xcsc3  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
+xcsc4  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
 
 *------------------------------------------------------------------ hold across a and b
 * 12.5 pF, above C_sc, so a - b never reverses when the plates flip

@@ -6,13 +6,16 @@ ladder of Nauta inverter transconductors. The inverters run from a tuned rail (V
 master-slave loop regulates until a replica transconductor equals a switched-capacitor
 resistor clocked at 20 MHz. The integrating capacitors and the switched capacitor are both
 MIM, so the cutoff follows a capacitor ratio and the reference clock, and supply, process and
-temperature move only the rail.
+temperature move only the rail. A fast regulator inside the tuning loop keeps the rail stiff
+against the core's own supply current.
 
 ```
  INP/INN --[input_bias]--[filter_core: gm_cell x8, C1 C2 C3]-- OUTP/OUTN
              ^ fast            | VRAIL
  VDD --[pass_device]---------- VRAIL ------------------------------+
-          ^ gate                                                   |
+          ^ gate                 | fb                              |
+     [rail_regulator] <----------+                                 |
+          ^ ref                                                    |
      [error_amp] <-- plate sample sp/sn, refp/refn -- [replica: gm_cell at the trip point]
           ^ IBIAS 10 uA                                  | outp, outn
  CLK --[clock_gen]-- p1, p2 ---------------------> [sc_resistor, ping-pong plate sampler]
