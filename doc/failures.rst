@@ -154,3 +154,20 @@ benches/orgmtune_ac.spice.
 A 5.8 us whole-circuit transient at a 0.1 ns maximum step took 6.9 minutes on one core. With
 1 us windows (4.7 us records), a 0.2 ns maximum step and KLU, one run takes about 5 minutes.
 The clock edges, not the maximum step, set most of the time points.
+
+2.5 Synthesised netlist at every corner
+---------------------------------------
+
+With the synthesised netlist given under the netlist key, a `signoff run` over all three
+corners looked for spice/tune_ctrl.spice at ss_cold and ff_hot and every whole-circuit
+testbench stopped there, while a run at one corner found it. The cell now gives
+build/tune_ctrl.spice under the schematic key, which every corner reads.
+
+2.6 False operating point of the tap string
+-------------------------------------------
+
+In one ff_hot mismatch sample of the psr testbench the initial solution put the replica's
+string centre at -1.1 V and one cell input at 3.8 V, and the transient then stalled on
+time steps of 1e-22 s until the run stopped. The string was res_xhigh_po, which is known
+to give such solutions in ngspice. It is now res_high_po of the same 7.5 kohm a half, and
+the same sample starts from a correct operating point.

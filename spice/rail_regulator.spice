@@ -15,8 +15,8 @@ xntsw  tail   en     tail_d vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  
 *------------------------------------------------------------------ pMOS bias
 * lvt throughout, because regular pFETs need 1.3 V of source-gate voltage at ss_cold
 * and leave the fold sources in triode under 1.71 V
-* the cascode diode runs 32 times denser than the cascodes, so the fold
-* sources keep about 0.2 V across them
+* the cascode diode runs 32 times denser than the cascodes, so the cascode gate
+* sits near 0.4 V at ss_cold, well below the fold nodes
 xpbias pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16   as=1.16   pd=8.58    ps=8.58
 xpcd   pcas   pcas   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=4     ad=0.15   as=0.15   pd=1.58    ps=1.58
 

@@ -42,9 +42,10 @@ xnd    mid    mid    vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.35 ad
 xpd    mid    mid    vrail  vrail  sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *------------------------------------------------------------------ tap string
-* 7.5 kohm a half at 10 uA gives Vt +/- 75 mV
-xrtop  refp   mid    vss    sky130_fd_pr__res_xhigh_po   w=1    l=3.52
-xrbot  mid    refn   vss    sky130_fd_pr__res_xhigh_po   w=1    l=3.52
+* 7.5 kohm a half at 10 uA gives Vt +/- 75 mV; high_po, because the xhigh_po
+* string gave a false operating point (mid at -1.1 V) in one ff_hot mismatch sample
+xrtop  refp   mid    vss    sky130_fd_pr__res_high_po    w=1    l=22
+xrbot  mid    refn   vss    sky130_fd_pr__res_high_po    w=1    l=22
 
 *------------------------------------------------------------------ string currents
 * L 2 matches the amplifier's 10 uA diode (W 4 L 2) and keeps the two mirrors close
