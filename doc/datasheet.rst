@@ -107,7 +107,7 @@ filter            whole circuit, nine tones from 5 to 103 MHz       cutoff_mhz, 
 im3               whole circuit, 10 and 11 MHz, 150 mVpp each       im3_dbc                     5.0
 psr               whole circuit, 20 mV at 1 MHz on VDD              psr_db                      5.0
 startup           whole circuit from VRAIL = 0                      settle_us, power_mw         5.0
-startup_offset    startup with 50 mV of amplifier offset against    settle_us                   4.0
+startup_offset    startup with 50 mV of amplifier offset against    settle_us                   5.0
                   starting
 noise             whole circuit with sc_equiv, .noise               noise_uvrms (estimate)      0.2
 loop              whole circuit with sc_equiv, injection at ref     pm_deg, pm_fast_deg,        0.2

@@ -67,8 +67,8 @@ IM3 products. Scratch runs of input_bias and filter_core alone at tt separated t
 -47.5 dBc on a stiff rail, -47.8 dBc with 30 ohm above 5 MHz only, and -44.5 dBc with 30 ohm
 at every frequency. The low-frequency rail impedance was therefore the cause. A fast
 regulator (rail_regulator) now drives the pass gate, and the error amplifier sets its
-reference. The rail impedance at 1 MHz is 7.6 ohm at tt (loop testbench), and IM3 is
--45.3 dBc at tt (im3 testbench).
+reference. The rail impedance at 1 MHz is 6.2 ohm at tt (loop testbench), and IM3 is
+-47.8 dBc at tt, -47.4 dBc at ss_cold and -51.2 dBc at ff_hot (im3 testbench).
 
 1.8 Regulator starved at low reference
 --------------------------------------
@@ -99,11 +99,11 @@ With mismatch, the cutoff at tt spread from 48.2 to 54.2 MHz over the four sampl
 filter testbench (sigma 2.7 MHz), and the rail spread with it. replica_cm with four
 samples showed the replica's output against vid varying by 4.5 % at 1 sigma, from the
 trip points of its six inverters, against 0.7 % for the error amplifier. The replica cell
-is now chopped: its inputs and outputs swap together once a clock period, so its offset
+is now chopped. Its inputs and outputs swap together once a clock period, so its offset
 current alternates and averages out on the hold. The swap is delayed by three long
-inverters into the gap between p2 and p1 (tune_ctrl testbench). The spread at tt fell to
-49.97 to 50.77 MHz. The charge that the cell's output nodes exchange at each swap loads a
-and b by about 3 % more, and C_sc was reduced by the same amount.
+inverters into the gap between p2 and p1 (tune_ctrl testbench). In the next filter run at
+tt the spread was 49.97 to 50.77 MHz. The charge that the cell's output nodes exchange at
+each swap loads a and b by about 3 % more, and C_sc was reduced by the same amount.
 
 1.11 Pass device in triode at ss_cold
 -------------------------------------
@@ -111,7 +111,7 @@ and b by about 3 % more, and C_sc was reduced by the same amount.
 With the pass device at W 100, the gate sat at 0.19 to 0.24 V at ss_cold with only 0.24 V
 across the device, so it ran in triode and the fast loop lost its gain. IM3 was -38.1 dBc
 at ss_cold. At W 300 the gate sits near 0.55 V, the fast loop keeps 13 MHz of bandwidth,
-and IM3 at ss_cold is -44.0 dBc.
+and the next im3 run at ss_cold gave -44.0 dBc.
 
 1.12 Tuning amplifier headroom with the regulator
 -------------------------------------------------

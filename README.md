@@ -25,23 +25,24 @@ against the core's own supply current.
 ## Results
 
 The table gives the figures of the whole circuit, from the schematic with estimated wire
-loads, each from one `signoff sim signoff/orgmtune.toml BENCH --corner CORNER` run of the
-testbench named in the first column. Mismatch figures are the worst of the four fixed-seed
-samples. The noise is an estimate from .noise with sc_equiv in place of the switched
-capacitor.
+loads, all from one `signoff run signoff/orgmtune.toml` of the CI, by the testbench named in
+the first column. Mismatch figures are the worst of the four fixed-seed samples. The noise
+is an estimate from .noise with sc_equiv in place of the switched capacitor.
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Cutoff, MHz (filter) | 50.71 | 52.33 | 49.56 | 46.5 to 53.5 |
-| Cutoff with mismatch, MHz (filter, 4 samples) | 46.80 to 53.27 | | | 46.5 to 53.5 |
-| Attenuation at 100 MHz, dB (filter) | 16.90 | 16.90 | 15.89 | at least 15 |
-| IM3, dBc (im3) | -39.0 | -37.9 | -43.3 | at most -40 |
-| Supply rejection at 1 MHz, dB, worst sample (psr) | 32.6 | 30.2 | PSR_FF | at least 30 |
-| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 77.1 | 68.8 | 84.9 | at most 300 |
-| Rail settling to 1 %, us (startup) | 2.35 | 1.58 | 2.47 | at most 5 |
-| Power, mW (startup) | 6.17 | | | at most 6.5 at tt |
-| Loop phase margin, deg (loop) | 51.0 | 75.5 | 55.2 | at least 45 |
-| Tuned rail, V (startup) | 1.272 | 1.473 | 1.081 | |
+| Cutoff, MHz (filter) | 50.65 | 52.51 | 49.37 | 46.5 to 53.5 |
+| Cutoff with mismatch, MHz (filter, 4 samples) | 49.14 to 52.22 | | | 46.5 to 53.5 |
+| Attenuation at 100 MHz, dB (filter) | 17.08 | 16.98 | 16.03 | at least 15 |
+| IM3, dBc (im3) | -47.8 | -47.4 | -51.2 | at most -40 |
+| Supply rejection at 1 MHz, dB, worst sample (psr) | 35.4 | 33.7 | 40.9 | at least 30 |
+| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 77.8 | 69.4 | 84.5 | at most 300 |
+| Rail settling to 1 %, us (startup) | 2.76 | 2.98 | 1.87 | at most 5 |
+| Power, mW (startup) | 6.14 | | | at most 6.5 at tt |
+| Tuning loop phase margin, deg (loop) | 54.9 | 53.7 | 58.6 | at least 45 |
+| Fast rail loop phase margin, deg (loop) | 72.4 | 75.1 | 74.7 | at least 45 (own row) |
+| Rail impedance at 1 MHz, ohm (loop) | 6.2 | 6.5 | 7.1 | at most 15 (own row) |
+| Tuned rail, V (startup) | 1.270 | 1.471 | 1.078 | |
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`
 with their best figure. The datasheet is `doc/datasheet.rst`.
