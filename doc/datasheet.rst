@@ -10,16 +10,18 @@ cutoff, for the I or Q baseband of a wideband receiver on SKY130. The signal pat
 leapfrog ladder of eight Nauta inverter transconductors (gm_cell) with MIM integrating
 capacitors. The inverters run from a tuned rail, VRAIL, which a PMOS pass device supplies
 from VDD. A fast regulator (rail_regulator) drives the pass gate and holds VRAIL at its
-reference with about 13 MHz of loop bandwidth, so the rail stays stiff against the core's own
-supply current. An error amplifier moves that reference until a replica gm_cell, driven by
-150 mV around its own trip point, develops across a 20 MHz flip switched capacitor exactly
-the same 150 mV. This sets g = 2/R = 8 f C_sc, so the cutoff follows the ratio of C_sc to the
-integrating capacitors and the clock frequency.
+reference with 12.6 to 14.5 MHz of loop bandwidth (loop testbench, schematic, CI run), so
+the rail stays stiff against the core's own supply current. An error amplifier moves that
+reference until a replica gm_cell, driven by 150 mV around its own trip point, develops
+across a 20 MHz flip switched capacitor exactly the same 150 mV. This sets g = 2/R = 8 f
+C_sc, so the cutoff follows the ratio of C_sc to the integrating capacitors and the clock
+frequency.
 
-The replica cell is chopped at 10 MHz, so its offset, about 4.5 % of vid at 1 sigma, does
-not reach the rail. The loop compares the voltage across C_sc's own plates at the end of each phase, taken by a
-ping-pong sampler inside the flip switches. Charge balance makes that voltage exactly
-I/(4 f C_sc), whatever the hold capacitance, the gap and the switch resistance.
+The replica cell is chopped at 10 MHz, so its offset, 4.5 % of vid at 1 sigma (replica_cm
+testbench with four mismatch samples at tt, schematic), does not reach the rail. The loop
+compares the voltage across C_sc's own plates at the end of each phase, taken by a ping-
+pong sampler inside the flip switches. Charge balance makes that voltage exactly I/(4 f
+C_sc), whatever the hold capacitance, the gap and the switch resistance.
 
 2 Ports
 =======
