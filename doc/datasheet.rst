@@ -19,8 +19,8 @@ frequency.
 
 The replica cell is chopped at 10 MHz, so its offset, 4.5 % of vid at 1 sigma (replica_cm
 testbench with four mismatch samples at tt, schematic), does not reach the rail. The loop
-compares the voltage across C_sc's own plates at the end of each phase, taken by a ping-
-pong sampler inside the flip switches. Charge balance makes that voltage exactly I/(4 f
+compares the voltage across C_sc's own plates at the end of each phase, taken by a
+ping-pong sampler inside the flip switches. Charge balance makes that voltage exactly I/(4 f
 C_sc), whatever the hold capacitance, the gap and the switch resistance.
 
 2 Ports
