@@ -2,10 +2,11 @@
 # Makefile  orgmtune build, main run and tests
 #------------------------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist main test signoff pending clean
+.PHONY: all deps netlist layout layout-picture main test signoff pending clean
 
 all: netlist
 
@@ -22,6 +23,16 @@ build/tune_ctrl.spice: build/tune_ctrl.json synth/netlist_spice.py
 	$(PYTHON) synth/netlist_spice.py $< tune_ctrl $@
 
 netlist: build/tune_ctrl.spice
+
+#---------------------------------------------------------------- core layout
+# PYTHON_EXE is the interpreter that carries the klayout module
+build/layout/filter_core.gds: layout/filter_core.py
+	$(PYTHON_EXE) layout/filter_core.py $@
+
+layout: build/layout/filter_core.gds
+
+layout-picture: layout/filter_core.py
+	$(PYTHON_EXE) layout/filter_core.py build/layout/filter_core.gds doc/filter_core_layout.png
 
 #---------------------------------------------------------------- main run
 # whole circuit at tt: cutoff and attenuation of the filter testbench

@@ -26,29 +26,52 @@ xc23   n2p    n2n    outp   outn   vrail  vq     vss    gm_cell
 xterm3 outn   outp   outp   outn   vrail  vq     vss    gm_cell
 
 *------------------------------------------------------------------ integrating capacitors
-* ladder values 1, 2, 1 times gm/wc (5.09, 10.19, 5.09 pF a side); each floating MIM
-* holds half of that less the node parasitics, so a side sees the whole value
-* node 1: 5.09 pF less 0.42 pF of four cell outputs, two cell inputs and wire
-xcm1a  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.04
-xcm1b  n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=24   l=24.04
-* node 2: 10.19 pF less 0.28 pF of two cell outputs, two cell inputs and wire
-xcm2a  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
-xcm2b  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
-xcm2c  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
-xcm2d  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=24   l=25.51
-* node 3: 5.09 pF less 0.52 pF of two cell outputs, two cell inputs, wire and the 250 fF output load
-xcm3a  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=23.52
-xcm3b  outp   outn   sky130_fd_pr__cap_mim_m3_1  w=24   l=23.52
-
-*------------------------------------------------------------------ wire load
-* 100 to 200 um of metal a net, node 2 the longest
-cw_inp  inp    vss    15f
-cw_inn  inn    vss    15f
-cw_n1p  n1p    vss    20f
-cw_n1n  n1n    vss    20f
-cw_n2p  n2p    vss    30f
-cw_n2n  n2n    vss    30f
-cw_outp outp   vss    20f
-cw_outn outn   vss    20f
-cw_rail vrail  vss    50f
+* ladder values 1, 2, 1 times gm/wc (5.09, 10.19, 5.09 pF a side), each a floating array of
+* one 10.6 um unit MIM (the unit of C_sc), less the node parasitics that extraction finds
+* half the units of a node have the p net on the top plate and half the n net, as drawn
+* node 1: ten units
+xc1p1   n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1p2   n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1p3   n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1p4   n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1p5   n1p    n1n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1n1   n1n    n1p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1n2   n1n    n1p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1n3   n1n    n1p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1n4   n1n    n1p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc1n5   n1n    n1p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+* node 2: twenty-two units
+xc2p1   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p2   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p3   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p4   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p5   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p6   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p7   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p8   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p9   n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p10  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2p11  n2p    n2n    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n1   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n2   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n3   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n4   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n5   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n6   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n7   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n8   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n9   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n10  n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc2n11  n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+* node 3: ten units; the 250 fF output load of the next stage adds to this node
+xc3p1   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3p2   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3p3   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3p4   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3p5   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3n1   outn   outp   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3n2   outn   outp   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3n3   outn   outp   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3n4   outn   outp   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
+xc3n5   outn   outp   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
 .ends filter_core

@@ -6,21 +6,105 @@
 *------------------------------------------------------------------ input inverters
 * 12/12 at L 0.35 gives 1.6 mS at 81 uA with VRAIL 1.25 V at tt, 1.41 V at ss_cold, 1.11 V at ff_hot
 * equal widths put the lvt trip point near VRAIL/2
-xn1    outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp1    outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xn2    outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp2    outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* eight fingers of 1.5 um as drawn, so the replica and the core fall in the same model bins
+* ad and as are half of a shared 0.45 um diffusion column
+xn1_1  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_2  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_3  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_4  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_5  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_6  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_7  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn1_8  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_1  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_2  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_3  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_4  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_5  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_6  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_7  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp1_8  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_1  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_2  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_3  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_4  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_5  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_6  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_7  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xn2_8  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_1  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_3  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_4  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_5  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_6  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_7  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+xp2_8  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
 
 *------------------------------------------------------------------ output conductance
 * diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 6.4/5.6 rather than equal:
 * the extra cross-coupled gm cancels most of the output conductance (Ao 21.6 dB when equal,
 * 40 dB at tt with this ratio) until a separate Q rail exists
-xn3    outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xp3    outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xn4    outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xp4    outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xn5    outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xp5    outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78
-xn6    outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xp6    outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* fingers of 0.8 um, eight for inv3 and inv6 and seven for inv4 and inv5, so a new ratio
+* moves one finger (0.8 um) between the pairs
+xn3_1  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_2  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_3  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_4  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_5  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_6  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_7  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn3_8  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_1  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_2  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_3  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_4  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_5  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_6  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_7  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp3_8  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_1  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_2  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_3  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_4  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_5  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_6  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_7  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn6_8  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_1  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_2  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_3  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_4  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_5  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_6  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_7  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp6_8  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_1  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_2  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_3  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_4  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_5  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_6  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn4_7  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_1  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_2  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_3  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_4  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_5  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_6  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp4_7  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_1  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_2  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_3  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_4  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_5  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_6  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xn5_7  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_1  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_2  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_3  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_4  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_5  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_6  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+xp5_7  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
 .ends gm_cell
