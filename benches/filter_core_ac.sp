@@ -1,5 +1,4 @@
 * filter_core testbench: passband gain, cutoff and 100 MHz attenuation through input_bias
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.spice
 .include ../spice/input_bias.spice
 .include ../spice/filter_core.spice

@@ -60,7 +60,7 @@ TAP_N          = (ROW_P + W_MAX + STRAP_OFFSET + STRAP + 300, 470)
 RAIL_TOP       = (TAP_N[0] - 90, 800)
 RAIL_BOTTOM    = (0, 800)
 TAP_P          = (165, 470)
-CELL_PITCH     = 10200
+CELL_PITCH     = 10400
 
 #================================================================== floor plan
 SUPPLY_BUSES   = {"vrail": -9000, "vq": -7000, "vss": -5000}
@@ -213,14 +213,24 @@ def strip(cell, x0, width, count, drains, gates):
     return x0, x1
 
 
-def tap_row(cell, kind, x0, x1, y0, height):
+def tap_row(cell, kind, x0, x1, y0, height, contacts=True):
     rect(cell, "tap", x0, y0, x1, y0 + height)
     rect(cell, "li", x0, y0, x1, y0 + height)
     implant = "nsdm" if kind == "n" else "psdm"
     rect(cell, implant, x0 - 125, y0 - 125, x1 + 125, y0 + height + 125)
     for x in spread(x0 + 120, x1 - 120, CONTACT, 230):
         square(cell, "licon", x, y0 + height // 2, CONTACT)
-        square(cell, "mcon", x, y0 + height // 2, CONTACT)
+        if contacts:
+            square(cell, "mcon", x, y0 + height // 2, CONTACT)
+
+
+def tap_column(cell, x0, y0, y1):
+    width = TAP_P[1]
+    rect(cell, "tap", x0, y0, x0 + width, y1)
+    rect(cell, "li", x0, y0, x0 + width, y1)
+    rect(cell, "psdm", x0 - 125, y0 - 125, x0 + width + 125, y1 + 125)
+    for y in spread(y0 + 700, y1 - 700, CONTACT, 230):
+        square(cell, "licon", x0 + width // 2, y, CONTACT)
 
 
 #================================================================== transconductor cell
@@ -234,11 +244,11 @@ def gm_cell():
             (W_LOAD, DIODE_FINGERS, {"a": "outp", "b": "outn"}, {"a": "outp", "b": "outn"})):
         extents.append(strip(cell, x, width, count, drains, gates))
         x = extents[-1][1] + STRIP_GAP
-    left, right = extents[0][0] - 1200, extents[-1][1] + 1200
+    left, right = extents[0][0] - 1300, extents[-1][1] + 1300
 
     # implants and threshold
     rect(cell, "nsdm", left + 600, ROW_N - 125, right - 600, ROW_N + W_MAX + 125)
-    rect(cell, "psdm", left + 600, ROW_P - 125, right - 600, ROW_P + W_MAX + 125)
+    rect(cell, "psdm", left + 470, ROW_P - 125, right - 470, ROW_P + W_MAX + 125)
     rect(cell, "lvtn", left + 600, ROW_N - 180, right - 600, ROW_P + W_MAX + 180)
 
     # wells split by body: inv1 and inv2 on vrail, inv3 to inv6 on vq
@@ -249,8 +259,12 @@ def gm_cell():
         tap_row(cell, "n", x0 + 200, x1 - 200, *TAP_N)
         rect(cell, "met1", x0 + 200, RAIL_TOP[0], x1 - 200, RAIL_TOP[0] + RAIL_TOP[1])
 
-    # substrate tap under the vss rail
-    tap_row(cell, "p", left + 600, right - 600, *TAP_P)
+    # substrate guard ring, contacted to the vss rail along its bottom side
+    ring_top = TAP_N[0] + TAP_N[1] + 400
+    tap_row(cell, "p", left, right, *TAP_P)
+    tap_row(cell, "p", left, right, ring_top, TAP_P[1], contacts=False)
+    for x in (left, right - TAP_P[1]):
+        tap_column(cell, x, TAP_P[0], ring_top + TAP_P[1])
     rect(cell, "met1", left, RAIL_BOTTOM[0], right, RAIL_BOTTOM[0] + RAIL_BOTTOM[1])
 
     # output and input tracks across the cell

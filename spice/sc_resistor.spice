@@ -16,12 +16,55 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *------------------------------------------------------------------ switched capacitor
-* four plates make C_sc 9.8 pF, so R is 1280 ohm at 20 MHz; the chopper's charge
-* exchange at a and b loads the node by about 3 percent more, which this takes back
-xcsc1  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
-xcsc2  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
-xcsc3  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
-xcsc4  x      y      sky130_fd_pr__cap_mim_m3_1   w=34.87 l=34.87
+* 46 units of the core's 10.6 um MIM make C_sc 10.6 pF, so R is 1180 ohm at 20 MHz. The count
+* carries the chopper's charge exchange at a and b (about 3 percent) and the wiring that
+* extraction finds on the core nodes (about 8 percent), and moves the cutoff 2.2 percent a unit.
+xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc2   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc3   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc4   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc5   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc6   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc7   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc8   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc9   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc10  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc11  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc12  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc13  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc14  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc15  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc16  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc17  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc18  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc19  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc20  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc21  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc22  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc23  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc24  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc25  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc26  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc27  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc28  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc29  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc30  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc31  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc32  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc33  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc34  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc35  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc36  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc37  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc38  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc39  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc40  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc41  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc42  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc43  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc44  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc45  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc46  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 *------------------------------------------------------------------ hold across a and b
 * 12.5 pF, above C_sc, so a - b never reverses when the plates flip
