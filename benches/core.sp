@@ -30,10 +30,10 @@ save v(vrail) v(ready) v(o2p) v(o2n) v(in2p) v(in2n)
 option klu
 
 *------------------------------------------------------------------ lock
-tran 1n 3.3u 0 1n
-meas tran vrail_lock_v avg v(vrail) from=3.0u to=3.3u
-meas tran vrail_early_v avg v(vrail) from=2.7u to=3.0u
-meas tran ready_v find v(ready) at=3.29u
+tran 1n 4u 0 1n
+meas tran vrail_lock_v avg v(vrail) from=3.5u to=4u
+meas tran vrail_early_v avg v(vrail) from=3u to=3.5u
+meas tran ready_v find v(ready) at=3.99u
 let lock_drift_pct = 100*(vrail_lock_v-vrail_early_v)/vrail_lock_v
 print vrail_lock_v lock_drift_pct ready_v
 
