@@ -32,9 +32,10 @@ option klu
 *------------------------------------------------------------------ lock
 tran 1n 4u 0 1n
 meas tran vrail_lock_v avg v(vrail) from=3.5u to=4u
-meas tran vrail_early_v avg v(vrail) from=3u to=3.5u
+meas tran vrail_first_v avg v(vrail) from=3.5u to=3.75u
+meas tran vrail_last_v avg v(vrail) from=3.75u to=4u
 meas tran ready_v find v(ready) at=3.99u
-let lock_drift_pct = 100*(vrail_lock_v-vrail_early_v)/vrail_lock_v
+let lock_drift_pct = 100*(vrail_last_v-vrail_first_v)/vrail_lock_v
 print vrail_lock_v lock_drift_pct ready_v
 
 *------------------------------------------------------------------ response on the locked rail
