@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-#================================================================== sizes
+#------------------------------------------------------------------ sizes
 # Every length is in integer nanometres on the 5 nm grid.
 L_GATE         = 350
 
@@ -24,7 +24,7 @@ C1_UNITS       = 10
 C2_UNITS       = 22
 C3_UNITS       = 10
 
-#================================================================== layers
+#------------------------------------------------------------------ layers
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
@@ -33,7 +33,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
 
-#================================================================== rules
+#------------------------------------------------------------------ rules
 CONTACT        = 170
 DIFF_ENCLOSURE = 140
 GATE_SPACE     = 140
@@ -49,7 +49,7 @@ VIA2           = 200
 VIA3           = 200
 PAD2           = 400
 
-#================================================================== cell rows
+#------------------------------------------------------------------ cell rows
 ROW_N          = 1700
 ROW_MIDDLE     = 2600
 W_MAX          = max(W_INPUT, W_LOAD)
@@ -62,10 +62,12 @@ RAIL_BOTTOM    = (0, 800)
 TAP_P          = (165, 470)
 CELL_PITCH     = 10400
 
-#================================================================== floor plan
+#------------------------------------------------------------------ floor plan
+STRIPS_LENGTH  = sum(2 * count * PITCH + COLUMN for count in (INPUT_FINGERS, CROSS_FINGERS, DIODE_FINGERS))
+CELL_RIGHT     = STRIPS_LENGTH + 2 * STRIP_GAP + 1300
 SUPPLY_BUSES   = {"vrail": -9000, "vq": -7000, "vss": -5000}
 NODE_BUSES     = ["inp", "inn", "n1p", "n1n", "n2p", "n2n", "outp", "outn"]
-BUS_X0         = 48000
+BUS_X0         = CELL_RIGHT + 3750
 BUS_PITCH      = 2400
 BUS_WIDTH      = 1200
 ARRAY_X0       = BUS_X0 + len(NODE_BUSES) * BUS_PITCH + 8000
@@ -88,7 +90,7 @@ ARRAYS = [("c1", C1_UNITS, "n1p", "n1n"), ("c2", C2_UNITS, "n2p", "n2n"),
           ("c3", C3_UNITS, "outp", "outn")]
 
 
-#================================================================== drawing helpers
+#------------------------------------------------------------------ drawing helpers
 def rect(cell, layer, x0, y0, x1, y1):
     for value in (x0, y0, x1, y1):
         if value % 5:
@@ -135,7 +137,7 @@ def poly_contact(cell, x, y):
     rect(cell, "met1", x - WIRE // 2, y - 205, x + WIRE // 2, y + 205)
 
 
-#================================================================== transistor strips
+#------------------------------------------------------------------ transistor strips
 def interdigitate(count):
     """Finger order of a matched pair (a, b) and the net of every diffusion column."""
     if count % 2 == 0:
@@ -233,7 +235,7 @@ def tap_column(cell, x0, y0, y1):
         square(cell, "licon", x0 + width // 2, y, CONTACT)
 
 
-#================================================================== transconductor cell
+#------------------------------------------------------------------ transconductor cell
 def gm_cell():
     cell = LAYOUT.create_cell("gm_cell")
     x = 0
@@ -273,7 +275,7 @@ def gm_cell():
     return cell, left, right, wells
 
 
-#================================================================== capacitor arrays
+#------------------------------------------------------------------ capacitor arrays
 def mim_unit(cell, x, y, top_tab):
     """One cap_mim_m3_1 on the plate below; a tab (dx, dy) shorts a dummy to that plate."""
     rect(cell, "capm", x, y, x + MIM_SIDE, y + MIM_SIDE)
@@ -338,7 +340,7 @@ def capacitor_array(cell, x0, y0, units, top_net, bottom_net, lanes):
     return ys[3] + MIM_SIDE + PLATE_EDGE
 
 
-#================================================================== top level
+#------------------------------------------------------------------ top level
 def filter_core(path):
     top = LAYOUT.create_cell("filter_core")
     unit, left, right, wells = gm_cell()
@@ -367,7 +369,7 @@ def filter_core(path):
         via1(top, SUPPLY_BUSES["vss"], ground)
         via2(top, SUPPLY_BUSES["vss"], ground)
 
-    # capacitor arrays, top to bottom
+    # capacitor arrays, C3 at the bottom
     lanes = {}
     y = 0
     for name, units, top_net, bottom_net in reversed(ARRAYS):
@@ -386,8 +388,8 @@ def filter_core(path):
     return top
 
 
+# doc/filter_core_layout.png is made here (make layout-picture)
 def snapshot(gds, png):
-    """Picture of the layout, drawn by KLayout's own LayoutView."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, True)
