@@ -12,8 +12,8 @@ L_GATE         = 350
 
 # input inverters (inv1, inv2) and output-conductance inverters (inv3 to inv6).
 # A new cross-coupled to diode ratio is a new pair of finger counts in 0.8 um steps.
-W_INPUT        = 1500
-INPUT_FINGERS  = 8
+W_INPUT        = 6000
+INPUT_FINGERS  = 2
 W_LOAD         = 800
 CROSS_FINGERS  = 8
 DIODE_FINGERS  = 7
@@ -60,7 +60,7 @@ TAP_N          = (ROW_P + W_MAX + STRAP_OFFSET + STRAP + 300, 470)
 RAIL_TOP       = (TAP_N[0] - 90, 800)
 RAIL_BOTTOM    = (0, 800)
 TAP_P          = (165, 470)
-CELL_PITCH     = 10400
+CELL_PITCH     = TAP_N[0] + TAP_N[1] + 400 + TAP_P[1] + 770
 
 #------------------------------------------------------------------ floor plan
 STRIPS_LENGTH  = sum(2 * count * PITCH + COLUMN for count in (INPUT_FINGERS, CROSS_FINGERS, DIODE_FINGERS))
@@ -140,7 +140,7 @@ def poly_contact(cell, x, y):
 #------------------------------------------------------------------ transistor strips
 def interdigitate(count):
     """Finger order of a matched pair (a, b) and the net of every diffusion column."""
-    if count % 2 == 0:
+    if count % 4 == 0:
         pairs = []
         for i in range(count // 2):
             pairs += ["a", "b"] if i % 2 == 0 else ["b", "a"]
@@ -148,13 +148,16 @@ def interdigitate(count):
         for device in pairs:
             columns += [device, "s"]
         fingers = [device for device in pairs for _ in (0, 1)]
-    else:
-        pairs = ["b" if i % 2 == 0 else "a" for i in range(count - 1)]
-        columns = ["a", "s"]
-        for device in pairs:
-            columns += [device, "s"]
-        columns += ["b"]
-        fingers = ["a"] + [device for device in pairs for _ in (0, 1)] + ["b"]
+        return fingers, columns
+
+    # other counts: single fingers at both ends, pairs between them
+    ends = ("a", "b") if count % 2 else ("a", "a")
+    pairs = ["b" if i % 2 == 0 else "a" for i in range(count - 1)]
+    columns = [ends[0]]
+    for device in pairs:
+        columns += ["s", device]
+    columns += ["s", ends[1]]
+    fingers = [ends[0]] + [device for device in pairs for _ in (0, 1)] + [ends[1]]
     return fingers, columns
 
 

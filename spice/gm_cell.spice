@@ -6,40 +6,17 @@
 *------------------------------------------------------------------ input inverters
 * 12/12 at L 0.35 gives 1.6 mS at 81 uA with VRAIL 1.25 V at tt, 1.41 V at ss_cold, 1.11 V at ff_hot
 * equal widths put the lvt trip point near VRAIL/2
-* eight fingers of 1.5 um as drawn, so the replica and the core fall in the same model bins
-* ad and as are half of a shared 0.45 um diffusion column
-xn1_1  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_2  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_3  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_4  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_5  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_6  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_7  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn1_8  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_1  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_2  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_3  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_4  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_5  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_6  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_7  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp1_8  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_1  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_2  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_3  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_4  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_5  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_6  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_7  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xn2_8  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_1  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_3  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_4  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_5  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_6  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_7  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
-xp2_8  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35 ad=0.3375 as=0.3375 pd=1.95 ps=1.95
+* two fingers of 6 um as drawn (inv1 at both ends of the strip, inv2 inside), so the replica
+* and the core fall in the same model bins. Fingers of 1.5 um lost 19 percent of gm at ss_cold
+* and took the locked rail to 1.56 V.
+xn1_1  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.35 ad=2.7    as=1.35   pd=6.9  ps=6.45
+xn1_2  outn  inp   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.35 ad=2.7    as=1.35   pd=6.9  ps=6.45
+xp1_1  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=2.7    as=1.35   pd=6.9  ps=6.45
+xp1_2  outn  inp   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=2.7    as=1.35   pd=6.9  ps=6.45
+xn2_1  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.35 ad=1.35   as=1.35   pd=6.45 ps=6.45
+xn2_2  outp  inn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.35 ad=1.35   as=1.35   pd=6.45 ps=6.45
+xp2_1  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.35   as=1.35   pd=6.45 ps=6.45
+xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.35   as=1.35   pd=6.45 ps=6.45
 
 *------------------------------------------------------------------ output conductance
 * diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 6.4/5.6 rather than equal:
