@@ -10,13 +10,15 @@ import klayout.db as db
 # Every length is in integer nanometres on the 5 nm grid.
 L_GATE         = 350
 
-# input inverters (inv1, inv2) and output-conductance inverters (inv3 to inv6).
-# A new cross-coupled to diode ratio is a new pair of finger counts in 0.8 um steps.
+# finger width and fingers a device: input inverters (inv1, inv2), cross-coupled pair
+# (inv3, inv6) and diodes (inv4, inv5). A new cross-coupled to diode ratio is a new pair
+# of widths W_CROSS and W_DIODE here and in gm_cell.spice.
 W_INPUT        = 6000
 INPUT_FINGERS  = 2
-W_LOAD         = 800
-CROSS_FINGERS  = 8
-DIODE_FINGERS  = 7
+W_CROSS        = 3200
+CROSS_FINGERS  = 2
+W_DIODE        = 2800
+DIODE_FINGERS  = 2
 
 # unit cap_mim_m3_1 and the units of each floating capacitor, half with either node on top
 MIM_SIDE       = 10600
@@ -52,7 +54,7 @@ PAD2           = 400
 #------------------------------------------------------------------ cell rows
 ROW_N          = 1700
 ROW_MIDDLE     = 2600
-W_MAX          = max(W_INPUT, W_LOAD)
+W_MAX          = max(W_INPUT, W_CROSS, W_DIODE)
 ROW_P          = ROW_N + W_MAX + ROW_MIDDLE
 TRACKS         = {"inn": ROW_N + W_MAX + 450, "outn": ROW_N + W_MAX + 1050,
                   "outp": ROW_N + W_MAX + 1650, "inp": ROW_N + W_MAX + 2250}
@@ -245,8 +247,8 @@ def gm_cell():
     extents = []
     for width, count, drains, gates in (
             (W_INPUT, INPUT_FINGERS, {"a": "outn", "b": "outp"}, {"a": "inp", "b": "inn"}),
-            (W_LOAD, CROSS_FINGERS, {"a": "outp", "b": "outn"}, {"a": "outn", "b": "outp"}),
-            (W_LOAD, DIODE_FINGERS, {"a": "outp", "b": "outn"}, {"a": "outp", "b": "outn"})):
+            (W_CROSS, CROSS_FINGERS, {"a": "outp", "b": "outn"}, {"a": "outn", "b": "outp"}),
+            (W_DIODE, DIODE_FINGERS, {"a": "outp", "b": "outn"}, {"a": "outp", "b": "outn"})):
         extents.append(strip(cell, x, width, count, drains, gates))
         x = extents[-1][1] + STRIP_GAP
     left, right = extents[0][0] - 1300, extents[-1][1] + 1300

@@ -22,66 +22,22 @@ xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.3
 * diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 6.4/5.6 rather than equal:
 * the extra cross-coupled gm cancels most of the output conductance (Ao 21.6 dB when equal,
 * 40 dB at tt with this ratio) until a separate Q rail exists
-* fingers of 0.8 um, eight for inv3 and inv6 and seven for inv4 and inv5, so a new ratio
-* moves one finger (0.8 um) between the pairs
-xn3_1  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_2  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_3  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_4  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_5  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_6  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_7  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn3_8  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_1  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_2  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_3  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_4  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_5  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_6  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_7  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp3_8  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_1  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_2  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_3  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_4  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_5  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_6  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_7  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn6_8  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_1  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_2  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_3  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_4  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_5  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_6  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_7  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp6_8  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_1  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_2  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_3  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_4  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_5  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_6  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn4_7  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_1  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_2  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_3  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_4  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_5  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_6  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp4_7  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_1  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_2  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_3  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_4  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_5  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_6  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xn5_7  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_1  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_2  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_3  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_4  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_5  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_6  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
-xp5_7  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=0.8  l=0.35 ad=0.18   as=0.18   pd=1.25 ps=1.25
+* two fingers a device, 3.2 um for inv3 and inv6 and 2.8 um for inv4 and inv5, as drawn.
+* Fingers of 0.8 um took a third of the negative conductance away and Ao with it.
+xn3_1  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
+xn3_2  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
+xp3_1  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
+xp3_2  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
+xn6_1  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
+xn6_2  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
+xp6_1  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
+xp6_2  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
+xn4_1  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
+xn4_2  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
+xp4_1  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
+xp4_2  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
+xn5_1  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
+xn5_2  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
+xp5_1  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
+xp5_2  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
 .ends gm_cell
