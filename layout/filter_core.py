@@ -15,10 +15,10 @@ L_GATE         = 350
 # of widths W_CROSS and W_DIODE here and in gm_cell.spice.
 W_INPUT        = 6000
 INPUT_FINGERS  = 2
-W_CROSS        = 3200
-CROSS_FINGERS  = 2
-W_DIODE        = 2800
-DIODE_FINGERS  = 2
+W_CROSS        = 6400
+CROSS_FINGERS  = 1
+W_DIODE        = 5600
+DIODE_FINGERS  = 1
 
 # unit cap_mim_m3_1 and the units of each floating capacitor, half with either node on top
 MIM_SIDE       = 10600

@@ -22,22 +22,15 @@ xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.3
 * diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 6.4/5.6 rather than equal:
 * the extra cross-coupled gm cancels most of the output conductance (Ao 21.6 dB when equal,
 * 40 dB at tt with this ratio) until a separate Q rail exists
-* two fingers a device, 3.2 um for inv3 and inv6 and 2.8 um for inv4 and inv5, as drawn.
-* Fingers of 0.8 um took a third of the negative conductance away and Ao with it.
-xn3_1  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
-xn3_2  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
-xp3_1  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
-xp3_2  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=1.44   as=0.72   pd=4.1  ps=3.65
-xn6_1  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
-xn6_2  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
-xp6_1  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
-xp6_2  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.2  l=0.35 ad=0.72   as=0.72   pd=3.65 ps=3.65
-xn4_1  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
-xn4_2  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
-xp4_1  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
-xp4_2  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=1.26   as=0.63   pd=3.7  ps=3.25
-xn5_1  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
-xn5_2  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
-xp5_1  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
-xp5_2  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=2.8  l=0.35 ad=0.63   as=0.63   pd=3.25 ps=3.25
+* one finger a device, mirrored about a shared source (inv3 beside inv6, inv4 beside inv5).
+* Split fingers fall in other model bins and lost part of the negative conductance, which
+* cut Ao at ff_hot and took the extracted core's cutoff there to 46.1 MHz.
+xn3    outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xp3    outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xn6    outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xp6    outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xn4    outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
+xp4    outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
+xn5    outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
+xp5    outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
 .ends gm_cell
