@@ -22,9 +22,9 @@ xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.3
 * diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 6.4/5.6 rather than equal:
 * the extra cross-coupled gm cancels most of the output conductance (Ao 21.6 dB when equal,
 * 40 dB at tt with this ratio) until a separate Q rail exists
-* one finger a device, mirrored about a shared source (inv3 beside inv6, inv4 beside inv5).
-* Split fingers fall in other model bins and lost part of the negative conductance, which
-* cut Ao at ff_hot and took the extracted core's cutoff there to 46.1 MHz.
+* one finger a device, mirrored about a shared source (inv3 beside inv6, inv4 beside inv5),
+* in the model bins of the widths the ratio was set with. Two fingers a device widened the
+* extracted core's cutoff spread from ss_cold to ff_hot to 13.5 percent (12.0 as drawn now).
 xn3    outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
 xp3    outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
 xn6    outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
