@@ -63,7 +63,7 @@ xc2n8   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
 xc2n9   n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
 xc2n10  n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
 xc2n11  n2n    n2p    sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
-* node 3: ten units; the 250 fF output load of the next stage adds to this node
+* node 3: ten units, and the 250 fF output load of the next stage adds to this node
 xc3p1   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
 xc3p2   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
 xc3p3   outp   outn   sky130_fd_pr__cap_mim_m3_1  w=10.6 l=10.6
