@@ -1,31 +1,38 @@
-* clock_gen testbench: non-overlap gaps of the two phases
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* clock_gen testbench: non-overlap gaps, and clk_ok over a clock stop
 .include ../spice/clock_gen.spice
 .param vdd=1.8
 
-*------------------------------------------------------------------ supplies
+*------------------------------------------------------------------ supplies and bias
 vdd    vdd   0     {vdd}
+ib     vdd   ibias 10u
+rib    vdd   ibias 1meg
+xbias  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------------------------------------------------------------------ clock and run
-vclk   clk_s 0     pulse(0 {vdd} 24.75n 0.5n 0.5n 24.5n 50n)
+* ten periods, CLK held low from 0.5 to 1.3 us, then running again
+vclk1  clk_a 0     pulse(0 {vdd} 24.75n 0.5n 0.5n 24.5n 50n 10)
+vclk2  clk_s clk_a pulse(0 {vdd} 1.30475u 0.5n 0.5n 24.5n 50n)
 rclk   clk_s clk   50
 vrun   run_s 0     pwl(0 0 110n 0 110.5n {vdd})
 rrun   run_s run   1k
 
-*------------------------------------------------------------------ dut and switch-gate loads
-xdut   clk run p1 p1b p2 p2b vdd 0 clock_gen
-cl1    p1    0     0.3p
-cl1b   p1b   0     0.3p
-cl2    p2    0     0.3p
-cl2b   p2b   0     0.3p
+*------------------------------------------------------------------ dut and its loads
+xdut   clk run p1 p1b p2 p2b clk_ok ibias vdd 0 clock_gen
+cl1    p1     0    0.3p
+cl1b   p1b    0    0.3p
+cl2    p2     0    0.3p
+cl2b   p2b    0    0.3p
+clok   clk_ok 0    20f
 
 .control
 set num_threads=1
-save p1 p2 p1b p2b vdd
-tran 20p 400n
+save p1 p2 p1b p2b vdd clk_ok xdut.det
+tran 20p 2u
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]/10
 let high = v(vdd)[0]*0.9
+
+* phase gaps
 meas tran p1_fall when v(p1)=$&half fall=1 td=300n
 meas tran p2_rise when v(p2)=$&half rise=1 td=$&p1_fall
 meas tran p2_fall when v(p2)=$&half fall=1 td=$&p2_rise
@@ -38,5 +45,18 @@ let gap_min_ns = min(gap12, gap21)*1e9
 let edge_ns = p1_rise*1e9
 let first_high_ns = p1_high*1e9
 print gap_min_ns edge_ns first_high_ns
+
+* missing-clock detector; the last edge before the stop is at 500 ns
+meas tran ok_first when v(clk_ok)=$&half rise=1
+meas tran ok_running min v(clk_ok) from=200n to=500n
+meas tran det_running max v(xdut.det) from=200n to=500n
+meas tran ok_lost when v(clk_ok)=$&half fall=1 td=500n
+meas tran ok_back when v(clk_ok)=$&half rise=1 td=1.3u
+let clk_ok_start_ns = (ok_first - 25n)*1e9
+let clk_ok_running_v = ok_running
+let det_running_v = det_running
+let clk_ok_loss_ns = (ok_lost - 500n)*1e9
+let clk_ok_return_ns = (ok_back - 1.305u)*1e9
+print clk_ok_start_ns clk_ok_running_v det_running_v clk_ok_loss_ns clk_ok_return_ns
 .endc
 .end

@@ -1,5 +1,4 @@
 * error_amp testbench: open-loop gain, unity-gain frequency and systematic offset
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.spice
 .include ../spice/error_amp.spice
 .include ../spice/rail_regulator.spice
@@ -34,7 +33,7 @@ cfb    sp     0      1
 
 *------------------------------------------------------------------ amplifier, regulator, pass device and rail
 * inputs crossed as in the top level, so ref rises as the sample falls
-xamp   sn     sp     refn   refp   ref    en     ibias  vdd_a  0      error_amp
+xamp   sn     sp     refn   refp   ref    en     en     ibias  vdd_a  0      error_amp
 xreg   ref    vrail  gate   en     ibias  vdd    0      rail_regulator
 xpass  gate   vrail  en     vdd    0      pass_device
 xr1    t1a    t1b    t1b    t1a    vrail  vrail  0      gm_cell

@@ -1,9 +1,8 @@
 * loop testbench: phase margins of the tuning and rail loops, sc_equiv in place
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc={vdd}
 .include harness.spice
 .include orgmtune_ac.spice
-vquiet vdd_t 0     0
+vquiet vdd_t 0     dc 0 ac 0
 
 *------------------------------------------------------------------ loop breaks
 * series injection into a gate in both loops (the regulator input pair), so the
@@ -32,6 +31,18 @@ let fast_op_v = v(xdut.fast)
 * residual at the amplifier inputs, sample less reference
 let amp_error_mv = ((v(xdut.sp)-v(xdut.sn))-(v(xdut.refp)-v(xdut.refn)))*1e3
 print vrail_op_v gate_op_v fast_op_v amp_error_mv
+let a_out=v(ref_amp)
+let a_mirror=v(xdut.xamp.mirror)
+let a_foldl=v(xdut.xamp.fold_l)
+let a_foldr=v(xdut.xamp.fold_r)
+let a_ncas=v(xdut.xamp.ncas)
+let a_tails=v(xdut.xamp.tail_s)
+let a_tailr=v(xdut.xamp.tail_r)
+let a_sp=v(xdut.sp)
+let a_refp=v(xdut.refp)
+let a_nsink=v(xdut.xamp.nsink)
+let a_pbias=v(xdut.xamp.pbias)
+print a_out a_mirror a_foldl a_foldr a_ncas a_tails a_tailr a_sp a_refp a_nsink a_pbias
 
 * tuning loop
 ac dec 40 1k 1g
@@ -71,5 +82,16 @@ let z_rail = mag(v(vrail))
 meas ac z_rail_1m_ohm find z_rail at=1meg
 meas ac z_rail_20m_ohm find z_rail at=20meg
 print z_rail_1m_ohm z_rail_20m_ohm
+
+* supply to rail with both loops closed
+alter @itest[acmag] = 0
+alter @vquiet[acmag] = 1
+ac dec 40 100k 100meg
+let vdd_to_rail_db = db(v(vrail)/v(vdd))
+let vdd_to_ref_db = db(v(ref)/v(vdd))
+meas ac vdd_to_rail_1m_db find vdd_to_rail_db at=1meg
+meas ac vdd_to_rail_100k_db find vdd_to_rail_db at=100k
+meas ac vdd_to_ref_1m_db find vdd_to_ref_db at=1meg
+print vdd_to_rail_1m_db vdd_to_rail_100k_db vdd_to_ref_1m_db
 .endc
 .end

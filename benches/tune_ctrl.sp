@@ -1,5 +1,4 @@
 * tune_ctrl testbench: run, fast and READY of the synthesised cells after enable
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/tune_ctrl.spice
 .include ../spice/clock_gen.spice
 .include ../spice/gm_cell.spice
@@ -9,6 +8,9 @@
 *------------------------------------------------------------------ supplies
 vdd    vdd   0     {vdd}
 vrail  vrail 0     1.27
+ib     vdd   ibias 10u
+rib    vdd   ibias 1meg
+xbias  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------------------------------------------------------------------ clock and enable
 vclk   clk_s 0     pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
@@ -17,8 +19,8 @@ ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.900
 ren    en_s  en    1k
 
 *------------------------------------------------------------------ logic and its loads
-xctrl  clk en run fast ready chop vdd 0 tune_ctrl
-xclock clk run p1 p1b p2 p2b vdd 0 clock_gen
+xctrl  clk en clk_ok run fast ready chop vdd 0 tune_ctrl
+xclock clk run p1 p1b p2 p2b clk_ok ibias vdd 0 clock_gen
 cfast  fast  0     60f
 cready ready 0     20f
 

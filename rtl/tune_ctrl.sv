@@ -4,6 +4,7 @@
 module tune_ctrl (
   input  logic clk,
   input  logic en,
+  input  logic clk_ok,
   output logic run,
   output logic fast,
   output logic ready,
@@ -13,30 +14,36 @@ module tune_ctrl (
   localparam int FAST_CYCLES  = 48;
   localparam int READY_CYCLES = 64;
 
+  //---------------------------------------------------------------- asynchronous clear
+  // clk_ok is low from power-up until VDD carries a running clock, and again when the
+  // clock stops, so a flop that waits for an edge is still cleared
+  logic clear_n;
+
+  assign clear_n = en & clk_ok;
+
   //---------------------------------------------------------------- synchroniser
-  // en is asynchronous: it clears everything at once and is released
-  // through two flops
+  // the clear is asserted at once and released through two flops
   logic [1:0] sync;
   logic       enabled;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) sync <= 2'b00;
-    else     sync <= {sync[0], 1'b1};
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) sync <= 2'b00;
+    else          sync <= {sync[0], 1'b1};
 
   assign enabled = sync[1];
 
   //---------------------------------------------------------------- clock run
   // run moves on the falling edge, while clk is low, so the gated phases
   // start with a whole high time
-  always_ff @(negedge clk or negedge en)
-    if (!en) run <= 1'b0;
-    else     run <= enabled;
+  always_ff @(negedge clk or negedge clear_n)
+    if (!clear_n) run <= 1'b0;
+    else          run <= enabled;
 
   //---------------------------------------------------------------- start-up count
   logic [6:0] count;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) begin
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
       count <= '0;
       fast  <= 1'b1;
       ready <= 1'b0;
@@ -49,8 +56,8 @@ module tune_ctrl (
   //---------------------------------------------------------------- replica chopper
   // chop swaps the replica's inputs and outputs once a clock period, on the
   // rising edge, as phase 2 ends; each state spans one p1 and one p2
-  always_ff @(posedge clk or negedge en)
-    if (!en) chop <= 1'b0;
-    else     chop <= enabled & ~chop;
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) chop <= 1'b0;
+    else          chop <= enabled & ~chop;
 
 endmodule

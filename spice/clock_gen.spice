@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
-* clock_gen.spice  non-overlapping phases for the switched capacitor
+* clock_gen.spice  non-overlapping phases and missing-clock detector
 *------------------------------------------------------------------------------
-.subckt clock_gen clk run p1 p1b p2 p2b vdd vss
+.subckt clock_gen clk run p1 p1b p2 p2b clk_ok ibias vdd vss
 
 *------------------------------------------------------------------ run gating
 * run only moves while clk is low, so the first phase is whole
@@ -61,9 +61,47 @@ xo2p1  p2b    back2 vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=
 xo2n2  p2     p2b   vss   vss sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xo2p2  p2     p2b   vdd   vdd sky130_fd_pr__pfet_01v8  w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+*------------------------------------------------------------------ edge pulses
+* three slow inverters delay clk; each edge opens one series pair for about 1 ns
+xe0n   clk_n  clk   vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe0p   clk_n  clk   vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1n   e1     clk   vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1p   e1     clk   vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe2n   e2     e1    vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe2p   e2     e1    vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe3n   e3     e2    vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe3p   e3     e2    vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+*------------------------------------------------------------------ detector reset
+* rising edge: clk high while e3 is still high; falling edge: clk_n high while e2 is
+xr1n   det    clk   rise  vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2n   rise   e3    vss   vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr3n   det    clk_n fall  vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr4n   fall   e2    vss   vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+*------------------------------------------------------------------ detector charge
+* 2.5 uA from the bench current into 1.15 pF crosses the comparator in about 400 ns
+* after the last edge. The capacitor returns to vdd, so det rises with VDD at power-up
+* and clk_ok stays low until edges arrive on a supply that can discharge it.
+xdn    dmir   ibias vss   vss sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdpd   dmir   dmir  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdps   det    dmir  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdet  vdd    det   sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+*------------------------------------------------------------------ comparator
+* a long first inverter trips near vdd/2; two more square its edge
+xk1n   k1     det   vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk1p   k1     det   vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk2n   k2     k1    vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk2p   k2     k1    vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk3n   clk_ok k2    vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk3p   clk_ok k2    vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 *------------------------------------------------------------------ wire load
 cw_p1  p1     vss   30f
 cw_p1b p1b    vss   30f
 cw_p2  p2     vss   30f
 cw_p2b p2b    vss   30f
+cw_det det    vss   5f
+cw_ok  clk_ok vss   10f
 .ends clock_gen
