@@ -1,5 +1,4 @@
 * startup testbench with the amplifier offset forced against starting
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc=0
 .include harness.spice
 xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
@@ -21,13 +20,13 @@ let delvto_old = @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto]
 alter @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_old - 50m
 
 option klu
-tran 0.2n 4.7u 0 0.2n
+tran 0.2n 6.5u 0 0.2n
 let forced_offset_mv = 50
-meas tran vrail_v avg v(vrail) from=4.2u to=4.7u
-let band = 0.01*vrail_v
-let miss = abs(v(vrail) - vrail_v)
-meas tran t_last when miss=$&band cross=last
-let settle_us = (t_last - 100.25n)*1e6
-print forced_offset_mv vrail_v settle_us
+print forced_offset_mv
+
+* settling is judged by the post script from this record
+set wr_singlescale
+set wr_vecnames
+wrdata startup_offset.dat vrail
 .endc
 .end

@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# posts.py  post scripts of the filter and im3 testbenches
+# posts.py  post scripts of the whole-circuit testbenches
 #------------------------------------------------------------------------------
 import os
 import sys
@@ -9,6 +9,7 @@ import numpy as np
 from measure.intermod import im3_dbc
 from measure.record import RecordError, first_crossing, phasor, read_record, window
 from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, gain_db
+from measure.settle import settling
 
 SPAN = 1e-6
 STOP = 4.7e-6
@@ -76,8 +77,20 @@ def psr_figures(path, stop=STOP):
     }
 
 
+def startup_figures(path):
+    columns = read_record(path, ["vrail"])
+    settle, final = settling(columns["time"], columns["vrail"])
+    return {"settle_us": settle * 1e6, "vrail_v": final}
+
+
 def main():
-    figures = {"filter": filter_figures, "im3": im3_figures, "psr": psr_figures}[sys.argv[1]]
+    figures = {
+        "filter": filter_figures,
+        "im3": im3_figures,
+        "psr": psr_figures,
+        "startup": startup_figures,
+        "startup_offset": startup_figures,
+    }[sys.argv[1]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = figures(os.path.join(folder, f"{sys.argv[1]}.dat"))
