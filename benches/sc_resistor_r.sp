@@ -1,90 +1,112 @@
-* sc_resistor testbench: equivalent resistance from the plate sample at 1 and 3 ns gaps
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/sc_resistor.spice
+* sc_resistor testbench: sampled resistance at the locked rail, 1 and 3 ns gaps
 .include ../spice/gm_cell.spice
+.include ../spice/replica.spice
+.include ../spice/sc_resistor.spice
+.include ../spice/error_amp.spice
+.include ../spice/rail_regulator.spice
+.include ../spice/pass_device.spice
 
-.param vdd         = 1.8
-.param vrail_start = 1.25
-.param i_diff      = 60u
-.param period      = 50n
-.param gap_ns      = 1
-.param edge        = 0.5n
-.param width       = {period/2-gap_ns*1n-edge}
+.param vdd     = 1.8
+.param period  = 50n
+.param gap_ns  = 1
+.param edge    = 0.5n
+.param width   = {period/2-gap_ns*1n-edge}
 
-*------------------------------------------------------------------ supplies
+*------------------------------------------------------------------ switched capacitor value
+* The kit's MIM is an area term only, so this is C_sc exactly. It must follow the
+* plate count and size of the xcsc instances in sc_resistor.
+.param f_clock = {1/period}
+.param n_plate = 4
+.param w_plate = 34.87
+.param c_sc    = {n_plate*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)**2}
+.param r_ideal = {1/(4*f_clock*c_sc)}
+rideal ideal  0      {r_ideal}
+
+*------------------------------------------------------------------ supplies, bias and enable
 vdd    vdd    0      {vdd}
-vrail  vrail_s 0     {vrail_start}
-rrail  vrail_s rail  0.1
-cw_rail rail  0      20f
-
-*------------------------------------------------------------------ differential current drive
-idp    drive_cm a      {i_diff}
-rdp    a      drive_cm 1meg
-idn    b      drive_cm {i_diff}
-rdn    b      drive_cm 1meg
-
-*------------------------------------------------------------------ common mode hold
-* replica-like load, inputs at a unit trip point, so inverters 3-6 hold a and b
-xnt    trip   trip   0      0      sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpt    trip   trip   rail   rail   sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xload  trip   trip   a      b      rail   rail   0      gm_cell
+ib     vdd    ibias  10u
+rib    vdd    ibias  1meg
+ven    en_s   0      pwl(0 0 100n 0 100.5n {vdd})
+ren    en_s   en     1k
 
 *------------------------------------------------------------------ phases
-* Both phases start high, so the .op sees a, b, the plates and the samplers tied.
-* The clock proper starts at 25 ns.
-vp1    p1_c   0      pulse(0 {vdd} 25n {edge} {edge} {width} {period})
-vp1s   p1_s   p1_c   pwl(0 {vdd} 20n {vdd} 20.5n 0)
+vp1    p1_s   0      pulse(0 {vdd} 12.5n {edge} {edge} {width} {period})
 rp1    p1_s   p1     50
-vp1b   p1b_c  0      pulse({vdd} 0 25n {edge} {edge} {width} {period})
-vp1bs  p1b_s  p1b_c  pwl(0 {-vdd} 20n {-vdd} 20.5n 0)
+vp1b   p1b_s  0      pulse({vdd} 0 12.5n {edge} {edge} {width} {period})
 rp1b   p1b_s  p1b    50
-vp2    p2_c   0      pulse(0 {vdd} {25n+period/2} {edge} {edge} {width} {period})
-vp2s   p2_s   p2_c   pwl(0 {vdd} 20n {vdd} 20.5n 0)
+vp2    p2_s   0      pulse(0 {vdd} {12.5n+period/2} {edge} {edge} {width} {period})
 rp2    p2_s   p2     50
-vp2b   p2b_c  0      pulse({vdd} 0 {25n+period/2} {edge} {edge} {width} {period})
-vp2bs  p2b_s  p2b_c  pwl(0 {-vdd} 20n {-vdd} 20.5n 0)
+vp2b   p2b_s  0      pulse({vdd} 0 {12.5n+period/2} {edge} {edge} {width} {period})
 rp2b   p2b_s  p2b    50
 
-*------------------------------------------------------------------ dut
-vma    a      a_dut  0
-vmb    b_dut  b      0
-xdut   a_dut  b_dut  p1     p1b    p2     p2b    vdd    0      sp     sn     sc_resistor
+*------------------------------------------------------------------ tuning loop around the dut
+* The replica drives the sampler and the loop sets the rail, so the plates sit at the
+* corner's own locked rail and common mode. The chopper is held still, because R is
+* taken from the measured current and not from the lock.
+rchop  chop   0      1k
+xrep   repp   repn   refp   refn   chop   ibias  vrail  vrail  vdd    0      replica
+vma    repp   a      0
+vmb    b      repn   0
+xdut   a      b      p1     p1b    p2     p2b    vdd    0      sp     sn     sc_resistor
+xamp   sn     sp     refn   refp   ref    en     en     ibias  vdd    0      error_amp
+xreg   ref    vrail  gate   en     ibias  vdd    0      rail_regulator
+xpass  gate   vrail  en     vdd    0      pass_device
 
-*------------------------------------------------------------------ amplifier input gates
-xgp    sp     0      sky130_fd_pr__cap_mim_m3_1   w=32   l=32
-xgn    sn     0      sky130_fd_pr__cap_mim_m3_1   w=32   l=32
+*------------------------------------------------------------------ core load on the rail
+xl1    t1a    t1b    t1b    t1a    vrail  vrail  0      gm_cell
+xl2    t2a    t2b    t2b    t2a    vrail  vrail  0      gm_cell
+xl3    t3a    t3b    t3b    t3a    vrail  vrail  0      gm_cell
+xl4    t4a    t4b    t4b    t4a    vrail  vrail  0      gm_cell
+xl5    t5a    t5b    t5b    t5a    vrail  vrail  0      gm_cell
+xl6    t6a    t6b    t6b    t6a    vrail  vrail  0      gm_cell
+xl7    t7a    t7b    t7b    t7a    vrail  vrail  0      gm_cell
+xl8    t8a    t8b    t8b    t8a    vrail  vrail  0      gm_cell
+
+*------------------------------------------------------------------ wire loads
+cw_vrail vrail 0     400f
+cw_gate  gate  0     30f
+cw_ref   ref   0     30f
+cw_sp    sp    0     15f
+cw_sn    sn    0     15f
 
 .control
 set num_threads=1
-save sp sn a b vma#branch vmb#branch
-let r_ab = 0
-let r_spn = 0
+save sp sn vrail vma#branch vmb#branch
+option klu
 let r_first = 0
+let err_first = 0
+let r_last = 0
 
-* two gaps, same run
+* two gaps, same sample
 foreach gap 1 3
   alterparam gap_ns = $gap
   reset
-  tran 0.1n 3u 0 0.1n
+  tran 0.1n 4u 0 0.1n
   let i_sc = (i(vma)+i(vmb))/2
   let v_spn = v(sp)-v(sn)
-  let v_ab = v(a)-v(b)
-  meas tran i_late avg i_sc from=2.5u to=3u
-  meas tran spn_late avg v_spn from=2.5u to=3u
-  meas tran spn_early avg v_spn from=2u to=2.5u
-  meas tran ab_late avg v_ab from=2.5u to=3u
-  let r_spn = spn_late/i_late
-  let r_ab = ab_late/i_late
+  meas tran i_late avg i_sc from=3u to=4u
+  meas tran spn_late avg v_spn from=3.5u to=4u
+  meas tran spn_early avg v_spn from=3u to=3.5u
+  meas tran vrail_lock avg v(vrail) from=3u to=4u
+  let r_last = spn_late/i_late
+  let r_ideal_ohm = @rideal[resistance]
+  let err_last = (r_last/r_ideal_ohm - 1)*100
   let drift_ppm = (spn_late-spn_early)/spn_late*1e6
   let i_ua = i_late*1e6
-  echo "r_gap{$gap}_ohm = $&r_spn"
-  echo "r_ab_gap{$gap}_ohm = $&r_ab"
+  echo "r_gap{$gap}_ohm = $&r_last"
+  echo "r_error_gap{$gap}_pct = $&err_last"
+  echo "vrail_gap{$gap}_v = $&vrail_lock"
   print i_ua drift_ppm
   if r_first = 0
-    let r_first = r_spn
+    let r_first = r_last
+    let err_first = err_last
   end
 end
-let r_gap_change_pct = (r_spn - r_first)/r_first*100
-print r_gap_change_pct
+let r_gap_change_pct = (r_last - r_first)/r_first*100
+let r_error_pct = err_first
+if abs(err_last) > abs(err_first)
+  let r_error_pct = err_last
+end
+print r_ideal_ohm r_gap_change_pct r_error_pct
 .endc
 .end

@@ -32,24 +32,25 @@ xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 
 *------------------------------------------------------------------ late track phases
-* The samplers open about 0.3 ns after the flip switches, inside the gap, so they
-* settle onto the frozen plates instead of lagging the plate ramp. Keep the gap above 0.8 ns.
-xl1n   p1_lb  p1     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xl1p   p1_lb  p1     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xl2n   p1_l   p1_lb  vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xl2p   p1_l   p1_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xl3n   p2_lb  p2     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xl3p   p2_lb  p2     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xl4n   p2_l   p2_lb  vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.35 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* The samplers open about 0.5 ns after the flip switches, inside the gap, so they
+* settle onto the frozen plates instead of lagging the plate ramp. Keep the gap above 1 ns.
+xl1n   p1_lb  p1     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
+xl1p   p1_lb  p1     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl2n   p1_l   p1_lb  vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl2p   p1_l   p1_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xl3n   p2_lb  p2     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29 as=0.29 pd=2.58  ps=2.58
+xl3p   p2_lb  p2     vdd    vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl4n   p2_l   p2_lb  vss    vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 *------------------------------------------------------------------ sampler A
 * tracks x and y in late phase 1 and dumps in phase 2
-* 2/0.15 into 1 pF settles in about 2 ns
-xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* 6/0.15 track switches: the plates ramp about 3.5 % of the sample a ns, and 2/0.15
+* into 1 pF lagged the ramp by 1 ns at ss_cold, which read R 3 % low
+xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsa3n  ap     p2     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa3p  ap     p2b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa4n  an     p2     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -59,10 +60,10 @@ xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
 
 *------------------------------------------------------------------ sampler B
 * tracks y and x in late phase 2, when x sits on b, and dumps in phase 1
-xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsb3n  bp     p1     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb3p  bp     p1b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb4n  bn     p1     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
