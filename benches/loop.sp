@@ -31,18 +31,6 @@ let fast_op_v = v(xdut.fast)
 * residual at the amplifier inputs, sample less reference
 let amp_error_mv = ((v(xdut.sp)-v(xdut.sn))-(v(xdut.refp)-v(xdut.refn)))*1e3
 print vrail_op_v gate_op_v fast_op_v amp_error_mv
-let a_out=v(ref_amp)
-let a_mirror=v(xdut.xamp.mirror)
-let a_foldl=v(xdut.xamp.fold_l)
-let a_foldr=v(xdut.xamp.fold_r)
-let a_ncas=v(xdut.xamp.ncas)
-let a_tails=v(xdut.xamp.tail_s)
-let a_tailr=v(xdut.xamp.tail_r)
-let a_sp=v(xdut.sp)
-let a_refp=v(xdut.refp)
-let a_nsink=v(xdut.xamp.nsink)
-let a_pbias=v(xdut.xamp.pbias)
-print a_out a_mirror a_foldl a_foldr a_ncas a_tails a_tailr a_sp a_refp a_nsink a_pbias
 
 * tuning loop
 ac dec 40 1k 1g
