@@ -1,5 +1,4 @@
 * pass_device testbench: drop at 3.5 mA with the gate at 0.2 V, and rail with en low
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.spice
 .include ../spice/pass_device.spice
 .param vdd=1.8

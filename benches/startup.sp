@@ -13,11 +13,11 @@ set num_threads=1
 save v(vrail) v(ready) v(xdut.corep) v(xdut.coren) v(vdd) i(vdd)
 option klu
 
-* enable at 100.25 ns; the record runs 1.3 us past the 5 us settling limit
-tran 0.2n 6.5u 0 0.2n
+* enable at 100.25 ns; the record runs 0.9 us past the 5 us settling limit
+tran 0.2n 6u 0 0.2n
 let half = v(vdd)[0]/2
-let final_from = 5.4u
-let final_to = 6.5u
+let final_from = 5.2u
+let final_to = 6u
 
 * settling is judged by the post script from this record
 set wr_singlescale

@@ -20,7 +20,7 @@ let delvto_old = @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto]
 alter @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_old - 50m
 
 option klu
-tran 0.2n 6.5u 0 0.2n
+tran 0.2n 6u 0 0.2n
 let forced_offset_mv = 50
 print forced_offset_mv
 

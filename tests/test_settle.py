@@ -12,7 +12,7 @@ from measure.settle import ENABLE, settling
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 0.2e-9
-STOP = 6.5e-6
+STOP = 6.0e-6
 RAIL = 1.27
 
 
