@@ -45,13 +45,13 @@ xsinkr fold_r nsink  vss    vss    sky130_fd_pr__nfet_01v8      w=12    l=16    
 
 *------------------------------------------------------------------ cascodes
 * wide so they need little Vgs above the fold nodes
-xcasl  out    ncas   fold_l vss    sky130_fd_pr__nfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58   ps=32.58
+xcasl  drive  ncas   fold_l vss    sky130_fd_pr__nfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58   ps=32.58
 xcasr  mirror ncas   fold_r vss    sky130_fd_pr__nfet_01v8      w=16    l=1     ad=4.64   as=4.64   pd=32.58   ps=32.58
 
 *------------------------------------------------------------------ pmos mirror load
 * wide, so the mirror node sits near 1 V, close to the middle of the ref range; the
-* Vds difference between out and mirror is what sets the systematic offset
-xloadl out    mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
+* Vds difference between drive and mirror is what sets the systematic offset
+xloadl drive  mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
 xloadr mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
 
 *------------------------------------------------------------------ integrating capacitor
@@ -71,13 +71,17 @@ xspoff sp     en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  
 xsnoff sn     en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 *------------------------------------------------------------------ hold
-* run low (clock lost, or not yet released) turns both cascodes off, so the integrator
-* keeps its charge instead of integrating a frozen chopper-phase sample
+* run low (clock lost, or not yet released) opens the gate from drive to the integrator,
+* so out keeps its charge instead of integrating a frozen chopper-phase sample. The
+* amplifier itself keeps running, because stopping its cascodes left the 8 pF mirror
+* gates sourcing current into out for about 1 us and moved the rail by 11 %.
 xrinvn run_b  run    vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
 xrinvp run_b  run    vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
-xnchld ncas   run_b  vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
+xholdn drive  run    out    vss    sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
+xholdp drive  run_b  out    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 *------------------------------------------------------------------ wire load
 cw_out   out    vss  50f
+cw_drive drive  vss  10f
 cw_ibias ibias  vss  50f
 .ends error_amp
