@@ -8,8 +8,9 @@
 .subckt orgmtune_ac inp inn outp outn clk en ibias ready vrail vdd vss ref_amp ref fb
 
 *------------------------------------------------------------------ control
-* no clock runs in these analyses, so the logic sees clk_ok tied high
-xctrl  clk   en    vdd   run   fast  ready chop vdd vss            tune_ctrl
+* no clock runs in these analyses, so clk_ok is tied high at the logic and the
+* tuning amplifier integrates without waiting for tune
+xctrl  clk   en    vdd   run   fast  ready chop tune vdd vss       tune_ctrl
 xclock clk   run   p1    p1b   p2    p2b  clk_ok ibias vdd vss     clock_gen
 
 *------------------------------------------------------------------ signal path
@@ -21,7 +22,7 @@ xcore  corep coren outp  outn  vrail vrail vss                     filter_core
 xrep   repp  repn  refp  refn  vss   ibias vrail vrail vdd vss     replica
 xsc    repp  repn  p1    p1b   p2    p2b  vdd  vss  sp   sn       sc_equiv
 * inputs crossed, so the amplifier raises ref to raise the rail
-xamp   sn    sp    refn  refp  ref_amp en run ibias vdd vss         error_amp
+xamp   sn    sp    refn  refp  ref_amp en vdd ibias vdd vss         error_amp
 xreg   ref   fb    gate  en    ibias vdd  vss                      rail_regulator
 xpass  gate  vrail en    vdd   vss                                 pass_device
 

@@ -19,10 +19,11 @@ ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.900
 ren    en_s  en    1k
 
 *------------------------------------------------------------------ logic and its loads
-xctrl  clk en clk_ok run fast ready chop vdd 0 tune_ctrl
+xctrl  clk en clk_ok run fast ready chop tune vdd 0 tune_ctrl
 xclock clk run p1 p1b p2 p2b clk_ok ibias vdd 0 clock_gen
 cfast  fast  0     60f
 cready ready 0     20f
+ctune  tune  0     20f
 
 * the replica's chopper is the load of chop; its mirrors are left unbiased
 xrep   outp  outn  refp  refn  chop  0     vrail vrail vdd 0 replica

@@ -8,11 +8,13 @@ module tune_ctrl (
   output logic run,
   output logic fast,
   output logic ready,
-  output logic chop
+  output logic chop,
+  output logic tune
 );
 
   localparam int FAST_CYCLES  = 48;
   localparam int READY_CYCLES = 64;
+  localparam int FRESH_CYCLES = 16;
 
   //---------------------------------------------------------------- asynchronous clear
   // clk_ok is low from power-up until VDD carries a running clock, and again when the
@@ -59,5 +61,19 @@ module tune_ctrl (
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) chop <= 1'b0;
     else          chop <= enabled & ~chop;
+
+  //---------------------------------------------------------------- tuning amplifier gate
+  // After a clock loss the hold capacitors have run away and the first samples are
+  // stale, so tune waits FRESH_CYCLES before the amplifier integrates again. warm is
+  // cleared by EN alone, so a start after EN opens the gate at once.
+  logic warm;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en)          warm <= 1'b0;
+    else if (enabled) warm <= 1'b1;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) tune <= 1'b0;
+    else if (enabled && (!warm || count == 7'(FRESH_CYCLES - 1))) tune <= 1'b1;
 
 endmodule

@@ -80,13 +80,13 @@ xr3n   det    clk_n fall  vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=
 xr4n   fall   e2    vss   vss sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------ detector charge
-* 2.5 uA from the bench current into 0.72 pF crosses the comparator in about 250 ns
+* 2.5 uA from the bench current into 0.36 pF crosses the comparator in about 120 ns
 * after the last edge. The capacitor returns to vdd, so det rises with VDD at power-up
 * and clk_ok stays low until edges arrive on a supply that can discharge it.
 xdn    dmir   ibias vss   vss sky130_fd_pr__nfet_01v8  w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdpd   dmir   dmir  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdps   det    dmir  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcdet  vdd    det   sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcdet  vdd    det   sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
 
 *------------------------------------------------------------------ comparator
 * a long first inverter trips near vdd/2; two more square its edge

@@ -80,6 +80,11 @@ xrinvp run_b  run    vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  
 xholdn drive  run    out    vss    sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
 xholdp drive  run_b  out    vdd    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58    ps=4.58
 
+* while held, drive is parked on the mirror diode, near the voltage of out, so the
+* 60 fF at drive does not kick out when the gate closes again
+xparkn drive  run_b  mirror vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
+xparkp drive  run    mirror vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58    ps=2.58
+
 *------------------------------------------------------------------ wire load
 cw_out   out    vss  50f
 cw_drive drive  vss  10f

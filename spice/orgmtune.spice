@@ -4,7 +4,7 @@
 .subckt orgmtune inp inn outp outn clk en ibias ready vrail vdd vss
 
 *------------------------------------------------------------------ control
-xctrl  clk   en    clk_ok run  fast  ready chop vdd vss           tune_ctrl
+xctrl  clk   en    clk_ok run  fast  ready chop tune vdd vss      tune_ctrl
 xclock clk   run   p1    p1b   p2    p2b  clk_ok ibias vdd vss     clock_gen
 
 *------------------------------------------------------------------ signal path
@@ -15,7 +15,7 @@ xcore  corep coren outp  outn  vrail vrail vss                     filter_core
 xrep   repp  repn  refp  refn  chop  ibias vrail vrail vdd vss     replica
 xsc    repp  repn  p1    p1b   p2    p2b  vdd  vss  sp   sn       sc_resistor
 * inputs crossed, so the amplifier raises ref to raise the rail
-xamp   sn    sp    refn  refp  ref   en   run  ibias vdd vss        error_amp
+xamp   sn    sp    refn  refp  ref   en   tune ibias vdd vss        error_amp
 xreg   ref   vrail gate  en    ibias vdd  vss                      rail_regulator
 xpass  gate  vrail en    vdd   vss                                 pass_device
 
@@ -32,4 +32,5 @@ cw_fast  fast  vss 40f
 cw_run   run   vss 10f
 cw_chop  chop  vss 20f
 cw_ok    clk_ok vss 20f
+cw_tune  tune  vss 10f
 .ends orgmtune
