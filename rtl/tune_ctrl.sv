@@ -41,15 +41,32 @@ module tune_ctrl (
     if (!clear_n) run <= 1'b0;
     else          run <= enabled;
 
-  //---------------------------------------------------------------- start-up count
+  //---------------------------------------------------------------- tuning amplifier gate
+  // After a clock loss the hold capacitors have run away and the first samples are
+  // stale, so tune waits FRESH_CYCLES before the amplifier integrates again. warm is
+  // cleared by EN alone, so a start after EN opens the gate at once.
+  logic       warm;
   logic [6:0] count;
 
+  always_ff @(posedge clk or negedge en)
+    if (!en)          warm <= 1'b0;
+    else if (enabled) warm <= 1'b1;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) tune <= 1'b0;
+    else if (enabled && (!warm || count == 7'(FRESH_CYCLES - 1))) tune <= 1'b1;
+
+  //---------------------------------------------------------------- start-up count
+  // fast and READY are counted from the cycle the amplifier starts to integrate, so a
+  // restart that waits for fresh samples also waits longer for READY
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       count <= '0;
       fast  <= 1'b1;
       ready <= 1'b0;
-    end else if (enabled && !ready) begin
+    end else if (enabled && !tune) begin
+      count <= (count == 7'(FRESH_CYCLES - 1)) ? '0 : count + 7'd1;
+    end else if (tune && !ready) begin
       count <= count + 7'd1;
       if (count == 7'(FAST_CYCLES - 1))  fast  <= 1'b0;
       if (count == 7'(READY_CYCLES - 1)) ready <= 1'b1;
@@ -61,19 +78,5 @@ module tune_ctrl (
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) chop <= 1'b0;
     else          chop <= enabled & ~chop;
-
-  //---------------------------------------------------------------- tuning amplifier gate
-  // After a clock loss the hold capacitors have run away and the first samples are
-  // stale, so tune waits FRESH_CYCLES before the amplifier integrates again. warm is
-  // cleared by EN alone, so a start after EN opens the gate at once.
-  logic warm;
-
-  always_ff @(posedge clk or negedge en)
-    if (!en)          warm <= 1'b0;
-    else if (enabled) warm <= 1'b1;
-
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) tune <= 1'b0;
-    else if (enabled && (!warm || count == 7'(FRESH_CYCLES - 1))) tune <= 1'b1;
 
 endmodule
