@@ -1,9 +1,8 @@
 * loop testbench: phase margins of the tuning and rail loops, sc_equiv in place
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc={vdd}
 .include harness.spice
 .include orgmtune_ac.spice
-vquiet vdd_t 0     0
+vquiet vdd_t 0     dc 0 ac 0
 
 *------------------------------------------------------------------ loop breaks
 * series injection into a gate in both loops (the regulator input pair), so the
@@ -71,5 +70,16 @@ let z_rail = mag(v(vrail))
 meas ac z_rail_1m_ohm find z_rail at=1meg
 meas ac z_rail_20m_ohm find z_rail at=20meg
 print z_rail_1m_ohm z_rail_20m_ohm
+
+* supply to rail with both loops closed
+alter @itest[acmag] = 0
+alter @vquiet[acmag] = 1
+ac dec 40 100k 100meg
+let vdd_to_rail_db = db(v(vrail)/v(vdd))
+let vdd_to_ref_db = db(v(ref)/v(vdd))
+meas ac vdd_to_rail_1m_db find vdd_to_rail_db at=1meg
+meas ac vdd_to_rail_100k_db find vdd_to_rail_db at=100k
+meas ac vdd_to_ref_1m_db find vdd_to_ref_db at=1meg
+print vdd_to_rail_1m_db vdd_to_rail_100k_db vdd_to_ref_1m_db
 .endc
 .end
