@@ -36,24 +36,31 @@ layout-picture: layout/filter_core.py
 
 #---------------------------------------------------------------- main run
 # whole circuit at tt: cutoff and attenuation of the filter testbench
-main: deps netlist
-	signoff sim signoff/orgmtune.toml filter --corner tt
+main: deps netlist layout
+	signoff sim signoff/orgmtune.toml filter --corner tt --samples 0
 
 #---------------------------------------------------------------- tests
-test: deps netlist
+test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
+# the configurations run side by side, each into its own log, and each must end
+# in SIGNOFF PASS or SIGNOFF OPEN
 signoff:
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; status=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
-	  last=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff verdict: $$last"; exit 1;; esac; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	  cat build/$$name.signoff.log; \
+	  last=$$(tail -n 1 build/$$name.signoff.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff verdict: $$last"; failed=1;; esac; \
+	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "== signoff/pending"
