@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from measure.intermod import im3_dbc
-from measure.record import RecordError, first_crossing, phasor, read_record, window
+from measure.intermod import im3_above_dbc, im3_dbc
+from measure.record import RecordError, first_crossing, phasors, read_record, window
 from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, gain_db
 
 SPAN = 1e-6
@@ -16,17 +16,27 @@ STEP = 0.05e-9
 READY_MARGIN = 0.2e-6
 IM3_TONES_HZ = (10e6, 11e6)
 SUPPLY_TONE_HZ = 1e6
+CLOCK_HZ = 20e6
+
+# two periods of the supply tone, so its phasor is not confused with the trend
+PSR_SPAN = 2e-6
+PSR_STOP = 5.6e-6
 
 
-def ready_window(columns, stop):
-    """The SPAN before stop, which must open after READY."""
+def clock_lines(tones, top):
+    """Clock harmonics up to top that are not already tones, fitted with them."""
+    return [CLOCK_HZ * k for k in range(1, int(top // CLOCK_HZ) + 1) if CLOCK_HZ * k not in tones]
+
+
+def ready_window(columns, stop, span=SPAN):
+    """The span before stop, which must open after READY."""
     time, ready = columns["time"], columns["ready"]
     if time[-1] < stop - STEP:
         raise RecordError(f"record ends at {time[-1] * 1e6:.3f} us, before {stop * 1e6:.3f} us")
     t_ready = first_crossing(time, ready, 0.5 * max(ready.max(), 1e-3))
     if t_ready is None or ready.max() < 1.0:
         raise RecordError("READY never rose")
-    start = stop - SPAN
+    start = stop - span
     if start < t_ready + READY_MARGIN:
         raise RecordError(f"window opens at {start * 1e6:.3f} us, before READY at {t_ready * 1e6:.3f} us")
     return t_ready, start
@@ -38,7 +48,9 @@ def filter_figures(path, stop=STOP):
     grid, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
     _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
 
-    gains = gain_db([phasor(grid, vin, f) for f in TONES_HZ], [phasor(grid, vout, f) for f in TONES_HZ])
+    fitted = TONES_HZ + clock_lines(TONES_HZ, max(TONES_HZ))
+    count = len(TONES_HZ)
+    gains = gain_db(phasors(grid, vin, fitted)[:count], phasors(grid, vout, fitted)[:count])
     passband = gains[TONES_HZ.index(PASSBAND_HZ)]
     return {
         "ready_us": t_ready * 1e6,
@@ -55,18 +67,20 @@ def im3_figures(path, stop=STOP):
     _, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
     return {
         "ready_us": t_ready * 1e6,
-        "tone_in_mvpp": 2e3 * abs(phasor(grid, vin, IM3_TONES_HZ[0])),
+        "tone_in_mvpp": 2e3 * abs(phasors(grid, vin, list(IM3_TONES_HZ))[0]),
         "im3_dbc": im3_dbc(grid, vout, *IM3_TONES_HZ),
+        "im3_above_dbc": im3_above_dbc(grid, vout, *IM3_TONES_HZ),
     }
 
 
-def psr_figures(path, stop=STOP):
+def psr_figures(path, stop=PSR_STOP):
     columns = read_record(path, ["vsupply", "vout", "ready"])
-    t_ready, start = ready_window(columns, stop)
-    grid, supply = window(columns["time"], columns["vsupply"], start, SPAN, STEP)
-    _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
-    ripple = abs(phasor(grid, supply, SUPPLY_TONE_HZ))
-    leak = abs(phasor(grid, vout, SUPPLY_TONE_HZ))
+    t_ready, start = ready_window(columns, stop, PSR_SPAN)
+    grid, supply = window(columns["time"], columns["vsupply"], start, PSR_SPAN, STEP)
+    _, vout = window(columns["time"], columns["vout"], start, PSR_SPAN, STEP)
+    fitted = [SUPPLY_TONE_HZ] + clock_lines([SUPPLY_TONE_HZ], 2 * CLOCK_HZ)
+    ripple = abs(phasors(grid, supply, fitted)[0])
+    leak = abs(phasors(grid, vout, fitted)[0])
     if ripple <= 0:
         raise RecordError("the supply carries no tone")
     return {

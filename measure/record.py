@@ -61,10 +61,42 @@ def window(time, signal, start, span, step):
     return grid, np.interp(grid, time, signal)
 
 
+def phasors(time, signal, frequencies):
+    """Complex amplitudes of tones fitted together with a quadratic trend.
+
+    The window must hold a whole number of periods of every tone. The trend
+    (offset, slope and curvature) takes up the decaying step of a tone's onset
+    and the relaxation of the coupling capacitors, which would otherwise leak
+    into every bin of a plain transform.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if len(time) != len(signal) or len(time) < 16:
+        raise RecordError("the window holds too few points")
+    step = time[1] - time[0]
+    span = step * len(time)
+    for frequency in frequencies:
+        periods = span * frequency
+        if frequency <= 0 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+            raise RecordError(f"window of {span:.4e} s holds {periods:.4f} periods of {frequency:.4e} Hz")
+    if len(set(frequencies)) != len(frequencies):
+        raise RecordError("a tone is listed twice")
+
+    # trend in time centred on the window, scaled to +/-1
+    centred = (time - time[0] - 0.5 * (span - step)) / (0.5 * span)
+    columns = [np.ones_like(time), centred, centred ** 2 - 1 / 3]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * time
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+    if rank < basis.shape[1]:
+        raise RecordError("the tones cannot be told apart in this window")
+
+    coefficients = solution[3:]
+    return [complex(coefficients[2 * k], -coefficients[2 * k + 1]) for k in range(len(frequencies))]
+
+
 def phasor(time, signal, frequency):
-    """Complex amplitude of one tone over a whole number of its periods."""
-    span = (time[1] - time[0]) * len(time)
-    periods = span * frequency
-    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
-        raise RecordError(f"window of {span:.4e} s holds {periods:.4f} periods of {frequency:.4e} Hz")
-    return 2 * np.sum(signal * np.exp(-2j * np.pi * frequency * time)) / len(signal)
+    """Complex amplitude of one tone over a whole number of its periods, trend removed."""
+    return phasors(time, signal, [frequency])[0]

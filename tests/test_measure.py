@@ -9,11 +9,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "cases"))
 
-from measure.intermod import im3_dbc
+from measure.intermod import im3_above_dbc, im3_dbc
 from measure.posts import filter_figures, im3_figures, psr_figures
-from measure.record import RecordError, phasor, read_record
+from measure.record import RecordError, phasor, phasors, read_record
 from measure.response import TONES_HZ, attenuation_db, cutoff_hz, gain_db
-from signals import butterworth, multitone_record, two_tone, write_record
+from signals import butterworth, drift, multitone_record, two_tone, two_tone_above, write_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -106,6 +106,45 @@ def test_phasor_rejects_partial_periods():
         phasor(time, np.cos(2 * np.pi * 10e6 * time), 10e6)
 
 
+#---------------------------------------------------------------- trend removal
+def test_tone_on_ramp_and_decaying_step():
+    time = np.arange(0, 1e-6, 0.05e-9)
+    signal = 0.01 * np.cos(2 * np.pi * 5e6 * time + 0.7) + drift(time)
+    value = phasor(time, signal, 5e6)
+    assert abs(value) == pytest.approx(0.01, rel=0.002)
+    assert np.angle(value) == pytest.approx(0.7, abs=0.002)
+
+
+def test_plain_transform_is_misled_by_the_step():
+    # the trend alone puts more than 5 percent of the tone's amplitude into its bin
+    time = np.arange(0, 1e-6, 0.05e-9)
+    plain = 2 * np.sum(drift(time) * np.exp(-2j * np.pi * 5e6 * time)) / len(time)
+    assert abs(plain) > 0.0005
+
+
+def test_supply_tone_over_two_periods_with_drift():
+    time = np.arange(0, 2e-6, 0.05e-9)
+    signal = 0.002 * np.sin(2 * np.pi * 1e6 * time) + drift(time, step=0.03) + 1e-3 * np.cos(2 * np.pi * 20e6 * time)
+    assert abs(phasors(time, signal, [1e6, 20e6])[0]) == pytest.approx(0.002, rel=0.005)
+
+
+def test_multitone_gains_with_drift(tmp_path):
+    record = multitone_record(50e6, gain=0.9)
+    record["vout"] = record["vout"] + drift(record["time"], slope=-30e3)
+    record["vin"] = record["vin"] + drift(record["time"], offset=0.0, step=-0.02)
+    path = tmp_path / "filter.dat"
+    write_record(path, record)
+    figures = filter_figures(str(path), stop=3.5e-6)
+    assert figures["passband_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    assert figures["cutoff_mhz"] == pytest.approx(50.0, rel=0.005)
+
+
+def test_repeated_tone_fails():
+    time = np.arange(0, 1e-6, 0.05e-9)
+    with pytest.raises(RecordError):
+        phasors(time, np.cos(2 * np.pi * 5e6 * time), [5e6, 5e6])
+
+
 #---------------------------------------------------------------- IM3
 def test_known_im3():
     time, signal = two_tone(-45.0, -60.0)
@@ -131,6 +170,60 @@ def test_cubic_nonlinearity():
     assert im3_dbc(time, y, 10e6, 11e6) == pytest.approx(expected, abs=0.05)
 
 
+def test_im3_with_drift():
+    time, signal = two_tone(-52.0, -47.0)
+    assert im3_dbc(time, signal + drift(time), 10e6, 11e6) == pytest.approx(-47.0, abs=0.05)
+
+
+#---------------------------------------------------------------- products above the tones
+def test_known_im3_above():
+    time, signal = two_tone_above(-38.0, -44.0)
+    assert im3_above_dbc(time, signal, 10e6, 11e6) == pytest.approx(-38.0, abs=0.05)
+    assert im3_dbc(time, signal, 10e6, 11e6) == pytest.approx(-70.0, abs=0.05)
+
+
+@pytest.mark.parametrize("lower, upper", [(-38.0, -44.0), (-44.0, -38.0)])
+def test_im3_above_swapped_tone_order_same_worst(lower, upper):
+    time, signal = two_tone_above(lower, upper)
+    forward = im3_above_dbc(time, signal, 10e6, 11e6)
+    backward = im3_above_dbc(time, signal, 11e6, 10e6)
+    assert forward == pytest.approx(backward, abs=1e-9)
+    assert forward == pytest.approx(max(lower, upper), abs=0.05)
+
+
+def test_im3_above_against_nearer_tone():
+    # both products lie nearer the upper tone, which is 6 dB down here
+    time, signal = two_tone_above(-40.0, -60.0)
+    signal = signal - 0.5 * 0.075 * np.cos(2 * np.pi * 11e6 * time + 0.3)
+    assert im3_above_dbc(time, signal, 10e6, 11e6) == pytest.approx(-40.0 + 20 * np.log10(2), abs=0.05)
+
+
+def test_im3_above_cubic():
+    amplitude, k = 0.075, 2.0
+    time = np.arange(0, 2e-6, 0.05e-9)
+    x = amplitude * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 11e6 * time))
+    y = x - k * x ** 3
+    fundamental = amplitude * (1 - k * amplitude ** 2 * 9 / 4)
+    expected = 20 * np.log10(0.75 * k * amplitude ** 3 / fundamental)
+    assert im3_above_dbc(time, y, 10e6, 11e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_im3_above_missing_tone_fails():
+    time = np.arange(0, 2e-6, 0.05e-9)
+    with pytest.raises(RecordError):
+        im3_above_dbc(time, 0.075 * np.cos(2 * np.pi * 10e6 * time), 10e6, 11e6)
+
+
+def test_im3_above_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError):
+        im3_figures(str(tmp_path / "absent.dat"))
+
+
+def test_im3_above_garbled_file_fails():
+    with pytest.raises(RecordError):
+        im3_figures(os.path.join(CASES, "garbled.dat"))
+
+
 def im3_case(ready_at):
     time, signal = two_tone(-48.0, -55.0)
     time = time + 1.5e-6
@@ -149,6 +242,7 @@ def test_im3_record(tmp_path):
     write_record(path, im3_case(1.0e-6))
     figures = im3_figures(str(path), stop=3.5e-6)
     assert figures["im3_dbc"] == pytest.approx(-48.0, abs=0.05)
+    assert figures["im3_above_dbc"] < -100
     assert figures["tone_in_mvpp"] == pytest.approx(150.0, rel=0.01)
 
 
@@ -181,6 +275,24 @@ def test_psr_known(tmp_path, leak, expected):
     path = tmp_path / "psr.dat"
     write_record(path, psr_case(leak))
     assert psr_figures(str(path), stop=3.5e-6)["psr_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_psr_window_spans_two_periods(tmp_path):
+    # READY at 2 us leaves 1.5 us before the end of the record, less than two periods
+    case = psr_case(0.01)
+    case["ready"] = np.where(case["time"] > 2.0e-6, 1.8, 0.0)
+    path = tmp_path / "psr.dat"
+    write_record(path, case)
+    with pytest.raises(RecordError):
+        psr_figures(str(path), stop=3.5e-6)
+
+
+def test_psr_with_drift(tmp_path):
+    case = psr_case(10 ** (-35 / 20))
+    case["vout"] = case["vout"] + drift(case["time"], offset=0.0, slope=2e3, step=0.005)
+    path = tmp_path / "psr.dat"
+    write_record(path, case)
+    assert psr_figures(str(path), stop=3.5e-6)["psr_db"] == pytest.approx(35.0, abs=0.05)
 
 
 def test_psr_without_supply_column_fails(tmp_path):
