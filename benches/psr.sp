@@ -1,5 +1,4 @@
 * psr testbench: supply tone at 1 MHz to the differential output after READY
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc=0 ripple=20m
 .include harness.spice
 xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
@@ -15,7 +14,7 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(ready)
 option klu
-tran 0.2n 4.7u 0 0.2n
+tran 0.2n 5.6u 0 0.2n
 let vsupply = v(vdd)
 let vout = v(outp) - v(outn)
 let ready = v(ready)
