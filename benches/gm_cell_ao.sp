@@ -1,5 +1,4 @@
 * gm_cell testbench: differential DC gain Ao at a unit gm of 1.6 mS
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.spice
 
 .param vrail_start=1.25
@@ -56,16 +55,18 @@ else
   quit 1
 end
 
+echo vrail_v = $&vrail_gm
 op
 let trip_v = v(trip)
 let out_cm = (v(outp)+v(outn))/2
 let load_cm = (v(loadp)+v(loadn))/2
 let load_vod = v(loadp)-v(loadn)
-print vrail_gm
 print trip_v
 print out_cm
 print load_cm
 print load_vod
+let out_cm_error_mv = (out_cm-trip_v)*1e3
+print out_cm_error_mv
 
 ac dec 20 1k 10g
 let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
