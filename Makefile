@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist main test signoff pending clean
+.PHONY: all deps netlist main test signoff pending crossings montecarlo clean
 
 all: netlist
 
@@ -47,6 +47,25 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+#---------------------------------------------------------------- long runs outside CI
+# three simulations at a time, so the machine stays usable; each leaves its table
+# and figures beside its configuration, to be committed with the design they judge
+RUNS ?= 3
+
+crossings: deps netlist
+	mkdir -p build
+	-signoff run crossings/orgmtune_crossings.toml -j $(RUNS) -v --out build/crossings > build/crossings.log 2>&1
+	cat build/crossings.log
+	cp build/crossings/spec/table.md crossings/table.md
+	cp build/crossings/spec/values.csv crossings/values.csv
+
+montecarlo: deps netlist
+	mkdir -p build
+	-signoff run montecarlo/orgmtune_montecarlo.toml -j $(RUNS) -v --out build/montecarlo > build/montecarlo.log 2>&1
+	cat build/montecarlo.log
+	cp build/montecarlo/spec/table.md montecarlo/table.md
+	cp build/montecarlo/spec/values.csv montecarlo/values.csv
 
 clean:
 	rm -rf build
