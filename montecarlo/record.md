@@ -1,7 +1,7 @@
 # Cutoff over 30 mismatch samples at tt
 
 The filter testbench was run at tt over 30 fixed-seed mismatch samples on the
-schematic (`make montecarlo`, 31 runs of about 4.3 CPU minutes each). The
+schematic (`make montecarlo`, 30 runs of about 4.3 CPU minutes each). The
 mismatch-free run at tt gives 50.62 MHz. The rows and every sample's figure are
 in table.md and values.csv beside this file.
 
@@ -41,7 +41,7 @@ below.
 The lock path carries about 1.39 MHz of the 1.44 MHz sigma. The core's own
 mismatch alone would meet the 1 % budget. The lock path was not split further
 between the replica, the sampler and the amplifier, because the kit's models
-give no way to switch off one block's mismatch. The amplifier's offset of about
-0.7 mV against the 150 mV reference accounts for roughly 0.5 % by hand, which
-leaves the replica's single cell against the eight core cells as the likely
-largest term.
+give no way to switch off one block's mismatch. The amplifier's offset budget of
+0.7 mV (1 sigma) against the 150 mV reference would account for about 0.5 % by
+hand, which leaves the replica's single cell against the eight core cells as the
+likely largest term.
