@@ -71,14 +71,14 @@ pending:
 # and figures beside its configuration, to be committed with the design they judge
 RUNS ?= 3
 
-crossings: deps netlist
+crossings: deps netlist layout
 	mkdir -p build
 	-signoff run crossings/orgmtune_crossings.toml -j $(RUNS) -v --out build/crossings > build/crossings.log 2>&1
 	cat build/crossings.log
 	cp build/crossings/spec/table.md crossings/table.md
 	cp build/crossings/spec/values.csv crossings/values.csv
 
-montecarlo: deps netlist
+montecarlo: deps netlist layout
 	mkdir -p build
 	-signoff run montecarlo/orgmtune_montecarlo.toml -j $(RUNS) -v --out build/montecarlo > build/montecarlo.log 2>&1
 	cat build/montecarlo.log
