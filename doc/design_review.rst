@@ -98,8 +98,9 @@ unless stated otherwise.
      - serious
      - rail_regulator holds the rail with about 13 MHz of loop bandwidth, and its
        compensation capacitor returns the pass gate to VDD, so the gate follows VDD above it.
-     - psr, 4 fixed-seed samples a corner: worst 35.4 dB at tt, 33.7 dB at ss_cold,
-       40.9 dB at ff_hot.
+       The tuning amplifier's output is referred to ground (C1).
+     - Row vdd_to_rail (loop), as C1. The psr row does not cover this case, because the
+       differential output rejects a common rail when no signal is present.
 
 2 Cases of the second review
 ============================
@@ -117,9 +118,10 @@ Three more cases were found by reading the plan. The table gives how each stands
    * - S1
      - No testbench judges the cutoff of the extracted core, and a core testbench that
        searches the rail for 50 MHz tunes a layout error away.
-     - Not built yet, because the core is not drawn. The core testbench will apply the rail
-       that the locked loop sets and hold the extracted core's cutoff to 46.5 to 53.5 MHz.
-     - Listed in signoff/pending as core_extracted_cutoff.
+     - Fixed. Every whole-circuit testbench simulates the extracted core. The core
+       testbench runs the locked loop in a transient, then drives a second extracted core
+       from that rail and holds its cutoff to 46.5 to 53.5 MHz.
+     - core_cutoff in orgmtune_core, and cutoff in orgmtune, at every corner.
    * - S2
      - Without a VDD port the replica's string current came from the rail, so VRAIL = 0
        was a balanced state that the amplifier offset could hold.
@@ -135,3 +137,161 @@ Three more cases were found by reading the plan. The table gives how each stands
      - sc_resistor_r: the plate sample gives the same R at 1 and 3 ns gaps (1254.5 and
        1254.3 ohm at tt), where the a-b sample moves 9 %. The remaining error of the
        sampler is carried in the cutoff of the filter testbench.
+
+3 Findings of the review of the first circuit
+=============================================
+
+The first whole circuit was reviewed after it landed. The table keeps each finding with
+its fix and the testbench or run that covers it. Results marked CI are from the sign-off
+run recorded in the README. The other results name the testbench, the corner and the
+state of the design (schematic core, or extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - The amplifier's PMOS second stage was referred to VDD, so ref followed the supply
+       and the regulator copied it onto the rail (VDD to VRAIL +5.4 dB at 1 MHz).
+     - serious
+     - One folded-cascode stage into a grounded MIM, so ref is referred to ground.
+     - Row vdd_to_rail (loop): at most -20 dB at every corner. loop with the extracted
+       core: -30.0 dB at tt, -25.0 dB at ss_cold, -28.9 dB at ff_hot. The crossings
+       gave -25.9 to -29.6 dB (loop, schematic core).
+   * - C2
+     - The sampled R sat 2 to 5.8 % below 1/(4 f C_sc), so the cutoff reached 56.9 MHz at
+       ss, 1.71 V, 85 C.
+     - serious
+     - Wider track switches released later inside the gap (1.15 of the failure notes).
+       sc_resistor_r runs inside a closed tuning loop, so each corner sets its own rail.
+     - Rows sc_r_error, sc_r_error_ss_hot, cutoff_ss_hot and atten_ss_hot.
+       sc_resistor_r: +0.73 % at tt, -0.07 % at ss_cold, +0.23 % at ff_hot and +0.29 % at
+       ss_cold taken to 85 C.
+   * - C3
+     - The passband followed Ao and the input bias over the corners (-0.48, +1.48 and
+       -4.35 dB), and Ao was negative at ss_cold.
+     - serious
+     - The core inputs are biased at a unit inverter's trip point (1.18). The load
+       inverters are unchanged, because longer ones expand the gain at large swing (1.19).
+     - Stretch rows passband_stretch and integrator_ao. Passband -0.52 dB at tt, -0.10 dB
+       at ss_cold, -1.63 dB at ff_hot (filter, extracted core, 44 units of C_sc). Ao
+       39.8 dB at tt, 27.9 dB at ff_hot and negative at ss_cold (gm_cell_ao). Ao is not
+       yet positive at every corner, which needs the Q rail.
+   * - C4
+     - Mismatch was judged at tt only, and ss_cold sat 1 MHz under the upper limit.
+     - serious
+     - Corners re-centred (C2, C3, C_sc of 45 units).
+     - Row cutoff_mismatch_corners (four samples at ss_cold and ff_hot). Result in the
+       README and in signoff/pending.
+   * - C5
+     - The settle row could not fail.
+     - serious
+     - Records to 6 us, final value after 5.1 us, failure when the last crossing falls in
+       that window (2.8).
+     - tests/test_settle.py (known steps, a moving ramp, bad records). startup and
+       startup_offset in CI.
+   * - C6
+     - With CLK stopped the loop integrated a frozen sample and the rail drifted while
+       READY stayed high.
+     - serious
+     - Missing-clock detector in clock_gen gives clk_ok, which clears tune_ctrl and holds
+       the integrator. A restart waits 16 cycles for fresh samples (1.16).
+     - clock_stop at tt, rows clock_stop_valid, clock_stop_ready, clock_stop_rail_high,
+       clock_stop_rail_low and clock_stop_relock: READY falls 0.125 us after the stop, the
+       rail stays within +0.90 % and -0.20 % of its lock, and sits +0.14 % off 0.85 us
+       after the clock returns (schematic core).
+   * - C7
+     - The measurements took one window without removing a trend.
+     - minor
+     - Tones fitted with offset, slope and curvature; psr over two periods (2.9).
+     - tests/test_measure.py: a tone plus a ramp and a decaying step gives its amplitude
+       within 0.2 %, where the plain transform errs by more than 5 %.
+   * - C8
+     - The products above the tones (2 f1 + f2, 2 f2 + f1) were -35.8 dBc at tt.
+     - serious
+     - The im3 post prints im3_above_dbc. The mechanism is confirmed (1.20). The products
+       are not lowered yet.
+     - Stretch row im3_above_stretch. im3 at tt: -34.95 dBc above the tones against
+       -48.4 dBc beside them (schematic core).
+   * - C9
+     - The cutoff's mismatch sigma was about 2.2 %.
+     - serious
+     - Contributors found: 93 % of the variance goes through the lock (1.21). Not reduced
+       yet.
+     - make montecarlo: 30 samples at tt, sigma 2.83 %, 48.08 to 54.03 MHz (schematic
+       core, before the sampler change). Listed in signoff/pending.
+   * - C10
+     - A short EN low pulse left the loop's held state, and the rail overshot to 1.66 V.
+     - minor
+     - EN low clears the amplifier's output and the held samples.
+     - en_restart at tt, rows restart_overshoot and restart_relock: 0.24 % above the lock,
+       relock in 1.82 us (schematic core).
+   * - C11
+     - tune_ctrl had no power-on reset, and READY said nothing of the lock.
+     - serious
+     - The detector's capacitor returns to VDD, so clk_ok is low until edges arrive on a
+       working supply, and it clears the logic. fast and READY count from the release of
+       the integrator. READY is still a count and is not qualified by the lock.
+     - power_up at tt and at ff_hot taken to 1.71 V, rows power_up_rail,
+       power_up_input_cm and their _ff_low rows: rail -0.106 % and input common mode
+       -1.85 mV at READY at tt, -0.039 % and -0.34 mV at ff 1.71 V (schematic core). At
+       ss, 1.71 V, 85 C the input common mode is 7.27 mV off at READY (startup, schematic
+       core), which is listed.
+
+4 Findings of the review of the plan for layout, model and logic
+================================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - P1
+     - tune_ctrl could not see a stopped clock.
+     - serious
+     - clock_gen's missing-clock detector gives clk_ok to the asynchronous clears.
+     - Row clock_loss_detect (clock_gen): clk_ok falls 124.6 ns after the last edge at tt,
+       156.6 ns at ss_cold and 101.2 ns at ff_hot. The C6 testbench.
+   * - P2
+     - The .op of the AC testbenches sat 0.9 to 1.6 % below the transient lock.
+     - serious
+     - The core testbench takes the rail from a transient of the locked loop. sc_equiv
+       counts the unit MIM with its edge term (the kit's MIM has no other).
+     - core: the lock drifts at most 0.07 % across its window. The model part is not
+       built yet.
+   * - P3
+     - CI would not fit in 30 minutes.
+     - serious
+     - The two configurations run side by side, the mode-change rows run at one corner,
+       the Monte Carlo and the crossings are make targets.
+     - CI minutes in R10.
+   * - P4
+     - The integrating capacitors and C_sc were of different MIM sizes.
+     - serious
+     - C1, C2, C3 and C_sc are 10.6 um units (10, 22, 10 and 45), written as repeated
+       instances.
+     - filter and core rows at ss_cold and ff_hot. LVS match.
+   * - P5
+     - A halved C2 cannot move the model's cutoff.
+     - serious
+     - The model-moving fault will drop one plate of C_sc in sc_resistor.
+     - Not built yet (it belongs to the model), listed in signoff/pending.
+   * - P6
+     - Drawn fingers simulate in other model bins than the schematic.
+     - minor
+     - gm_cell is written exactly as drawn (inverters 1 and 2 in two 6 um fingers).
+     - LVS match, core rows at every corner.
+   * - P7
+     - One n-well per cell cannot hold both pFET bodies.
+     - minor
+     - Separate wells for vrail (inverters 1 and 2) and vq (3 to 6).
+     - lvs in orgmtune_core.

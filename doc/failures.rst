@@ -2,8 +2,8 @@
 orgmtune: design failures and fixes
 ===================================
 
-Each failure met while the first circuit was brought up is kept below with its cause and
-fix. Figures are from the schematic at tt unless a corner is named.
+Each failure met while the circuit was brought up and drawn is kept below with its cause
+and fix. Figures are from the schematic at tt unless a corner is named.
 
 1 Circuits
 ==========
@@ -123,6 +123,93 @@ railed and the rail did not reach lock. The regulator now senses 0.8 of the rail
 compensated poly divider, so ref stays below 1.2 V. The tuning loop gain rose by the same
 factor and the Miller capacitor went from 4.2 to 7.7 pF.
 
+1.13 Supply on the tuning reference
+-----------------------------------
+
+The error amplifier's PMOS second stage was referred to VDD, so its output (the fast
+regulator's reference) followed the supply above the amplifier's dominant pole and the
+regulator copied it onto the rail. VDD to VRAIL was +5.4 dB at 1 MHz at tt (loop
+testbench). The amplifier is now one folded-cascode stage into a grounded 7.7 pF MIM, so
+the reference is referred to ground. VDD to VRAIL is now -30.0 dB at tt and -25.0 dB at
+ss_cold.
+
+1.14 Bias start of the tuning amplifier
+---------------------------------------
+
+A PMOS bias mirror three times wider, tried to keep the tails out of triode at ss_cold,
+put about 60 pF of gate on the 10 uA bias line. The rail stayed near 0 V until 2.7 us and
+the core input common mode was 267 mV off at READY. The widths were restored and pbias now
+stays biased while EN is low, so the amplifier is ready at enable (settling 1.97 us at tt).
+
+1.15 Sampled resistance at the slow corners
+-------------------------------------------
+
+The 2/0.15 track switches into the 1 pF samplers lagged the plate ramp and released only
+0.3 ns after the plates froze. The sampled R read 1.3 % low at tt, 3.0 % low at ss_cold and
+4.3 % low at ss, 1.71 V, 85 C, so the loop set gm high and the cutoff reached 56.9 MHz
+there. The track switches are 6/0.15 and release about 0.5 ns after the flip switches. The
+sampled R now lies within -0.1 to +0.9 % of 1/(4 f C_sc) (sc_resistor_r).
+
+1.16 Holding the loop while the clock is lost
+---------------------------------------------
+
+The first hold stopped the amplifier's cascodes. The mirror gates (about 8 pF) turned off
+slowly and kept sourcing current into the output, and the rail moved +11.4 % and -5.3 %
+during a 2 us clock stop. A transmission gate between the amplifier's drive node and its
+output now opens to hold, while the amplifier keeps running with the drive node parked on
+the mirror. With both phases stopped the replica current runs the hold capacitors away, so
+the first samples after the clock returns are stale and kicked the rail by -4.2 %. After a
+clock loss tune_ctrl now waits 16 cycles before it releases the integrator. The rise of
+1.1 % before the loss was detected came from integrating a frozen sample for about 230 ns,
+and the detector capacitor was halved to 0.36 pF (about 120 ns). The rail now stays within
++0.90 % and -0.20 % of its lock (clock_stop testbench at tt).
+
+1.17 READY after power-up at ff, 1.71 V, 85 C
+---------------------------------------------
+
+The flop that marks a warm restart has no reset at power-up. When it came up set, the loop
+waited 16 cycles but READY did not, and the input common mode was 5.8 mV off at READY.
+fast and READY are now counted from the cycle in which the integrator is released
+(-0.34 mV, power_up testbench).
+
+1.18 Passband and the input bias point
+--------------------------------------
+
+The core inputs were biased at half the rail, about 70 mV under a unit inverter's trip
+point at ff_hot and 30 mV over it at ss_cold, so the input cells were unbalanced and the
+passband read -4.35 dB at ff_hot and +1.48 dB at ss_cold. The inputs are now biased at the
+trip point of a diode-connected unit inverter through 400 kohm res_xhigh_po resistors,
+which gives -1.47 and +0.49 dB on the schematic (filter testbench).
+
+1.19 Longer load inverters
+--------------------------
+
+Cross-coupled and diode inverters at L 0.4 or 0.45 raised the small-signal Ao (42, 59 and
+31 dB at tt, ss_cold and ff_hot at L 0.4), but the narrower pairs expand the gain at large
+swing. The cutoff at ss_cold rose to 54.6 MHz, and at L 0.45 IM3 on an ideal rail was
+-37.5 dBc. The 6.4/5.6 pair at L 0.35 is kept, and Ao stays negative at ss_cold (a
+separate Q rail is needed).
+
+1.20 Products above the tones
+-----------------------------
+
+On an ideal rail (core and input_bias alone at tt) the products at 2 f1 + f2 and 2 f2 + f1
+are -38.0 dBc, the third harmonics 10.4 dB under them (9.5 dB for a memoryless cubic), and
+the products beside the tones 8.6 dB further down, where a memoryless cubic would make them
+equal. The products above the tones are therefore the cells' own cubic term, which the
+ladder's loop gain suppresses well inside the band but not at 0.6 fc. The regulated rail
+adds about 3 dB at tt (-34.95 dBc in the im3 testbench). Narrower load pairs cut them to
+-43.7 dBc but failed the cutoff (1.19), so they are not lowered yet.
+
+1.21 Cutoff spread through the lock
+-----------------------------------
+
+Thirty fixed-seed samples at tt gave a sigma of 2.83 % (record of the montecarlo
+configuration, schematic core, before 1.15). A straight line of cutoff against the settled
+rail carries 93 % of the variance, and the core's own mismatch leaves 0.75 %. The spread
+therefore comes from the lock (the replica's gm against the core's average, sampler
+injection and amplifier offset), and it is not reduced yet.
+
 2 Testbenches and flow
 ======================
 
@@ -171,3 +258,55 @@ string centre at -1.1 V and one cell input at 3.8 V, and the transient then stal
 time steps of 1e-22 s until the run stopped. The string was res_xhigh_po, which is known
 to give such solutions in ngspice. It is now res_high_po of the same 7.5 kohm a half, and
 the same sample starts from a correct operating point.
+
+2.7 Lock window of the core testbench
+-------------------------------------
+
+The core testbench first averaged the rail from 3.0 to 3.3 us and caught it still
+settling (0.9 % drift, READY low). It now records to 4 us, averages 3.5 to 4 us and prints
+the drift between the two halves of that window (at most 0.11 %).
+
+2.8 Settling that could not fail
+--------------------------------
+
+The startup record ended at 4.7 us and its final value was the 3.7 to 4.7 us average, so
+the last 1 % crossing always lay before 4.6 us and a rail still ramping read as settled.
+The records now run to 6 us. measure/settle.py takes the final value from 5.1 us after the
+enable edge to the end, and fails when the last exit from the 1 % band lies inside that
+window or when a line fitted to it drifts by more than half the band.
+
+2.9 Phasors with a trend
+------------------------
+
+The single-window transform read the decaying step of the coupling capacitors and the
+drift of the rail into the bins beside the tones. The tones are now fitted together with
+an offset, a slope and a curvature, and psr takes two periods of its 1 MHz tone.
+
+3 Layout
+========
+
+3.1 Input fingers
+-----------------
+
+Input inverters drawn as 1.5 um fingers gave 15 % (tt) to 19 % (ss_cold) less gm than the
+single 12 um device, because the narrow fingers fall into other model bins. The loop took
+the rail to 1.564 V at ss_cold, 0.15 V under the supply, and the core read 54.1 MHz. Two
+6 um fingers a device lose only 2 %, and gm_cell's schematic is written in those fingers.
+
+3.2 Load fingers
+----------------
+
+Load inverters in 0.8 um fingers lost much of their negative conductance (-22.7 to
+-12.8 uS at tt) and the passband fell to -1.73 dB. Two fingers a device still spread the
+cutoff by 13.5 % from ss_cold to ff_hot. The cross-coupled and diode inverters are now
+single devices, mirrored about a shared source, which keeps them in the schematic's bins.
+
+3.3 Extracted wiring and C_sc
+-----------------------------
+
+Extraction adds 9 to 11 % of each node in wiring (for example 287 fF between n2p and n2n).
+A C_sc of 46 units, set from the first extraction, gave 54.0 MHz at tt and 44 units
+centred the extracted core with the earlier sampler. With the sampler of 1.15 and the
+input bias of 1.18 the cutoff fell by about 5 % at every corner (47.66 MHz at tt, 46.73 MHz
+at ff_hot). 46 units gave 49.91 MHz at tt and 48.91 MHz at ff_hot but would put ss at
+1.71 V and 85 C near 54.2 MHz, so C_sc is 45 units.
