@@ -1,5 +1,4 @@
 * filter testbench: cutoff and 100 MHz attenuation from a multitone after READY
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc=0 tone=10m
 .include harness.spice
 xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune

@@ -1,5 +1,4 @@
 * im3 testbench: two tones at 10 and 11 MHz of 150 mVpp differential each after READY
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc=0 tone=37.5m
 .include harness.spice
 xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune

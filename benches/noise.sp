@@ -1,5 +1,4 @@
 * noise testbench: differential output noise over 1 to 50 MHz, an estimate from .noise
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 en_dc={vdd}
 .include harness.spice
 .include orgmtune_ac.spice

@@ -1,5 +1,4 @@
 * replica testbench: input common mode against a core node, and the tap voltage with the rail at zero
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/gm_cell.spice
 .include ../spice/replica.spice
 .include ../spice/sc_equiv.spice

@@ -8,20 +8,30 @@ orgmtune: 50 MHz tuned gm-C channel filter, datasheet
 orgmtune is a fully differential third-order Butterworth low-pass filter with a 50 MHz
 cutoff, for the I or Q baseband of a wideband receiver on SKY130. The signal path is a
 leapfrog ladder of eight Nauta inverter transconductors (gm_cell) with MIM integrating
-capacitors. The inverters run from a tuned rail, VRAIL, which a PMOS pass device supplies
-from VDD. A fast regulator (rail_regulator) drives the pass gate and holds VRAIL at its
-reference with 12.6 to 14.5 MHz of loop bandwidth (loop testbench, schematic, CI run), so
-the rail stays stiff against the core's own supply current. An error amplifier moves that
-reference until a replica gm_cell, driven by 150 mV around its own trip point, develops
-across a 20 MHz flip switched capacitor exactly the same 150 mV. This sets g = 2/R = 8 f
-C_sc, so the cutoff follows the ratio of C_sc to the integrating capacitors and the clock
-frequency.
+capacitors, and the core is drawn (section 4). The inverters run from a tuned rail, VRAIL,
+which a PMOS pass device supplies from VDD. A fast regulator (rail_regulator) drives the
+pass gate and holds VRAIL at its reference with 11 to 14 MHz of loop bandwidth, so the
+rail stays stiff against the core's own supply current. A single-stage error amplifier,
+whose output is referred to ground, moves that reference until a replica gm_cell, driven
+by 150 mV around its own trip point, develops the same 150 mV across a 20 MHz flip
+switched capacitor. This sets g = 2/R = 8 f C_sc, so the cutoff follows the ratio of C_sc
+to the integrating capacitors and the clock frequency. VDD reaches the rail at -25 dB or
+less at 1 MHz.
 
-The replica cell is chopped at 10 MHz, so its offset, 4.5 % of vid at 1 sigma (replica_cm
-testbench with four mismatch samples at tt, schematic), does not reach the rail. The loop
+The replica cell is chopped at 10 MHz, so its offset does not reach the rail. The loop
 compares the voltage across C_sc's own plates at the end of each phase, taken by a
-ping-pong sampler inside the flip switches. Charge balance makes that voltage exactly I/(4 f
-C_sc), whatever the hold capacitance, the gap and the switch resistance.
+ping-pong sampler inside the flip switches. Charge balance makes that voltage exactly
+I/(4 f C_sc), whatever the hold capacitance, the gap and the switch resistance. The core
+inputs are AC-coupled and biased at the trip point of a diode-connected unit inverter on
+VRAIL, so the input cells stay balanced over the corners.
+
+A missing-clock detector in clock_gen gives clk_ok. It is low from power-up until edges
+arrive on a working supply, and falls about 120 ns after the clock stops. While clk_ok or
+EN is low, tune_ctrl clears READY and its counters, the phases stop, and the error
+amplifier's integrator holds. EN low also clears the integrator and the held samples, so a
+restart looks like the first start. After a clock loss the integrator waits 16 cycles for
+fresh samples. fast is high for 48 cycles and READY rises 64 cycles after the integrator
+is released.
 
 2 Ports
 =======
@@ -36,7 +46,7 @@ outp, outn    output     differential output at the last integrator, 250 fF a si
 clk           input      20 MHz reference, 1.8 V CMOS
 en            input      enable, active high, asynchronous
 ibias         input      10 uA sunk by the IP, from a source of at least 1 Mohm
-ready         output     high 64 clock cycles after the enable is synchronised
+ready         output     high 64 clock cycles after the tuning integrator is released
 vrail         output     tuned rail, for observation
 vdd, vss      supply     1.71 to 1.89 V, ground
 ============  =========  ==============================================================
@@ -49,19 +59,25 @@ Each analog block is one subcircuit under spice/. The table lists the blocks wit
 ==============  ==========================================  =========================================
 Block           Ports                                       Function
 ==============  ==========================================  =========================================
-gm_cell         inp inn outp outn vrail vq vss              six lvt inverters, L 0.35 um
-filter_core     inp inn outp outn vrail vq vss              leapfrog ladder, C1 C2 C3 floating MIM
-input_bias      inp inn outp outn fast vrail vss            10 pF coupling, half-rail dividers
+gm_cell         inp inn outp outn vrail vq vss              six lvt inverters, L 0.35 um, inputs in
+                                                            two 6 um fingers
+filter_core     inp inn outp outn vrail vq vss              leapfrog ladder, C1 C2 C3 of 10, 22, 10
+                                                            unit MIMs (drawn)
+input_bias      inp inn outp outn fast vrail vss            10 pF coupling, trip-point bias through
+                                                            400 kohm
 replica         outp outn refp refn chop ibias vrail vq     replica cell with chopper, 150 mV tap
                 vdd vss                                     string
-sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             10 pF flip capacitor, plate sampler
+sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 45 unit MIMs (10.40 pF), plate
+                                                            sampler
 sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
-clock_gen       clk run p1 p1b p2 p2b vdd vss               non-overlapping phases, gap 1.4 to 1.9 ns
-error_amp       sp sn refp refn out en ibias vdd vss        folded cascode DDA and PMOS second stage
-rail_regulator  ref fb gate en ibias vdd vss                 folded cascode, pass gate capacitor to VDD
+clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.4 to 1.9
+                                                            ns, missing-clock detector
+error_amp       sp sn refp refn out en run ibias vdd vss    folded cascode DDA into a grounded 7.7 pF
+                                                            MIM, hold gate on run
+rail_regulator  ref fb gate en ibias vdd vss                folded cascode, pass gate capacitor to VDD
 pass_device     gate vrail en vdd vss                       PMOS pass, 50 pF MOS decoupling
-tune_ctrl       clk en run fast ready chop vdd vss          synchroniser, start-up count, chopper
-                                                            toggle (kit cells)
+tune_ctrl       clk en clk_ok run fast ready chop tune      synchroniser, start-up count, chopper
+                vdd vss                                     toggle, integrator release (kit cells)
 orgmtune        inp inn outp outn clk en ibias ready        top level, vq tied to vrail
                 vrail vdd vss
 ==============  ==========================================  =========================================
@@ -74,28 +90,70 @@ The port lists and blocks below differ from the plan of the architecture.
 * sc_equiv takes the same ports as sc_resistor (the phase ports are not used), so that the AC
   top level benches/orgmtune_ac.spice differs from orgmtune only in that block and in the
   pass gate, which it brings out for the loop testbench.
-* tune_ctrl has vdd and vss ports, which the kit cells need, and a chop output that toggles
-  on every rising clock edge once the enable is synchronised.
+* error_amp is one stage into a grounded capacitor, not a Miller amplifier, and has a run
+  input. While run is low a transmission gate between its drive node and its output is
+  open, so the integrator holds, and its drive node is parked on the mirror.
+* tune_ctrl has vdd and vss ports, which the kit cells need, a chop output that toggles
+  on every rising clock edge once the enable is synchronised, and a tune output that
+  drives error_amp's run.
+* There is no separate power-on reset. The detector's capacitor returns to VDD, so clk_ok
+  is low until the clock discharges it on a working supply.
 * replica has a chop input. Its cell's inputs and outputs swap together once a clock
   period, so the sample keeps its sign while the cell's own offset current alternates and
   averages out on the hold. A delay of three long inverters puts the swap in the gap
   between p2 and p1.
-* rail_regulator is not in the plan. The error amplifier drives its ref input, with the
-  amplifier's inputs crossed at the top level so that ref rises to raise the rail, and
+* rail_regulator is not in the plan. The error amplifier drives its ref input and
   rail_regulator drives the pass gate. The AC top level brings out ref (ref_amp on the
   amplifier side) and the regulator's sense input fb, so the loop testbench breaks each
   loop at a MOS gate.
 
-The ibias line is the gate of the 10 uA NMOS diode inside error_amp. The replica mirrors
-its string currents from it.
+The ibias line is the gate of the 10 uA NMOS diode inside error_amp. The replica and the
+missing-clock detector mirror their currents from it.
 
-4 Performance
+4 Layout of the core
+====================
+
+filter_core is drawn by layout/filter_core.py, a klayout.db script (`make layout`). The
+eight cells sit in a column, each a row of nFETs under a row of pFETs, with the ladder's
+nodes on vertical met3 buses beside the capacitor arrays. The fingers of inverters 1 and 2
+are interdigitated (ABBA). Inverters 3 and 6, and 4 and 5, are single devices mirrored
+about a shared source, because narrower fingers fell into other model bins and lost the
+negative conductance that sets Ao (failure note 3.2), so these pairs are not
+interdigitated. The pFETs of inverters 1 and 2 sit in a well on vrail and those of 3 to 6
+in a separate well on vq. Every cell has a p+ guard ring to vss, and each n-well has an n+
+tap strip along its top. C1, C2 and C3 are two-row arrays of one 10.6 um unit MIM, the unit
+of C_sc too, with half the units of each node's capacitor having the p node on the top
+plate and half the n node, mirrored about the array's axis, and a ring of dummy units
+shorted to the plate under them. The picture below is written by the same script.
+
+.. image:: filter_core_layout.png
+
+signoff/orgmtune_core.toml runs KLayout's and Magic's DRC, netgen's LVS against
+spice/filter_core.spice and gm_cell, and Magic's capacitance extraction. The extracted
+netlist holds 192 MOSFETs and 108 MIMs, 66 of them dummies, and adds 9 to 11 % of each
+node in wiring (287 fF between n2p and n2n). Every whole-circuit testbench of
+signoff/orgmtune.toml simulates this extraction. The core testbench runs the whole circuit
+until the loop has locked, then drives a second extracted core from the locked rail and
+takes its AC response, so a layout error is never tuned away.
+
+5 Performance
 =============
 
 The results of the whole circuit are given in the table of the README. Each figure there
-names its testbench and corner and comes from the schematic with estimated wire loads.
+names its testbench and corner, and every whole-circuit figure comes from the extracted
+core. The crossings and the Monte Carlo run are given below.
 
-5 Testbenches
+5.1 Crossings
+-------------
+
+CROSSINGS
+
+5.2 Cutoff spread with mismatch
+-------------------------------
+
+MONTECARLO
+
+6 Testbenches
 =============
 
 The testbenches under benches/ are listed below with the figures they print and the CPU
