@@ -71,19 +71,14 @@ pending:
 # and figures beside its configuration, to be committed with the design they judge
 RUNS ?= 3
 
-crossings: deps netlist layout
-	mkdir -p build
-	-signoff run crossings/orgmtune_crossings.toml -j $(RUNS) -v --out build/crossings > build/crossings.log 2>&1
-	cat build/crossings.log
-	cp build/crossings/spec/table.md crossings/table.md
-	cp build/crossings/spec/values.csv crossings/values.csv
+LONG_RUNS := crossings montecarlo
 
-montecarlo: deps netlist layout
+$(LONG_RUNS): deps netlist layout
 	mkdir -p build
-	-signoff run montecarlo/orgmtune_montecarlo.toml -j $(RUNS) -v --out build/montecarlo > build/montecarlo.log 2>&1
-	cat build/montecarlo.log
-	cp build/montecarlo/spec/table.md montecarlo/table.md
-	cp build/montecarlo/spec/values.csv montecarlo/values.csv
+	-signoff run $@/orgmtune_$@.toml -j $(RUNS) -v --out build/$@ > build/$@.log 2>&1
+	cat build/$@.log
+	cp build/$@/spec/table.md $@/table.md
+	cp build/$@/spec/values.csv $@/values.csv
 
 clean:
 	rm -rf build

@@ -151,11 +151,12 @@ def test_known_im3():
     assert im3_dbc(time, signal, 10e6, 11e6) == pytest.approx(-45.0, abs=0.05)
 
 
+@pytest.mark.parametrize("measure, record", [(im3_dbc, two_tone), (im3_above_dbc, two_tone_above)])
 @pytest.mark.parametrize("lower, upper", [(-45.0, -52.0), (-52.0, -45.0)])
-def test_swapped_tone_order_same_worst(lower, upper):
-    time, signal = two_tone(lower, upper)
-    forward = im3_dbc(time, signal, 10e6, 11e6)
-    backward = im3_dbc(time, signal, 11e6, 10e6)
+def test_swapped_tone_order_same_worst(measure, record, lower, upper):
+    time, signal = record(lower, upper)
+    forward = measure(time, signal, 10e6, 11e6)
+    backward = measure(time, signal, 11e6, 10e6)
     assert forward == pytest.approx(backward, abs=1e-9)
     assert forward == pytest.approx(max(lower, upper), abs=0.05)
 
@@ -180,15 +181,6 @@ def test_known_im3_above():
     time, signal = two_tone_above(-38.0, -44.0)
     assert im3_above_dbc(time, signal, 10e6, 11e6) == pytest.approx(-38.0, abs=0.05)
     assert im3_dbc(time, signal, 10e6, 11e6) == pytest.approx(-70.0, abs=0.05)
-
-
-@pytest.mark.parametrize("lower, upper", [(-38.0, -44.0), (-44.0, -38.0)])
-def test_im3_above_swapped_tone_order_same_worst(lower, upper):
-    time, signal = two_tone_above(lower, upper)
-    forward = im3_above_dbc(time, signal, 10e6, 11e6)
-    backward = im3_above_dbc(time, signal, 11e6, 10e6)
-    assert forward == pytest.approx(backward, abs=1e-9)
-    assert forward == pytest.approx(max(lower, upper), abs=0.05)
 
 
 def test_im3_above_against_nearer_tone():
