@@ -151,32 +151,68 @@ CROSSINGS
 5.2 Cutoff spread with mismatch
 -------------------------------
 
-MONTECARLO
+`make montecarlo` runs the filter testbench at tt over 30 fixed-seed mismatch samples.
+Its one run so far was made before the core was drawn (schematic core, earlier plate
+sampler, commit d7f10fa) and is recorded in montecarlo/record.md. The table gives its
+spread.
+
+==============================  ==============================
+Figure                          Value
+==============================  ==============================
+Mean                            50.77 MHz
+Sigma                           1.44 MHz (2.83 %)
+Lowest and highest sample       48.08 and 54.03 MHz
+Passband, every sample          -0.60 to +0.68 dB
+Sigma left at a given rail      0.38 MHz (0.75 %)
+==============================  ==============================
+
+A straight line of cutoff against the settled rail carries 93 % of the variance, so the
+spread comes from the lock (the replica's gm against the core's average, sampler injection
+and the amplifier's offset), not from the core. The 1 % budget is missed, and the case is
+listed in signoff/pending. The four fixed-seed samples of CI on the drawn core span a much
+narrower range (README), which the 30-sample run has not yet confirmed.
 
 6 Testbenches
 =============
 
 The testbenches under benches/ are listed below with the figures they print and the CPU
-time of one run on one core, measured with `signoff sim` at tt.
+time of one run on one core, measured with `signoff sim` on a machine shared by several
+runs. Every whole-circuit testbench simulates the extracted core.
 
-================  ================================================  ==========================  =======
+================  ================================================  ==========================  ==========
 Testbench         Circuit and stimulus                              Figures                     Minutes
-================  ================================================  ==========================  =======
-filter            whole circuit, nine tones from 5 to 103 MHz       cutoff_mhz, atten_100m_db   5.3
-                  after READY, 1 us window
-im3               whole circuit, 10 and 11 MHz, 150 mVpp each       im3_dbc                     5.0
-psr               whole circuit, 20 mV at 1 MHz on VDD              psr_db                      5.0
-startup           whole circuit from VRAIL = 0                      settle_us, power_mw         5.0
-startup_offset    startup with 50 mV of amplifier offset against    settle_us                   5.0
+================  ================================================  ==========================  ==========
+filter            whole circuit, nine tones from 5 to 103 MHz       cutoff_mhz, passband_db,    5 to 6
+                  after READY, 1 us window                          atten_100m_db
+im3               whole circuit, 10 and 11 MHz, 150 mVpp each       im3_dbc, im3_above_dbc      3.5
+psr               whole circuit, 20 mV at 1 MHz on VDD, 2 us        psr_db                      3.5
+                  window
+startup           whole circuit from VRAIL = 0, to 6 us             settle_us, power_mw,        5 to 7
+                                                                    input_cm_error_mv
+startup_offset    startup with 50 mV of amplifier offset against    settle_us                   7.5
                   starting
-noise             whole circuit with sc_equiv, .noise               noise_uvrms (estimate)      0.2
+power_up          VDD ramped from 0 in 1 us, EN tied to VDD         rail and input common mode  5 to 7
+                                                                    at READY
+clock_stop        CLK held low for 2 us after lock                  READY drop, rail excursion  5.5 to 6.5
+en_restart        EN low for 0.5 us after lock                      overshoot, relock time      6.5 to 8.5
+noise             whole circuit with sc_equiv, .noise               noise_uvrms (estimate)      0.5
 loop              whole circuit with sc_equiv, injection at ref     pm_deg, pm_fast_deg,        0.2
-                  and at fb, current into the rail                  z_rail_1m_ohm
-sc_resistor_r     sc_resistor from a 60 uA source, gaps 1 and 3 ns  r_gap1_ohm, r_gap3_ohm      0.3
+                  and at fb, current into the rail, AC on VDD       z_rail_1m_ohm,
+                                                                    vdd_to_rail_1m_db
+core              whole circuit to lock, then a second extracted    cutoff_mhz, passband_db,    3.5 to 4
+                  core on the locked rail, .ac                      vrail_lock_v
+sc_resistor_r     sc_resistor inside a closed tuning loop at the    r_error_pct,                1 to 3
+                  corner's own rail, gaps 1 and 3 ns                r_gap_change_pct
+gm_cell_ao        unit cell into its next stage at a 1.6 mS rail    ao_re, out_cm_error_mv      0.2
 replica_cm        replica at .op, rail at lock and at 0 V           replica_cm_error_mv, vid    0.1
 filter_core_ac    input_bias and filter_core on a bench rail, .ac   cutoff_mhz, atten_100m_db   0.1
 error_amp_ol      error_amp into rail_regulator and pass device     gain_db, ugf_mhz            0.1
 pass_device_dc    pass device at 3.5 mA, gate at 0.2 V              drop_v, vrail_off_v         0.1
-clock_gen         clock_gen into 0.3 pF a phase                     gap_min_ns, edge_ns         0.1
-tune_ctrl         synthesised tune_ctrl with clock_gen              run, fast and READY cycles  1.7
-================  ================================================  ==========================  =======
+clock_gen         clock_gen into 0.3 pF a phase, then a clock stop  gap_min_ns, clk_ok_loss_ns  0.4
+tune_ctrl         synthesised tune_ctrl with clock_gen              run, fast and READY cycles  4 to 5
+================  ================================================  ==========================  ==========
+
+Two planted faults come with the drawn core and the loop. A finger of inverter 1 strapped
+onto the wrong output in every cell (tests/faults/input_finger_wrong_output.patch) must
+fail lvs, and error_amp's integrating capacitor moved to the mirror node
+(tests/faults/miller_cap.patch) must fail loop_pm.

@@ -308,5 +308,6 @@ Extraction adds 9 to 11 % of each node in wiring (for example 287 fF between n2p
 A C_sc of 46 units, set from the first extraction, gave 54.0 MHz at tt and 44 units
 centred the extracted core with the earlier sampler. With the sampler of 1.15 and the
 input bias of 1.18 the cutoff fell by about 5 % at every corner (47.66 MHz at tt, 46.73 MHz
-at ff_hot). 46 units gave 49.91 MHz at tt and 48.91 MHz at ff_hot but would put ss at
-1.71 V and 85 C near 54.2 MHz, so C_sc is 45 units.
+at ff_hot). 46 units gave 49.91 MHz at tt and 48.91 MHz at ff_hot, but scaled from the
+44-unit run they would put ss at 1.71 V and 85 C near 54.2 MHz. With 45 units ff_hot reads
+47.87 MHz and ss at 1.71 V and 85 C 53.20 MHz (filter testbench, extracted core).

@@ -1,9 +1,11 @@
 # Cutoff over 30 mismatch samples at tt
 
 The filter testbench was run at tt over 30 fixed-seed mismatch samples on the
-schematic (`make montecarlo`, 30 runs of about 4.3 CPU minutes each). The
-mismatch-free run at tt gives 50.62 MHz. The rows and every sample's figure are
-in table.md and values.csv beside this file.
+schematic core (`make montecarlo`, 30 runs of about 4.3 CPU minutes each), at commit
+d7f10fa: before the core was drawn, with the earlier plate sampler (2/0.15 track
+switches) and C_sc of four 34.87 um plates. It has not been run again on the drawn
+core. The mismatch-free run at tt gave 50.62 MHz. The rows and every sample's figure
+are in table.md and values.csv beside this file.
 
 ## 1 Spread
 
