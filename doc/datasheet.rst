@@ -146,7 +146,38 @@ core. The crossings and the Monte Carlo run are given below.
 5.1 Crossings
 -------------
 
-CROSSINGS
+`make crossings` runs the block testbenches and the filter and startup testbenches once at
+the crossings that the specification's ranges allow, outside CI, from
+crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
+corner and is not repeated there. The table gives the main figures of its run on commit
+b676512, with the extracted core in every whole-circuit testbench. signoff labels these
+rows "on the schematic", although the run's netlist holds the Magic extraction of
+filter_core (listed in signoff/pending). Every record is in crossings/table.md and
+crossings/values.csv.
+
+=========================  ===========  ===========  ============  ==============  ==============  ============
+Figure                     ss 1.71 V    ff 1.71 V    ff 1.89 V     ss, R and C     ff, R and C     Limit
+                           85 C         85 C         -20 C         low, -20 C      high, 85 C
+=========================  ===========  ===========  ============  ==============  ==============  ============
+Cutoff, MHz                53.20        48.83        **46.27**     47.09           50.55           46.5 to 53.5
+Attenuation, dB            15.67        16.68        19.34         19.63           15.69           at least 15
+Passband, dB               -0.96        -1.65        -0.55         0.00            -1.85           0 +/- 1
+Settling, us               3.67         2.44         1.62          1.59            3.27            at most 5
+Input CM at READY, mV      **-6.01**    -1.59        -0.09         -0.02           -4.38           +/- 5
+Tuning loop PM, deg        79.1         75.2         67.5          68.9            78.4            at least 45
+Fast loop PM, deg          84.3         75.6         70.9          67.3            80.8            at least 45
+VDD to VRAIL, dB           -22.9        -27.9        -29.7         -26.1           -29.5           at most -20
+Sampled R error, %         +0.33        +0.89        +0.11         -0.03           +0.63           +/- 1
+clk_ok after the loss, ns  137.8        94.5         109.9         126.6           125.5           60 to 700
+=========================  ===========  ===========  ============  ==============  ==============  ============
+
+Two figures miss. The cutoff at ff, 1.89 V, -20 C is 46.27 MHz. The cutoff rises with
+temperature and is lowest in the fast process, so it spans 46.27 MHz (ff, -20 C) to
+53.20 MHz (ss, 85 C). That spread of 6.9 MHz leaves 0.1 MHz of the 7 MHz window, less
+than the 2.3 % step of one C_sc unit, so the spread itself must shrink. The core input common mode at READY is 6.0 mV off at ss, 1.71 V, 85 C,
+because READY is a count and the loop settles slowest there. Both are listed in
+signoff/pending. The replica common mode, the non-overlap gap, the chopper margin and the
+rail impedance hold at every crossing (crossings/table.md).
 
 5.2 Cutoff spread with mismatch
 -------------------------------
