@@ -61,13 +61,13 @@ Block           Ports                                       Function
 ==============  ==========================================  =========================================
 gm_cell         inp inn outp outn vrail vq vss              six lvt inverters, L 0.35 um, inputs in
                                                             two 6 um fingers
-filter_core     inp inn outp outn vrail vq vss              leapfrog ladder, C1 C2 C3 of 10, 22, 10
+filter_core     inp inn outp outn vrail vq vss              leapfrog ladder, C1 C2 C3 of 8, 18, 8   
                                                             unit MIMs (drawn)
 input_bias      inp inn outp outn fast vrail vss            10 pF coupling, trip-point bias through
                                                             400 kohm
 replica         outp outn refp refn chop ibias vrail vq     replica cell with chopper, 150 mV tap
                 vdd vss                                     string
-sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 45 unit MIMs (10.40 pF), plate
+sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 38 unit MIMs (8.78 pF), plate  
                                                             sampler
 sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
 clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.4 to 1.9
@@ -130,8 +130,8 @@ shorted to the plate under them. The picture below is written by the same script
 
 signoff/orgmtune_core.toml runs KLayout's and Magic's DRC, netgen's LVS against
 spice/filter_core.spice and gm_cell, and Magic's capacitance extraction. The extracted
-netlist holds 192 MOSFETs and 108 MIMs, 66 of them dummies, and adds 9 to 11 % of each
-node in wiring (287 fF between n2p and n2n). Every whole-circuit testbench of
+netlist holds 192 MOSFETs and the 34 MIM units of C1 to C3 with their dummies, and the
+wiring adds about 10 % to each node (287 fF between n2p and n2n in the first layout). Every whole-circuit testbench of
 signoff/orgmtune.toml simulates this extraction. The core testbench runs the whole circuit
 until the loop has locked, then drives a second extracted core from the locked rail and
 takes its AC response, so a layout error is never tuned away.

@@ -185,7 +185,7 @@ state of the design (schematic core, or extracted core).
    * - C4
      - Mismatch was judged at tt only, and ss_cold sat 1 MHz under the upper limit.
      - serious
-     - Corners re-centred (C2, C3, C_sc of 45 units).
+     - Corners re-centred (C2, C3, C_sc of 38 units).
      - Row cutoff_mismatch_corners (four samples at ss_cold and ff_hot). Result in the
        README and in signoff/pending.
    * - C5
@@ -277,7 +277,7 @@ state of the design (schematic core, or extracted core).
    * - P4
      - The integrating capacitors and C_sc were of different MIM sizes.
      - serious
-     - C1, C2, C3 and C_sc are 10.6 um units (10, 22, 10 and 45), written as repeated
+     - C1, C2, C3 and C_sc are 10.6 um units (8, 18, 8 and 38), written as repeated
        instances.
      - filter and core rows at ss_cold and ff_hot. LVS match.
    * - P5

@@ -311,3 +311,13 @@ input bias of 1.18 the cutoff fell by about 5 % at every corner (47.66 MHz at tt
 at ff_hot). 46 units gave 49.91 MHz at tt and 48.91 MHz at ff_hot, but scaled from the
 44-unit run they would put ss at 1.71 V and 85 C near 54.2 MHz. With 45 units ff_hot reads
 47.87 MHz and ss at 1.71 V and 85 C 53.20 MHz (filter testbench, extracted core).
+
+3.4 Power after the core was drawn
+----------------------------------
+
+With the extracted wiring (about 10 % of each node) and C_sc re-centred to 45 units, the
+loop set about 8 % more gm than on the schematic, and the rail rose to 1.294 V at tt. The
+supply power of the CI run at that state was 6.77 mW against the specification's 6.5 mW
+(startup testbench at tt). C1, C2 and C3 went from 10, 22 and 10 units to 8, 18 and 8,
+and C_sc from 45 to 38 units, so every node and gm scale down together. The startup
+testbench at tt then gave 4.93 mW with 37 units (rail 1.219 V).

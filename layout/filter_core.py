@@ -22,9 +22,9 @@ DIODE_FINGERS  = 1
 
 # unit cap_mim_m3_1 and the units of each floating capacitor, half with either node on top
 MIM_SIDE       = 10600
-C1_UNITS       = 10
-C2_UNITS       = 22
-C3_UNITS       = 10
+C1_UNITS       = 8
+C2_UNITS       = 18
+C3_UNITS       = 8
 
 #------------------------------------------------------------------ layers
 LAYERS = {

@@ -4,7 +4,7 @@
 .subckt gm_cell inp inn outp outn vrail vq vss
 
 *------------------------------------------------------------------ input inverters
-* 12/12 at L 0.35 gives 1.6 mS at 81 uA with VRAIL 1.25 V at tt, 1.41 V at ss_cold, 1.11 V at ff_hot
+* 12/12 at L 0.35 gives the 1.41 mS of the tuned loop with VRAIL near 1.22 V at tt, 1.42 V at ss_cold, 1.02 V at ff_hot
 * equal widths put the lvt trip point near VRAIL/2
 * two fingers of 6 um as drawn (inv1 at both ends of the strip, inv2 inside), so the replica
 * and the core fall in the same model bins. Fingers of 1.5 um lost 19 percent of gm at ss_cold

@@ -16,8 +16,8 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *------------------------------------------------------------------ switched capacitor
-* 45 units of the core's 10.6 um MIM make C_sc 10.40 pF, so R is 1202 ohm at 20 MHz. The count
-* centres the extracted core between ff_hot and ss at 85 C, and each unit moves the cutoff 2.3 percent.
+* 38 units of the core's 10.6 um MIM make C_sc 8.78 pF, so R is 1423 ohm at 20 MHz. The count
+* centres the extracted core between ff_hot and ss at 85 C, and each unit moves the cutoff 2.7 percent.
 xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc2   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc3   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
@@ -56,13 +56,6 @@ xcsc35  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc36  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc37  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc38  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc39  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc40  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc41  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc42  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc43  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc44  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc45  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 *------------------------------------------------------------------ hold across a and b
 * 12.5 pF, above C_sc, so a - b never reverses when the plates flip
