@@ -90,9 +90,14 @@ unless stated otherwise.
    * - R10
      - CI could not finish in 30 minutes on 8 cores.
      - serious
-     - 1 us windows, 0.2 ns maximum step and KLU in the transients, 4.7 us records.
-     - Minutes of one run a testbench are in section 5 of the datasheet (whole-circuit
-       transients 4 to 5 minutes). Whole CI: 18 minutes on 8 cores, on a clean clone.
+     - 1 us windows, 0.2 ns maximum step and KLU in the transients. The two configurations
+       run side by side, the mode-change rows run at tt alone, and the crossings and the
+       Monte Carlo are make targets.
+     - Minutes of one run a testbench are in section 6 of the datasheet. Whole CI on a
+       clean clone at commit 4068478: 49 minutes on 8 cores, with the crossing runs
+       sharing the machine for its first 15 minutes, against the 30 minutes aimed at.
+       spec took 2715 s of it. That run ended in SIGNOFF FAIL on the power row alone,
+       which the next change mends (failure note 3.4).
    * - R11
      - With the pass gate referred to ground, VDD ripple reached VRAIL almost unattenuated.
      - serious

@@ -56,8 +56,7 @@ not been run again at the final state.
 | Sampled R against 1/(4 f C_sc), % (sc_resistor_r) | +0.75 | -0.06 | +0.25 | +/- 1 (own row) |
 | Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 49.82 | 51.19 | 49.13 | 46.5 to 53.5 |
 
-At the final state (C1 to C3 of 8, 18 and 8 units, C_sc of 38 units, commit after
-4068478) these rows were run again, one testbench at a time with `signoff sim` and
+At the final state (C1 to C3 of 8, 18 and 8 units, C_sc of 38 units) these rows were run again, one testbench at a time with `signoff sim` and
 `signoff run signoff/orgmtune_core.toml`, with the extracted core.
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
