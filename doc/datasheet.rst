@@ -150,7 +150,8 @@ core. The crossings and the Monte Carlo run are given below.
 the crossings that the specification's ranges allow, outside CI, from
 crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
 corner and is not repeated there. The table gives the main figures of its run on commit
-b676512, with the extracted core in every whole-circuit testbench. signoff labels these
+b676512 (C1 to C3 of 10, 22 and 10 units, C_sc of 45 units), with the extracted core in
+every whole-circuit testbench. It has not been run again at the final 8, 18, 8 and 38 units. signoff labels these
 rows "on the schematic", although the run's netlist holds the Magic extraction of
 filter_core (listed in signoff/pending). Every record is in crossings/table.md and
 crossings/values.csv.
