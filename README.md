@@ -73,6 +73,11 @@ At the final state (C1 to C3 of 8, 18 and 8 units, C_sc of 38 units) these rows 
 | VDD to VRAIL at 1 MHz, dB (loop) | -29.9 | | | at most -20 (own row) |
 | Sampled R against 1/(4 f C_sc), % (sc_resistor_r) | +0.66 | | | +/- 1 (own row) |
 | Extracted core cutoff on the locked rail, MHz (core) | 50.71 | 51.99 | 50.06 | 46.5 to 53.5 |
+| IM3, dBc (im3) | | | -44.1 | at most -40 |
+| Products above the tones, dBc (im3) | | | -36.3 | at most -40 (stretch) |
+| Rail while CLK is held low, % of lock (clock_stop) | +0.92, -0.15 | | | +/- 1 (own rows) |
+| Overshoot and relock after EN low, %, us (en_restart) | 0.09, 1.67 | | | 5 %, 5 us (own rows) |
+| Rail and input CM at READY after power-up, %, mV (power_up) | -0.08, -0.19 | | | 1 %, 5 mV (own rows) |
 
 The core testbench reads 1.4 to 1.7 MHz above the filter testbench at the same corner,
 because it takes the small-signal AC response of a second core on the averaged rail,
