@@ -161,14 +161,16 @@ def test_swapped_tone_order_same_worst(measure, record, lower, upper):
     assert forward == pytest.approx(max(lower, upper), abs=0.05)
 
 
-def test_cubic_nonlinearity():
+# a memoryless cubic puts 3/4 k A^3 at 2 f1 - f2, 2 f2 - f1, 2 f1 + f2 and 2 f2 + f1 alike
+@pytest.mark.parametrize("measure", [im3_dbc, im3_above_dbc])
+def test_cubic_nonlinearity(measure):
     amplitude, k = 0.075, 2.0
     time = np.arange(0, 2e-6, 0.05e-9)
     x = amplitude * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 11e6 * time))
     y = x - k * x ** 3
     fundamental = amplitude * (1 - k * amplitude ** 2 * 9 / 4)
     expected = 20 * np.log10(0.75 * k * amplitude ** 3 / fundamental)
-    assert im3_dbc(time, y, 10e6, 11e6) == pytest.approx(expected, abs=0.05)
+    assert measure(time, y, 10e6, 11e6) == pytest.approx(expected, abs=0.05)
 
 
 def test_im3_with_drift():
@@ -188,16 +190,6 @@ def test_im3_above_against_nearer_tone():
     time, signal = two_tone_above(-40.0, -60.0)
     signal = signal - 0.5 * 0.075 * np.cos(2 * np.pi * 11e6 * time + 0.3)
     assert im3_above_dbc(time, signal, 10e6, 11e6) == pytest.approx(-40.0 + 20 * np.log10(2), abs=0.05)
-
-
-def test_im3_above_cubic():
-    amplitude, k = 0.075, 2.0
-    time = np.arange(0, 2e-6, 0.05e-9)
-    x = amplitude * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 11e6 * time))
-    y = x - k * x ** 3
-    fundamental = amplitude * (1 - k * amplitude ** 2 * 9 / 4)
-    expected = 20 * np.log10(0.75 * k * amplitude ** 3 / fundamental)
-    assert im3_above_dbc(time, y, 10e6, 11e6) == pytest.approx(expected, abs=0.05)
 
 
 def test_im3_above_missing_tone_fails():
