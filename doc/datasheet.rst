@@ -12,13 +12,13 @@ capacitors, and the core is drawn (section 4). The inverters run from a tuned ra
 which a PMOS pass device supplies from VDD. A fast regulator (rail_regulator) drives the
 pass gate and holds VRAIL at its reference with 11 to 14 MHz of loop bandwidth, so the
 rail stays stiff against the core's own supply current. A single-stage error amplifier,
-whose output is referred to ground, moves that reference until a replica gm_cell, driven
-by 150 mV around its own trip point, develops the same 150 mV across a 20 MHz flip
-switched capacitor. This sets g = 2/R = 8 f C_sc, so the cutoff follows the ratio of C_sc
+whose output is referred to ground, moves that reference until a replica of two gm_cells,
+driven by 150 mV around the cells' trip point, develops the same 150 mV across a 20 MHz flip
+switched capacitor. This sets each cell's g = 1/R = 4 f C_sc, so the cutoff follows the ratio of C_sc
 to the integrating capacitors and the clock frequency. VDD reaches the rail at -25 dB or
 less at 1 MHz.
 
-The replica cell is chopped at 10 MHz, so its offset does not reach the rail. The loop
+The replica cells are chopped at 10 MHz, so their offset does not reach the rail. The loop
 compares the voltage across C_sc's own plates at the end of each phase, taken by a
 ping-pong sampler inside the flip switches. Charge balance makes that voltage exactly
 I/(4 f C_sc), whatever the hold capacitance, the gap and the switch resistance. The core
@@ -65,9 +65,9 @@ filter_core     inp inn outp outn vrail vq vss              leapfrog ladder, C1 
                                                             unit MIMs (drawn)
 input_bias      inp inn outp outn fast vrail vss            10 pF coupling, trip-point bias through
                                                             400 kohm
-replica         outp outn refp refn chop ibias vrail vq     replica cell with chopper, 150 mV tap
+replica         outp outn refp refn chop ibias vrail vq     two gm_cells with chopper, 150 mV tap
                 vdd vss                                     string
-sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 38 unit MIMs (8.78 pF), plate  
+sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 77 unit MIMs (17.8 pF), plate  
                                                             sampler
 sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
 clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.4 to 1.9

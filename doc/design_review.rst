@@ -72,6 +72,9 @@ unless stated otherwise.
        ff_hot. The .op sits 0.9 to 1.6 % low, because the poly resistor's temperature
        coefficient is not tracked, the sampled resistance sits below 1/(4 f C_sc), and the
        charge that the replica chopper exchanges at a and b is absent with the chopper held.
+       The chopper's part was found later to be the lag of its 1/0.15 input switches
+       (3.5); with 6/0.15 switches the chopped rail sits 4 mV (tt) and 7 mV (ss, 1.71 V,
+       85 C) above the held one, against 8 and 20 mV before.
    * - R8
      - The input coupling left the core input common mode up to 147 mV low when the
        measurement opened.
@@ -190,9 +193,12 @@ state of the design (schematic core, or extracted core).
    * - C4
      - Mismatch was judged at tt only, and ss_cold sat 1 MHz under the upper limit.
      - serious
-     - Corners re-centred (C2, C3, C_sc of 38 units).
-     - Row cutoff_mismatch_corners (four samples at ss_cold and ff_hot). Result in the
-       README and in signoff/pending.
+     - Corners re-centred (C2, C3). After the CI run missed this row at 38 units (3.5),
+       the replica became two cells with C_sc of 77 units and the chopper's input
+       switches were widened, which took 0.8 MHz off ss at 1.71 V and 85 C.
+     - Row cutoff_mismatch_corners (four samples at ss_cold and ff_hot) with the locked
+       cutoff_mismatch row at tt: 47.01 to 51.23 MHz over the twelve samples, and
+       52.89 MHz at ss, 1.71 V, 85 C (filter, signoff sim, extracted core).
    * - C5
      - The settle row could not fail.
      - serious
@@ -226,10 +232,14 @@ state of the design (schematic core, or extracted core).
    * - C9
      - The cutoff's mismatch sigma was about 2.2 %.
      - serious
-     - Contributors found: 93 % of the variance goes through the lock (1.21). Not reduced
-       yet.
+     - Contributors found: 93 % of the variance goes through the lock (1.21). Split
+       further by block (3.5): the replica cell, the diode pair that sets the replica's
+       input common mode, and error_amp. Two replica cells, four diode pairs and half
+       the current in error_amp's mirror loads.
      - make montecarlo: 30 samples at tt, sigma 2.83 %, 48.08 to 54.03 MHz (schematic
-       core, before the sampler change). Listed in signoff/pending.
+       core, before the sampler change), not run again. The four-sample sigma of the
+       settled rail fell from 13.8 to 6.3 mV at ff_hot (filter, extracted core).
+       Listed in signoff/pending.
    * - C10
      - A short EN low pulse left the loop's held state, and the rail overshot to 1.66 V.
      - minor

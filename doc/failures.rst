@@ -321,3 +321,49 @@ supply power of the CI run at that state was 6.77 mW against the specification's
 (startup testbench at tt). C1, C2 and C3 went from 10, 22 and 10 units to 8, 18 and 8,
 and C_sc from 45 to 38 units, so every node and gm scale down together. The startup
 testbench at tt then gave 4.93 mW with 37 units (rail 1.219 V).
+
+3.5 Mismatch samples after the re-centring
+------------------------------------------
+
+The CI run after the change of 3.4 missed the own row cutoff_mismatch_corners: sample 4
+at ff_hot gave 45.90 MHz against 46.5 MHz, with its rail 15.2 mV under the mismatch-free
+rail (filter at ff_hot, C_sc of 38 units, extracted core). The three other ff_hot samples
+gave 48.96 to 50.10 MHz. The lock path was taken apart with short .op decks of one block
+at a time over 25 to 29 fixed seeds, and with whole-circuit runs of that sample in which one
+block's devices had their mismatch term removed through the kit models' mult parameter.
+
+- One replica cell's G (the current at 150 mV in and out) has a 1.8 % sigma at ff_hot,
+  and G moves 4.4 % for 10 mV of input common mode at tt. The single diode pair that
+  sets the replica's input common mode has a trip-point sigma of 3.6 mV (1.6 % of G),
+  as much as the cell itself; four pairs give 1.75 mV.
+- error_amp's input offset has a sigma of 0.92 % of the 150 mV reference and a
+  systematic part of -0.9 % at ff_hot and +0.9 % at ss, set by the Vds of its mirror
+  loads.
+- In sample 4 at tt (75 units), the replica cells, the replica's other devices and the
+  amplifier carried 6.8, 8.4 and 5.8 mV of the rail's 21.9 mV offset. These are
+  differences from the same deck rerun with ngspice outside signoff (rail 1.1987 V;
+  signoff's own run of that sample read 1.2043 V, a difference not explained).
+  The sampler, clock_gen, the regulator and input_bias carried under 0.6 mV each.
+
+The chopper also set the rail high. Its 1/0.15 input switches lagged the cells' gates at
+each swap, which reads as less gm: the rail sat 20 mV (ss, 1.71 V, 85 C) and 8 mV (tt)
+above the rail with the chopper held still (sc_resistor_r and a swept-edge copy of it).
+Where the swap falls in the period made no difference. This was most of the excess at
+ss and 85 C.
+
+Fixes: two replica cells in parallel with C_sc doubled (77 units), flip switches and
+output switches doubled, 6/0.15 chopper input switches, four diode pairs for the tap
+string centre, and 12.5 uA in error_amp's folding sinks, which halves the loads' current.
+A first re-centring went the wrong way (75 units lower the cutoff, since fewer units give
+a higher R and a lower gm).
+
+3.6 Rail step when the clock stops
+----------------------------------
+
+With two replica cells the clock_stop testbench at tt read the rail 1.69 % above its lock
+against 1 %, 37 ns after the phases ran again (0.92 % with one cell). While the phases
+stand still the replica drives the open hold to its limits, and at the restart the cells
+come back from there and step the rail. A park switch in sc_resistor now shorts a to b
+while both phases stay low. Driven hard within 40 ns it moved the step to the stop
+(1.28 %); its gate now ramps over about 1 us from a 1.4 uA source on 1 pF, and the
+testbench reads +0.44 % and -0.27 % (signoff sim, tt, extracted core).

@@ -15,7 +15,9 @@ xnref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=2     
 * regular Vt and L 8 throughout: the two tails must match to 0.4 % because each pair
 * carries 150 mV at lock and a tail error scales its whole output current
 xpbias pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
-xpsink nsink  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=96    l=8     ad=27.84  as=27.84  pd=192.58  ps=192.58
+* 12.5 uA leaves 2.5 uA in each mirror load: half the loads' conductance halves the offset
+* from the drive and mirror Vds, which moved the lock -0.9 % at ff_hot and +0.9 % at ss
+xpsink nsink  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=80    l=8     ad=23.2   as=23.2   pd=160.58  ps=160.58
 xpcas  ncas   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=32    l=8     ad=9.28   as=9.28   pd=64.58   ps=64.58
 
 *------------------------------------------------------------------ nmos bias
@@ -39,7 +41,7 @@ xinrp  fold_l refp   tail_r tail_r sky130_fd_pr__pfet_01v8_lvt  w=36    l=10    
 xinrn  fold_r refn   tail_r tail_r sky130_fd_pr__pfet_01v8_lvt  w=36    l=10    ad=10.44  as=10.44  pd=72.58   ps=72.58
 
 *------------------------------------------------------------------ folding sinks
-* 15 uA at high overdrive and 190 um2 to keep their offset share small
+* 12.5 uA at high overdrive and 190 um2 to keep their offset share small
 xsinkl fold_l nsink  vss    vss    sky130_fd_pr__nfet_01v8      w=12    l=16    ad=3.48   as=3.48   pd=24.58   ps=24.58
 xsinkr fold_r nsink  vss    vss    sky130_fd_pr__nfet_01v8      w=12    l=16    ad=3.48   as=3.48   pd=24.58   ps=24.58
 

@@ -4,20 +4,22 @@
 .subckt sc_resistor a b p1 p1b p2 p2b vdd vss sp sn
 
 *------------------------------------------------------------------ flip switches
-* 6/0.15 keeps each nFET near 150 ohm at a 0.6 V common mode
+* 12/0.15 keeps each nFET near 75 ohm at a 0.6 V common mode, so the 17.6 pF of C_sc
+* settles through the switches in 2 ns
 * equal pFETs cancel part of the gate feedthrough
-xfan   a      p1     x      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfap   a      p1b    x      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfbn   b      p1     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfbp   b      p1b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfcn   b      p2     x      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfcp   b      p2b    x      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xfan   a      p1     x      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfap   a      p1b    x      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfbn   b      p1     y      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfbp   b      p1b    y      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfcn   b      p2     x      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfcp   b      p2b    x      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 *------------------------------------------------------------------ switched capacitor
-* 38 units of the core's 10.6 um MIM make C_sc 8.78 pF, so R is 1423 ohm at 20 MHz. The count
-* centres the extracted core between ff_hot and ss at 85 C, and each unit moves the cutoff 2.7 percent.
+* 77 units of the core's 10.6 um MIM make C_sc 17.8 pF, so R is 702 ohm at 20 MHz for the
+* replica's two cells. The count centres the extracted core between ff_hot and ss at 85 C,
+* and each unit moves the cutoff 1.3 percent.
 xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc2   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc3   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
@@ -56,14 +58,74 @@ xcsc35  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc36  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc37  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc38  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc39  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc40  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc41  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc42  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc43  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc44  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc45  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc46  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc47  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc48  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc49  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc50  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc51  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc52  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc53  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc54  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc55  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc56  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc57  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc58  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc59  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc60  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc61  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc62  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc63  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc64  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc65  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc66  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc67  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc68  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc69  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc70  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc71  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc72  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc73  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc74  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc75  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc76  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc77  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 *------------------------------------------------------------------ hold across a and b
-* 12.5 pF, above C_sc, so a - b never reverses when the plates flip
+* 25 pF, above C_sc, so a - b never reverses when the plates flip
 xch1   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch2   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch3   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+xch6   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+xch7   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+xch8   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+xch9   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+xch10  a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+
+*------------------------------------------------------------------ park while the phases stop
+* With the clock lost or the loop disabled both phases stay low, and the replica drove
+* the open hold to its limits; at the restart the two cells came back from there and
+* stepped the rail by 1.7 percent. k charges from about 1.5 uA only while both phases
+* are low, so the 1.5 to 2 ns gaps lift it a few mV, and a stop ramps it over about
+* 1 us. k is the gate of the park switch, which shorts a to b slowly enough that the
+* cells' supply current moves inside the rail loop's bandwidth; a hard park at 40 ns
+* stepped the rail by 1.3 percent. The phases of a restart pull k down in about 0.1 us.
+xkp    k      vss    vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
+xkn1   k      p1     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
+xkn2   k      p2     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
+* 1 pF on k sets the ramp
+xck    k      vss    sky130_fd_pr__cap_mim_m3_1   w=22.2 l=22.2
+* about 300 ohm at full gate carries the two cells' short-circuit current
+xpkn   a      k      b      vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 *------------------------------------------------------------------ late track phases
 * The samplers open about 0.5 ns after the flip switches, inside the gap, so they
@@ -119,4 +181,5 @@ cw_x   x      vss    30f
 cw_y   y      vss    30f
 cw_sp  sp     vss    20f
 cw_sn  sn     vss    20f
+cw_k   k      vss    5f
 .ends sc_resistor

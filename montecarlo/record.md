@@ -4,7 +4,8 @@ The filter testbench was run at tt over 30 fixed-seed mismatch samples on the
 schematic core (`make montecarlo`, 30 runs of about 4.3 CPU minutes each), at commit
 d7f10fa: before the core was drawn, with the earlier plate sampler (2/0.15 track
 switches) and C_sc of four 34.87 um plates. It has not been run again on the drawn
-core. The mismatch-free run at tt gave 50.62 MHz. The rows and every sample's figure
+core, nor since the replica became two cells with four diode pairs for its input common
+mode. The mismatch-free run at tt gave 50.62 MHz. The rows and every sample's figure
 are in table.md and values.csv beside this file.
 
 ## 1 Spread
@@ -42,8 +43,9 @@ below.
 
 The lock path carries about 1.39 MHz of the 1.44 MHz sigma. The core's own
 mismatch alone would meet the 1 % budget. The lock path was not split further
-between the replica, the sampler and the amplifier, because the kit's models
-give no way to switch off one block's mismatch. The amplifier's offset budget of
+between the replica, the sampler and the amplifier in this run. One later sample
+was split by block through the kit devices' mult parameter, which scales only
+their mismatch term (orgmtune: design failures and fixes, section 3.5). The amplifier's offset budget of
 0.7 mV (1 sigma) against the 150 mV reference would account for about 0.5 % by
 hand, which leaves the replica's single cell against the eight core cells as the
 likely largest term.
