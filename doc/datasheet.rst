@@ -151,7 +151,7 @@ the crossings that the specification's ranges allow, outside CI, from
 crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
 corner and is not repeated there. The table gives the main figures of its run on commit
 b676512 (C1 to C3 of 10, 22 and 10 units, C_sc of 45 units), with the extracted core in
-every whole-circuit testbench. It has not been run again at the final 8, 18, 8 and 38 units. signoff labels these
+every whole-circuit testbench. It has not been run again since C1 to C3 went to 8, 18 and 8 units and the replica to two cells with C_sc of 77 units. signoff labels these
 rows "on the schematic", although the run's netlist holds the Magic extraction of
 filter_core (listed in signoff/pending). Every record is in crossings/table.md and
 crossings/values.csv.
@@ -175,8 +175,11 @@ clk_ok after the loss, ns  137.8        94.5         109.9         126.6        
 Two figures miss. The cutoff at ff, 1.89 V, -20 C is 46.27 MHz. The cutoff rises with
 temperature and is lowest in the fast process, so it spans 46.27 MHz (ff, -20 C) to
 53.20 MHz (ss, 85 C). That spread of 6.9 MHz leaves 0.1 MHz of the 7 MHz window, less
-than the 2.3 % step of one C_sc unit, so the spread itself must shrink. The core input common mode at READY is 6.0 mV off at ss, 1.71 V, 85 C,
-because READY is a count and the loop settles slowest there. Both are listed in
+than the 2.3 % step of one C_sc unit, so the spread itself must shrink. The later
+change to two replica cells and wider chopper input switches took 0.8 MHz off ss at
+1.71 V and 85 C at the locked corners (orgmtune: design failures and fixes, section 3.5);
+the crossings have not been run at that state. The core input common mode at READY is
+6.0 mV off at ss, 1.71 V, 85 C, because READY is a count and the loop settles slowest there. Both are listed in
 signoff/pending. The replica common mode, the non-overlap gap, the chopper margin and the
 rail impedance hold at every crossing (crossings/table.md).
 
@@ -201,8 +204,11 @@ Sigma left at a given rail      0.38 MHz (0.75 %)
 A straight line of cutoff against the settled rail carries 93 % of the variance, so the
 spread comes from the lock (the replica's gm against the core's average, sampler injection
 and the amplifier's offset), not from the core. The 1 % budget is missed, and the case is
-listed in signoff/pending. The four fixed-seed samples of CI on the drawn core span a much
-narrower range (README), which the 30-sample run has not yet confirmed.
+listed in signoff/pending. The lock was later split by block (orgmtune: design failures
+and fixes, section 3.5): one replica cell, the single diode pair that set its input common
+mode, and the amplifier's offset. The replica is now two cells with four diode pairs, and
+the four fixed-seed samples of the filter testbench at each locked corner are given in the
+README. The 30-sample run has not been repeated at this state.
 
 6 Testbenches
 =============

@@ -98,7 +98,8 @@ unless stated otherwise.
        Monte Carlo are make targets.
      - Minutes of one run a testbench are in section 6 of the datasheet. Whole CI on a
        clean clone at commit 4068478: 49 minutes on 8 cores, with the crossing runs
-       sharing the machine for its first 15 minutes, against the 30 minutes aimed at.
+       sharing the machine for its first 15 minutes, and at commit e630995: 50 minutes
+       on 8 cores alone, against the 30 minutes aimed at.
        spec took 2715 s of it. That run ended in SIGNOFF FAIL on the power row alone,
        which the next change mends (failure note 3.4).
    * - R11
@@ -215,7 +216,9 @@ state of the design (schematic core, or extracted core).
      - clock_stop at tt, rows clock_stop_valid, clock_stop_ready, clock_stop_rail_high,
        clock_stop_rail_low and clock_stop_relock: READY falls 0.125 us after the stop, the
        rail stays within +0.90 % and -0.20 % of its lock, and sits +0.14 % off 0.85 us
-       after the clock returns (schematic core).
+       after the clock returns (schematic core). With two replica cells the restart step
+       reached +1.69 %; a slow park of the hold in sc_resistor brought it to +0.44 % and
+       -0.27 % (3.6; signoff sim at tt, extracted core).
    * - C7
      - The measurements took one window without removing a trend.
      - minor
@@ -234,8 +237,7 @@ state of the design (schematic core, or extracted core).
      - serious
      - Contributors found: 93 % of the variance goes through the lock (1.21). Split
        further by block (3.5): the replica cell, the diode pair that sets the replica's
-       input common mode, and error_amp. Two replica cells, four diode pairs and half
-       the current in error_amp's mirror loads.
+       input common mode, and error_amp. Two replica cells and four diode pairs.
      - make montecarlo: 30 samples at tt, sigma 2.83 %, 48.08 to 54.03 MHz (schematic
        core, before the sampler change), not run again. The four-sample sigma of the
        settled rail fell from 13.8 to 6.3 mV at ff_hot (filter, extracted core).

@@ -15,9 +15,11 @@ xnref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=2     
 * regular Vt and L 8 throughout: the two tails must match to 0.4 % because each pair
 * carries 150 mV at lock and a tail error scales its whole output current
 xpbias pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
-* 12.5 uA leaves 2.5 uA in each mirror load: half the loads' conductance halves the offset
-* from the drive and mirror Vds, which moved the lock -0.9 % at ff_hot and +0.9 % at ss
-xpsink nsink  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=80    l=8     ad=23.2   as=23.2   pd=160.58  ps=160.58
+* 16.25 uA leaves 6.25 uA in each mirror load. The offset from the drive and mirror Vds
+* (-1.0 % of the reference at ff_hot, +1.3 % at ss) lowers the cutoff at ss and raises it at
+* ff_hot, against the spread of the core; 2.5 uA in the loads left ss at 85 C 0.5 MHz under
+* the upper limit and the lowest ff_hot mismatch sample under the lower one
+xpsink nsink  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=104   l=8     ad=30.16  as=30.16  pd=208.58  ps=208.58
 xpcas  ncas   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=32    l=8     ad=9.28   as=9.28   pd=64.58   ps=64.58
 
 *------------------------------------------------------------------ nmos bias
@@ -27,7 +29,10 @@ xncas  ncas   ncas   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=8     
 
 *------------------------------------------------------------------ tail sources
 * 10 uA each at 0.18 V overdrive, 512 um2 for the tail match
-xtails tail_s pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
+* the sample pair's tail is 0.6 % wider, which lowers the cutoff about 0.5 %: a trim finer
+* than one C_sc unit (1.3 %) that centres the lowest ff_hot mismatch sample and ss at
+* 1.71 V and 85 C inside the cutoff limits (1 % wider lowered it 0.8 to 1.0 %)
+xtails tail_s pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64.38 l=8     ad=18.67  as=18.67  pd=129.34  ps=129.34
 xtailr tail_r pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
 
 *------------------------------------------------------------------ input pairs
@@ -41,7 +46,7 @@ xinrp  fold_l refp   tail_r tail_r sky130_fd_pr__pfet_01v8_lvt  w=36    l=10    
 xinrn  fold_r refn   tail_r tail_r sky130_fd_pr__pfet_01v8_lvt  w=36    l=10    ad=10.44  as=10.44  pd=72.58   ps=72.58
 
 *------------------------------------------------------------------ folding sinks
-* 12.5 uA at high overdrive and 190 um2 to keep their offset share small
+* 16.25 uA at high overdrive and 190 um2 to keep their offset share small
 xsinkl fold_l nsink  vss    vss    sky130_fd_pr__nfet_01v8      w=12    l=16    ad=3.48   as=3.48   pd=24.58   ps=24.58
 xsinkr fold_r nsink  vss    vss    sky130_fd_pr__nfet_01v8      w=12    l=16    ad=3.48   as=3.48   pd=24.58   ps=24.58
 

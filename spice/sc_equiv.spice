@@ -7,7 +7,7 @@
 * the length follows the kit's MIM and high_po corner parameters, so R stays 1/(4 f C_sc)
 * temper cannot reach a kit subcircuit parameter, so the body TC (+0.05 %/K) is not tracked
 .param f_clock    = 20e6
-.param units      = 77
+.param units      = 78
 .param w_plate    = 10.6
 .param c_sc       = {units*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)*(w_plate+sw_cap_mim_dw*1e6)}
 .param r_target   = {1/(4*f_clock*c_sc)}
@@ -21,16 +21,15 @@
 xreq   a      b      vss    sky130_fd_pr__res_high_po    w={w_res} l={l_res}
 
 *------------------------------------------------------------------ hold across a and b
-xch1   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch2   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch3   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch6   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch7   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch8   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch9   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch10  a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+xch1   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch2   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch3   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch6   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch7   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch8   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch9   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
 
 *------------------------------------------------------------------ sampler stand-in
 * 25 kohm a side is 1/(2 f C_sample) of the ping-pong sampler with 1 pF

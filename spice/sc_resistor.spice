@@ -17,7 +17,7 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 *------------------------------------------------------------------ switched capacitor
-* 77 units of the core's 10.6 um MIM make C_sc 17.8 pF, so R is 702 ohm at 20 MHz for the
+* 78 units of the core's 10.6 um MIM make C_sc 18.0 pF, so R is 693 ohm at 20 MHz for the
 * replica's two cells. The count centres the extracted core between ff_hot and ss at 85 C,
 * and each unit moves the cutoff 1.3 percent.
 xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
@@ -97,19 +97,19 @@ xcsc74  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc75  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc76  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc77  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc78  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 *------------------------------------------------------------------ hold across a and b
-* 25 pF, above C_sc, so a - b never reverses when the plates flip
-xch1   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch2   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch3   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch6   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch7   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch8   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch9   a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
-xch10  a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
+* 25 pF in nine plates, above C_sc, so a - b never reverses when the plates flip
+xch1   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch2   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch3   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch4   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch5   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch6   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch7   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch8   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
+xch9   a      b      sky130_fd_pr__cap_mim_m3_1   w=37.11 l=37.11
 
 *------------------------------------------------------------------ park while the phases stop
 * With the clock lost or the loop disabled both phases stay low, and the replica drove
@@ -118,10 +118,12 @@ xch10  a      b      sky130_fd_pr__cap_mim_m3_1   w=35.21 l=35.21
 * are low, so the 1.5 to 2 ns gaps lift it a few mV, and a stop ramps it over about
 * 1 us. k is the gate of the park switch, which shorts a to b slowly enough that the
 * cells' supply current moves inside the rail loop's bandwidth; a hard park at 40 ns
-* stepped the rail by 1.3 percent. The phases of a restart pull k down in about 0.1 us.
+* stepped the rail by 1.3 percent. The first phase of a restart pulls k down within ns:
+* a release over 0.1 us held the hold near zero while the loop started, and the core
+* input common mode at ff_hot was 5.5 mV off at READY.
 xkp    k      vss    vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
-xkn1   k      p1     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
-xkn2   k      p2     vss    vss    sky130_fd_pr__nfet_01v8      w=0.42 l=8    ad=0.12 as=0.12 pd=1.42  ps=1.42
+xkn1   k      p1     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xkn2   k      p2     vss    vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 * 1 pF on k sets the ramp
 xck    k      vss    sky130_fd_pr__cap_mim_m3_1   w=22.2 l=22.2
 * about 300 ohm at full gate carries the two cells' short-circuit current
