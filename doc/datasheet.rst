@@ -67,7 +67,7 @@ input_bias      inp inn outp outn fast vrail vss            10 pF coupling, trip
                                                             400 kohm
 replica         outp outn refp refn chop ibias vrail vq     two gm_cells with chopper, 150 mV tap
                 vdd vss                                     string
-sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 77 unit MIMs (17.8 pF), plate  
+sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 78 unit MIMs (18.0 pF), plate  
                                                             sampler
 sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
 clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.4 to 1.9
@@ -151,7 +151,7 @@ the crossings that the specification's ranges allow, outside CI, from
 crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
 corner and is not repeated there. The table gives the main figures of its run on commit
 b676512 (C1 to C3 of 10, 22 and 10 units, C_sc of 45 units), with the extracted core in
-every whole-circuit testbench. It has not been run again since C1 to C3 went to 8, 18 and 8 units and the replica to two cells with C_sc of 77 units. signoff labels these
+every whole-circuit testbench. It has not been run again since C1 to C3 went to 8, 18 and 8 units and the replica to two cells with C_sc of 78 units. signoff labels these
 rows "on the schematic", although the run's netlist holds the Magic extraction of
 filter_core (listed in signoff/pending). Every record is in crossings/table.md and
 crossings/values.csv.

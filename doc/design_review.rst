@@ -195,11 +195,12 @@ state of the design (schematic core, or extracted core).
      - Mismatch was judged at tt only, and ss_cold sat 1 MHz under the upper limit.
      - serious
      - Corners re-centred (C2, C3). After the CI run missed this row at 38 units (3.5),
-       the replica became two cells with C_sc of 77 units and the chopper's input
-       switches were widened, which took 0.8 MHz off ss at 1.71 V and 85 C.
+       the replica became two cells with C_sc of 78 units, the chopper's input switches
+       were widened, and error_amp's sample tail trims the cutoff by -0.5 % (3.7).
      - Row cutoff_mismatch_corners (four samples at ss_cold and ff_hot) with the locked
-       cutoff_mismatch row at tt: 47.01 to 51.23 MHz over the twelve samples, and
-       52.89 MHz at ss, 1.71 V, 85 C (filter, signoff sim, extracted core).
+       cutoff_mismatch row at tt: 46.59 to 51.77 MHz over the twelve samples, and
+       53.37 MHz at ss, 1.71 V, 85 C (filter, signoff sim at commit f12f8f9, extracted
+       core). The lowest sample and ss at 85 C sit 0.09 and 0.13 MHz inside the limits.
    * - C5
      - The settle row could not fail.
      - serious

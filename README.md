@@ -63,7 +63,21 @@ have not been run at the final state.
 | Rail and input CM at READY after power-up, %, mV (power_up) | -0.04, -0.13 |  |  | 1 %, 5 mV (own rows) |
 | Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 50.90 | 51.62 | 50.19 | 46.5 to 53.5 |
 
-FINAL_TABLE
+At the final state (commit f12f8f9) these rows were run again with `signoff sim`, on the
+extracted core. The last two rows ran one step earlier, before the 0.6 % trim of
+error_amp's sample tail, which lowers the cutoff about 0.5 %. The other rows of the first
+table were not run at the final state.
+
+| Figure (testbench) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Cutoff, MHz (filter) | 49.92 | 50.29 | 49.15 | 46.5 to 53.5 |
+| Cutoff with mismatch, MHz (filter, 4 samples) | 47.15 to 51.08 | 46.98 to 51.77 | 46.59 to 50.55 | 46.5 to 53.5 |
+| Cutoff at ss, 1.71 V, 85 C, MHz (filter) | | 53.37 | | 46.5 to 53.5 (own row) |
+| Attenuation at 100 MHz, dB (filter) | 17.40 | 17.62 | 16.44 | at least 15 |
+| Attenuation at ss, 1.71 V, 85 C, dB (filter) | | 15.68 | | at least 15 (own row) |
+| Passband at 5 MHz, dB (filter) | -0.45 | -0.00 | -1.60 | 0 +/- 1 (stretch) |
+| Input common mode at READY, mV (startup, before the tail trim) | | | -0.22 | +/- 5 (own row) |
+| Rail while CLK is held low, % of lock (clock_stop, before the tail trim) | +0.91, -0.46 | | | +/- 1 (own rows) |
 
 The core testbench reads 1.2 to 1.6 MHz above the filter testbench at the same corner,
 because it takes the small-signal AC response of a second core on the averaged rail,
