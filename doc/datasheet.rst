@@ -176,8 +176,9 @@ Two figures miss. The cutoff at ff, 1.89 V, -20 C is 46.27 MHz. The cutoff rises
 temperature and is lowest in the fast process, so it spans 46.27 MHz (ff, -20 C) to
 53.20 MHz (ss, 85 C). That spread of 6.9 MHz leaves 0.1 MHz of the 7 MHz window, less
 than the 2.3 % step of one C_sc unit, so the spread itself must shrink. The later
-change to two replica cells and wider chopper input switches took 0.8 MHz off ss at
-1.71 V and 85 C at the locked corners (orgmtune: design failures and fixes, section 3.5);
+change of the chopper's input switches from 1/0.15 to 6/0.15 took ss at 1.71 V and 85 C
+from 53.67 to 52.13 MHz (filter, signoff sim, extracted core, two replica cells and C_sc of
+76 units; orgmtune: design failures and fixes, section 3.5);
 the crossings have not been run at that state. The core input common mode at READY is
 6.0 mV off at ss, 1.71 V, 85 C, because READY is a count and the loop settles slowest there. Both are listed in
 signoff/pending. The replica common mode, the non-overlap gap, the chopper margin and the

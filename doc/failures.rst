@@ -357,7 +357,8 @@ centre. error_amp's folding sinks first went to 12.5 uA, which halves the loads'
 and their offset; 3.7 gives why they are now at 16.25 uA. A first re-centring went the
 wrong way (75 units lower the cutoff, since fewer units give a higher R and a lower gm).
 With 77 units the twelve mismatch samples of the filter testbench at tt, ss_cold and
-ff_hot read 47.01 to 51.23 MHz and ss at 1.71 V and 85 C 52.89 MHz (signoff sim).
+ff_hot read 47.01 to 51.23 MHz and ss at 1.71 V and 85 C 52.89 MHz (filter, signoff sim,
+extracted core).
 
 3.6 Rail step when the clock stops
 ----------------------------------

@@ -15,10 +15,10 @@ xnref  pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=2     
 * regular Vt and L 8 throughout: the two tails must match to 0.4 % because each pair
 * carries 150 mV at lock and a tail error scales its whole output current
 xpbias pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
-* 16.25 uA leaves 6.25 uA in each mirror load. The offset from the drive and mirror Vds
-* (-1.0 % of the reference at ff_hot, +1.3 % at ss) lowers the cutoff at ss and raises it at
-* ff_hot, against the spread of the core; 2.5 uA in the loads left ss at 85 C 0.5 MHz under
-* the upper limit and the lowest ff_hot mismatch sample under the lower one
+* 16.25 uA leaves 6.25 uA in each mirror load. By .op the offset from the drive and mirror
+* Vds (-1.0 % of the reference at ff_hot, +1.3 % at ss) should lower the cutoff at ss against
+* ff_hot, but the filter testbench showed no such gain at ss and 85 C; 12.5 uA (2.5 uA in
+* the loads) had halved the loads' offset share; the final filter runs used 16.25 uA
 xpsink nsink  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=104   l=8     ad=30.16  as=30.16  pd=208.58  ps=208.58
 xpcas  ncas   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=32    l=8     ad=9.28   as=9.28   pd=64.58   ps=64.58
 

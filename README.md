@@ -79,7 +79,8 @@ table were not run at the final state.
 | Input common mode at READY, mV (startup, before the tail trim) | | | -0.22 | +/- 5 (own row) |
 | Rail while CLK is held low, % of lock (clock_stop, before the tail trim) | +0.91, -0.46 | | | +/- 1 (own rows) |
 
-The core testbench reads 1.2 to 1.6 MHz above the filter testbench at the same corner,
+In the CI run of commit e630995 the core testbench reads 1.5 to 1.6 MHz above the filter
+testbench at the same corner,
 because it takes the small-signal AC response of a second core on the averaged rail,
 while the filter testbench measures the running circuit with its clock and chopper.
 The crossings and the Monte Carlo run are given in the datasheet, section 5; neither has
