@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-picture main test signoff pending crossings montecarlo clean
+.PHONY: all deps netlist layout layout-picture main test signoff pending crossings montecarlo model-studies clean
 
 all: netlist
 
@@ -82,3 +82,12 @@ $(LONG_RUNS): deps netlist layout
 
 clean:
 	rm -rf build
+
+#---------------------------------------------------------------- model studies outside CI
+# the model testbench at the corners and the crossings, then the cutoff Monte Carlo,
+# the two-tone sweep and the unregulated ladder from the block runs it left
+model-studies: deps netlist layout
+	mkdir -p build/model
+	signoff sim signoff/orgmtune.toml model noise --corner tt,ss_cold,ff_hot -j $(RUNS) --out build/model/corners > build/model/corners.log 2>&1
+	signoff sim crossings/orgmtune_crossings.toml model -j $(RUNS) --out build/model/crossings > build/model/crossings.log 2>&1
+	$(PYTHON) -m model.studies build/model/corners build/model/crossings build/model

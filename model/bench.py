@@ -38,7 +38,7 @@ def main():
         figure("r_sampled_ohm", resistance)
         figure("vrail_v", rail)
         figure("gm_ms", cell.gm * 1e3)
-        figure("ao_db", 20 * np.log10(cell.ao))
+        figure("ao", cell.ao)
         figure("passband_db", model.gain_db(ladder.PASSBAND_HZ))
         figure("atten_100m_db", model.gain_db(ladder.PASSBAND_HZ) - model.gain_db(100e6))
         figure("cutoff_mhz", cutoff)
