@@ -19,8 +19,8 @@ module tune_ctrl_model (
 
   //---------------------------------------------------------------- state
   // The hold capacitors carry samples once the loop has run, and an unknown charge
-  // at power-up. EN low clears them. A release that finds them charged, after a
-  // clock loss or at power-up with EN high, waits for fresh samples.
+  // at power-up. A clock edge with EN low clears them. A release that finds them
+  // charged, after a clock loss or at power-up, waits for fresh samples.
   int  edges_since_release = 0;
   int  cycles_since_tune   = 0;
   bit  samples_held        = 1'b1;
@@ -38,8 +38,8 @@ module tune_ctrl_model (
   endfunction
 
   //---------------------------------------------------------------- asynchronous clear
-  // run stops at once in the low phase of clk or when the clock is lost, and
-  // otherwise at the next falling edge, so no phase is cut short
+  // run stops at once when the clock is lost, and otherwise at the next falling
+  // edge, so no phase is cut short
   always @(en, clk_ok) begin
     if (cleared()) begin
       edges_since_release = 0;
@@ -48,13 +48,14 @@ module tune_ctrl_model (
       ready = 1'b0;
       chop  = 1'b0;
       tune  = 1'b0;
-      if (clk !== 1'b1 || clk_ok !== 1'b1) run = 1'b0;
+      if (clk_ok !== 1'b1) run = 1'b0;
     end
-    if (en !== 1'b1) samples_held = 1'b0;
+    if (clk_ok !== 1'b1) samples_held = 1'b1;
   end
 
   //---------------------------------------------------------------- rising edge
   always @(posedge clk) begin
+    if (en !== 1'b1 && clk_ok === 1'b1) samples_held = 1'b0;
     if (!cleared()) begin
       edges_since_release++;
 

@@ -40,7 +40,9 @@ module tune_ctrl_reset_tb;
 
   //---------------------------------------------------------------- unknown outputs
   // Sampling starts 5 ns after the reset is applied, which covers the unit delays
-  // of the gate netlist, and goes on through the release and the start-up.
+  // of the gate netlist, and goes on through the release and the start-up. With
+  // clk_ok high, EN low clears run on the next falling edge of clk, not at once,
+  // so that case is sampled from 5 ns after that edge.
   string case_name;
   bit    watching = 1'b0;
   int    checks   = 0;
@@ -102,7 +104,8 @@ module tune_ctrl_reset_tb;
       en       = 1'b0;
       clk_ok   = 1'b1;
       clock_on = 1'b1;
-      #4 watching = 1'b1;
+      @(negedge clk);
+      #5 watching = 1'b1;
       cycles(10);
       #11 en = 1'b1;
     end else begin

@@ -21,7 +21,7 @@ CLOCK_HZ = 20e6
 
 # two periods of the supply tone, so its phasor is not confused with the trend
 PSR_SPAN = 2e-6
-PSR_STOP = 5.6e-6
+PSR_STOP = 5.7e-6
 
 
 def clock_lines(tones, top):

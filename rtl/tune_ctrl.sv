@@ -35,21 +35,24 @@ module tune_ctrl (
   assign enabled = sync[1];
 
   //---------------------------------------------------------------- clock run
-  // run moves on the falling edge, while clk is low, so the gated phases
-  // start with a whole high time
-  always_ff @(negedge clk or negedge clear_n)
-    if (!clear_n) run <= 1'b0;
-    else          run <= enabled;
+  // run moves on the falling edge, while clk is low, so the gated phases start
+  // with a whole high time and the last phase 1 ends whole. Only a lost clock
+  // clears it at once, because EN can fall in the middle of a phase.
+  always_ff @(negedge clk or negedge clk_ok)
+    if (!clk_ok) run <= 1'b0;
+    else         run <= enabled;
 
   //---------------------------------------------------------------- tuning amplifier gate
   // After a clock loss the hold capacitors have run away and the first samples are
   // stale, so tune waits FRESH_CYCLES before the amplifier integrates again. warm is
-  // cleared by EN alone, so a start after EN opens the gate at once.
+  // set while the clock is missing, which includes power-up, and cleared by a clock
+  // edge with EN low, so a start after EN has been low opens the gate at once.
   logic       warm;
   logic [6:0] count;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en)          warm <= 1'b0;
+  always_ff @(posedge clk or negedge clk_ok)
+    if (!clk_ok)      warm <= 1'b1;
+    else if (!en)     warm <= 1'b0;
     else if (enabled) warm <= 1'b1;
 
   always_ff @(posedge clk or negedge clear_n)
@@ -65,7 +68,9 @@ module tune_ctrl (
       fast  <= 1'b1;
       ready <= 1'b0;
     end else if (enabled && !tune) begin
-      count <= (count == 7'(FRESH_CYCLES - 1)) ? '0 : count + 7'd1;
+      // the edge that raises tune leaves the count at zero
+      if (!warm || count == 7'(FRESH_CYCLES - 1)) count <= '0;
+      else                                        count <= count + 7'd1;
     end else if (tune && !ready) begin
       count <= count + 7'd1;
       if (count == 7'(FAST_CYCLES - 1))  fast  <= 1'b0;
