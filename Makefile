@@ -80,5 +80,18 @@ $(LONG_RUNS): deps netlist layout
 	cp build/$@/spec/table.md $@/table.md
 	cp build/$@/spec/values.csv $@/values.csv
 
+#---------------------------------------------------------------- datasheet plots
+# A missed row makes signoff sim exit 1, so its exit is ignored here and the
+# plot script judges the records instead. The model's two plots read build/model
+# and fail until the model has written it (PLOTS chooses the plots).
+PLOTS ?= response im3 startup loop montecarlo dynamic_range
+
+.PHONY: plots
+plots: deps netlist layout
+	-signoff sim signoff/orgmtune.toml filter startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/corners
+	-signoff sim signoff/orgmtune.toml im3 loop --corner tt --samples 0 -j 2 --out build/plots/tt
+	-signoff sim signoff/orgmtune_core.toml core --corner tt,ss_cold,ff_hot -j 2 --out build/plots/core
+	$(PYTHON) doc/plots.py build/plots/corners build/plots/tt build/plots/core --only $(PLOTS)
+
 clean:
 	rm -rf build

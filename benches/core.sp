@@ -42,6 +42,9 @@ print vrail_lock_v lock_drift_pct ready_v
 alter vbench dc = $&vrail_lock_v
 ac dec 100 1meg 300meg
 let gain_db = db((v(o2p)-v(o2n))/(v(in2p)-v(in2n)))
+set wr_singlescale
+set wr_vecnames
+wrdata core_ac.dat gain_db
 meas ac passband_db find gain_db at=5meg
 let corner_db = passband_db-3
 meas ac f3db when gain_db=$&corner_db fall=1

@@ -37,6 +37,9 @@ ac dec 40 1k 1g
 let tune_gain = -v(ref_amp)/v(ref)
 let tune_db = db(tune_gain)
 let tune_phase = 180/pi*cph(tune_gain)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_tune.dat tune_db tune_phase
 meas ac tune_dc_db find tune_db at=1k
 meas ac tune_ugf when tune_db=0 fall=1
 meas ac tune_phase_ugf find tune_phase at=$&tune_ugf
