@@ -8,7 +8,7 @@ orgmtune: 50 MHz tuned gm-C channel filter, datasheet
 orgmtune is a fully differential third-order Butterworth low-pass filter with a 50 MHz
 cutoff, for the I or Q baseband of a wideband receiver on SKY130. The signal path is a
 leapfrog ladder of eight Nauta inverter transconductors (gm_cell) with MIM integrating
-capacitors, and the core is drawn (section 4). The inverters run from a tuned rail, VRAIL,
+capacitors, and the core is drawn (section 5). The inverters run from a tuned rail, VRAIL,
 which a PMOS pass device supplies from VDD. A fast regulator (rail_regulator) drives the
 pass gate and holds VRAIL at its reference with 11 to 14 MHz of loop bandwidth, so the
 rail stays stiff against the core's own supply current. A single-stage error amplifier,
@@ -27,11 +27,11 @@ VRAIL, so the input cells stay balanced over the corners.
 
 A missing-clock detector in clock_gen gives clk_ok. It is low from power-up until edges
 arrive on a working supply, and falls about 120 ns after the clock stops. While clk_ok or
-EN is low, tune_ctrl clears READY and its counters, the phases stop, and the error
-amplifier's integrator holds. EN low also clears the integrator and the held samples, so a
-restart looks like the first start. After a clock loss the integrator waits 16 cycles for
-fresh samples. fast is high for 48 cycles and READY rises 64 cycles after the integrator
-is released.
+EN is low, tune_ctrl clears READY and its counters, the phases stop at the end of a whole
+phase 1, and the error amplifier's integrator holds. EN low also clears the integrator and
+the held samples, so a restart looks like the first start. After a clock loss, and after
+power-up, the integrator waits 16 cycles for fresh samples. fast is high for 48 cycles and
+READY rises 64 cycles after the integrator is released (section 4).
 
 2 Ports
 =======
@@ -110,7 +110,48 @@ The port lists and blocks below differ from the plan of the architecture.
 The ibias line is the gate of the 10 uA NMOS diode inside error_amp. The replica and the
 missing-clock detector mirror their currents from it.
 
-4 Layout of the core
+4 Control logic
+===============
+
+tune_ctrl is synthesisable SystemVerilog (rtl/tune_ctrl.sv). Yosys maps it to
+sky130_fd_sc_hd cells (synth/tune_ctrl.tcl), and every whole-circuit testbench simulates
+those cells as the kit's transistors. Its sequence is given below in cycles of the 20 MHz
+clock.
+
+==================  ========================================================================
+Event               Behaviour
+==================  ========================================================================
+EN rises            two flops synchronise the release, cleared at once by EN or clk_ok low
+run                 follows the synchronised enable on the falling edge of clk, so the
+                    phases start and stop whole; clk_ok low clears it at once
+tune                rises on the first synchronised edge after a start from EN low, or 16
+                    cycles later after a clock loss or power-up, when the held samples are
+                    stale
+fast                high from the clear until 48 cycles after tune rises
+READY               rises 64 cycles after tune rises; cleared at once by EN or clk_ok low
+chop                toggles on every rising edge while enabled, low while cleared
+==================  ========================================================================
+
+The logic is verified in three ways, each a command testbench of signoff/orgmtune.toml.
+
+* logic_bench runs a self-checking Icarus testbench (benches/tune_ctrl_tb.sv) that
+  compares every output with a behavioural model of the sequence
+  (benches/tune_ctrl_model.sv) every 5 ns, over power-up, late EN, restarts, clock loss
+  and return, and 60 EN glitches from a fixed seed, and checks that run moves only while
+  clk is low. A reset test (benches/tune_ctrl_reset_tb.sv) starts from unknown state and
+  fails on any unknown or floating output after the clear, on the RTL and on the
+  synthesised cells with the kit's Verilog models. It reads 0 failures (commit 1142d94).
+* logic_flow takes tune_ctrl through the stock OpenROAD flow on sky130hd (flow/) and times
+  the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+  corners, each alone, with a 5 % derate and the flow's extracted parasitics. Worst setup
+  slack is 12.81 ns, worst hold slack 0.16 ns, with no routing, DRC or antenna violation
+  (commit 1142d94, about one minute on two cores). en and clk_ok are timed as synchronous
+  to clk, so their release is checked as recovery and removal.
+* The transistor testbench tune_ctrl runs the synthesised cells with clock_gen: fast
+  falls 48.5 and READY rises 64.5 cycles after run rises, which is half a cycle before
+  the edge that raises tune (commit 1142d94, tt).
+
+5 Layout of the core
 ====================
 
 filter_core is drawn by layout/filter_core.py, a klayout.db script (`make layout`). The
@@ -136,14 +177,14 @@ signoff/orgmtune.toml simulates this extraction. The core testbench runs the who
 until the loop has locked, then drives a second extracted core from the locked rail and
 takes its AC response, so a layout error is never tuned away.
 
-5 Performance
+6 Performance
 =============
 
 The results of the whole circuit are given in the table of the README. Each figure there
 names its testbench and corner, and every whole-circuit figure comes from the extracted
 core. The crossings and the Monte Carlo run are given below.
 
-5.1 Crossings
+6.2 Crossings
 -------------
 
 `make crossings` runs the block testbenches and the filter and startup testbenches once at
@@ -184,7 +225,7 @@ the crossings have not been run at that state. The core input common mode at REA
 signoff/pending. The replica common mode, the non-overlap gap, the chopper margin and the
 rail impedance hold at every crossing (crossings/table.md).
 
-5.2 Cutoff spread with mismatch
+6.3 Cutoff spread with mismatch
 -------------------------------
 
 `make montecarlo` runs the filter testbench at tt over 30 fixed-seed mismatch samples.
@@ -211,7 +252,40 @@ mode, and the amplifier's offset. The replica is now two cells with four diode p
 the four fixed-seed samples of the filter testbench at each locked corner are given in the
 README. The 30-sample run has not been repeated at this state.
 
-6 Testbenches
+7 Model
+=======
+
+model/ holds a gm-C model of the ladder in Python (numpy, scipy), written as its nodal
+equations C dv/dt + G v + b vs = 0 in differential voltages. Each cell carries its
+transconductance with a fitted odd polynomial (cubic and fifth-order terms), its
+differential output conductance g_out = 3 go + gm4 - gm3 (so Ao = gm / g_out), its input
+conductance and the capacitances of its two ports. The ladder adds the 50 ohm source, the
+10 pF coupling capacitors of input_bias and the 250 fF load, and the node capacitances of
+the extracted core (its MIM units and every wiring capacitor between the ladder's nets or to
+ground, read from the netlist of the run).
+
+The model reads block runs that its command testbench (model, `python3 -m model.bench`)
+makes at the same corner through signoff's header and netlist.
+
+==================  ===========================================================================
+Block run           What the model takes from it
+==================  ===========================================================================
+gm_cell (blocks)    on a VRAIL grid of 0.80 to 1.90 V in 20 mV steps: the trip point of a
+                    terminating cell, the transfer at up to 300 mV of differential input with
+                    the outputs held, and the two-port at 1 MHz and 50 MHz
+replica (blocks)    the tap voltage vid and its common mode against VRAIL, and one cell's
+                    current with vid at its input and the same vid across its output
+sc_resistor_r       the sampled resistance inside its own tuning loop, mean of the 1 and 3 ns
+                    gaps
+MIM units (blocks)  the 10.6 um unit and the 28.72 um coupling capacitor
+==================  ===========================================================================
+
+The model then solves the lock itself: the rail at which two replica cells drive vid/R
+with vid across their outputs. It builds the ladder from the cells on that rail, never
+from the rail that the transistors found, and compares its cutoff with the filter
+testbench of the whole circuit, which the same command runs.
+
+8 Testbenches
 =============
 
 The testbenches under benches/ are listed below with the figures they print and the CPU

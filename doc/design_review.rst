@@ -254,12 +254,16 @@ state of the design (schematic core, or extracted core).
      - serious
      - The detector's capacitor returns to VDD, so clk_ok is low until edges arrive on a
        working supply, and it clears the logic. fast and READY count from the release of
-       the integrator. READY is still a count and is not qualified by the lock.
+       the integrator. READY is still a count and is not qualified by the lock. warm,
+       which makes a start wait 16 cycles for fresh samples, is set while clk_ok is low,
+       so every power-up waits, also with EN tied high (it started in either state
+       before, which the gate-level reset test of logic_bench showed as unknown).
      - power_up at tt and at ff_hot taken to 1.71 V, rows power_up_rail,
        power_up_input_cm and their _ff_low rows: rail -0.106 % and input common mode
        -1.85 mV at READY at tt, -0.039 % and -0.34 mV at ff 1.71 V (schematic core). At
        ss, 1.71 V, 85 C the input common mode is 7.27 mV off at READY (startup, schematic
-       core), which is listed.
+       core), which is listed. With warm set at power-up, power_up at tt gives READY at
+       4.71 us and the rail -0.109 % off at READY (commit 1142d94, extracted core).
 
 4 Findings of the review of the plan for layout, model and logic
 ================================================================
@@ -278,14 +282,18 @@ state of the design (schematic core, or extracted core).
      - serious
      - clock_gen's missing-clock detector gives clk_ok to the asynchronous clears.
      - Row clock_loss_detect (clock_gen): clk_ok falls 124.6 ns after the last edge at tt,
-       156.6 ns at ss_cold and 101.2 ns at ff_hot. The C6 testbench.
+       156.6 ns at ss_cold and 101.2 ns at ff_hot. The C6 testbench. logic_bench drives
+       clk_ok as an input of the RTL and of the synthesised cells (0 failures, commit
+       1142d94).
    * - P2
      - The .op of the AC testbenches sat 0.9 to 1.6 % below the transient lock.
      - serious
      - The core testbench takes the rail from a transient of the locked loop. sc_equiv
        counts the unit MIM with its edge term (the kit's MIM has no other).
-     - core: the lock drifts at most 0.07 % across its window. The model part is not
-       built yet.
+     - core: the lock drifts at most 0.07 % across its window. model: the model solves
+       its own lock from block runs and reads 50.16, 51.18 and 50.00 MHz against the
+       whole circuit's 49.92, 50.29 and 49.15 MHz, errors 0.48, 1.77 and 1.73 % (row
+       model_cutoff, commit e775016, extracted core).
    * - P3
      - CI would not fit in 30 minutes.
      - serious
@@ -301,8 +309,12 @@ state of the design (schematic core, or extracted core).
    * - P5
      - A halved C2 cannot move the model's cutoff.
      - serious
-     - The model-moving fault will drop one plate of C_sc in sc_resistor.
-     - Not built yet (it belongs to the model), listed in signoff/pending.
+     - The fault tests/faults/csc_row.patch leaves one row of 13 units out of C_sc in
+       sc_resistor. One unit alone moves the cutoff 1.3 %, inside the 46.5 to 53.5 MHz
+       row, so a whole row is dropped.
+     - Row model_cutoff_band on model.cutoff_mhz with that [[fault]] entry. The patched
+       sc_resistor reads 20 % more resistance, which takes the model's cutoff to about
+       42 MHz (estimate from the unit count, the caught figure is in the CI log).
    * - P6
      - Drawn fingers simulate in other model bins than the schematic.
      - minor

@@ -397,3 +397,35 @@ lowest ff_hot sample 46.84 MHz: 6.83 MHz of the 7 MHz window, so no whole C_sc u
 The sample pair's tail in error_amp is therefore 0.6 % wider than the reference pair's,
 a trim of about -0.5 % of the cutoff; 1 % wider moved the cutoff -0.8 to -1.0 % and put
 that ff_hot sample at 46.46 MHz.
+
+4 Logic and model
+=================
+
+4.1 Runt phase when EN falls
+----------------------------
+
+The Icarus testbench found run cleared at once by EN, through the same asynchronous
+clear as the synchroniser. EN falling while clk was high cut phase 1 short, and while clk
+was low it cut phase 2. run is now cleared at once only by clk_ok, when there is no clock
+to cut, and otherwise follows the synchronised enable on the falling edge, so the last
+phase 1 ends whole and phase 2 does not start.
+
+4.2 fast and READY one cycle early after EN
+-------------------------------------------
+
+After a start from EN the count moved on the same edge that raised tune, so fast fell 47
+cycles and READY rose 63 cycles after tune (48 and 64 after a clock loss). The edge that
+raises tune now leaves the count at zero. The transistor testbench tune_ctrl reads 48.5
+and 64.5 cycles from the edge that raises tune, and READY comes 50 ns later in every
+whole-circuit testbench, so the psr record is 0.1 us longer.
+
+4.3 warm unknown at power-up
+----------------------------
+
+warm, which makes a start wait 16 cycles for fresh samples, was cleared only by EN. With EN
+tied high at power-up it started in either state, so the wait was random. The reset test
+on the synthesised cells showed tune, fast and READY unknown a few cycles after clk_ok
+rose. warm is now set while clk_ok is low and cleared by a clock edge with EN low, so a
+power-up always waits and a start after EN has been low does not. A flop with both an
+asynchronous set and an asynchronous clear was tried first, and the SystemVerilog front
+end of Yosys (read_slang) rejects more than one asynchronous load.
