@@ -37,13 +37,17 @@ def run_deck(folder, deck_name, text):
     deck = os.path.join(folder, deck_name)
     with open(deck, "w") as handle:
         handle.write(text)
+    # ngspice's notes go to stderr, which is kept apart so they cannot split a line
+    # that the deck echoes
     log = os.path.join(folder, deck_name.replace(".sp", ".log"))
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    notes = os.path.join(folder, deck_name.replace(".sp", ".err"))
+    with open(log, "w") as out, open(notes, "w") as err:
+        status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out, stderr=err).returncode
     with open(log) as handle:
         output = handle.read()
-    errors = [line for line in output.splitlines()
+    with open(notes) as handle:
+        messages = handle.read()
+    errors = [line for line in (output + "\n" + messages).splitlines()
               if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
     if status != 0 or errors:
         raise BlockError(f"{deck_name} failed in {folder}: {errors[:3] or f'exit {status}'}")
@@ -120,6 +124,13 @@ def parse_blocks(output):
     def fields(line):
         return dict(re.findall(r"(\w+)=" + numbers, line))
 
+    try:
+        return build_table(output, fields)
+    except KeyError as error:
+        raise BlockError(f"block log line lacks {error}") from None
+
+
+def build_table(output, fields):
     unit, bias, lock, transfer, conductance, capacitance = None, {}, {}, {}, {}, {}
     for line in output.splitlines():
         tag = line.split(" ", 1)[0]

@@ -142,3 +142,9 @@ def test_mim_of_another_size_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         blocks.core_capacitors(str(tmp_path / "none.spice"), cases.C_UNIT)
+
+
+def test_block_log_line_split_by_a_note_fails():
+    text = cases.block_log().replace("vd=0.05 i_d=", "vd=0.0Note: Starting dynamic gmin stepping\n", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_blocks(text)
