@@ -180,9 +180,37 @@ takes its AC response, so a layout error is never tuned away.
 6 Performance
 =============
 
-The results of the whole circuit are given in the table of the README. Each figure there
-names its testbench and corner, and every whole-circuit figure comes from the extracted
-core. The crossings and the Monte Carlo run are given below.
+The results of the whole circuit at the locked corners are given in the table of the
+README. Each figure there names its testbench and corner, and every whole-circuit figure
+comes from the extracted core. The plots below are drawn by doc/plots.py from the
+`signoff sim` runs of commit 024679a (filter, startup, im3 and loop of
+signoff/orgmtune.toml, and core of signoff/orgmtune_core.toml), all with the extracted core.
+
+6.1 Main curves
+---------------
+
+The frequency response at the three corners is shown below, each relative to its own
+gain at 5 MHz. The lines are the core testbench's .ac of a second extracted core on the
+locked rail and the circles are the filter testbench's tone phasors of the running
+circuit.
+
+.. image:: plot_response.png
+
+The output spectrum of the im3 testbench at tt, two tones of 150 mVpp at 10 and 11 MHz,
+is shown below. IM3 is -48.3 dBc and the products above the tones -34.6 dBc.
+
+.. image:: plot_im3_spectrum.png
+
+VRAIL from enable at the three corners (startup testbench) is shown below, with READY
+marked at 3.41 us.
+
+.. image:: plot_startup.png
+
+The gain and phase of the tuning loop, broken at the regulator's reference, are shown
+below (loop testbench at tt, sc_equiv in place of the switched capacitor). With the half
+clock period of sample delay the margin is 71.1 deg at 0.35 MHz.
+
+.. image:: plot_loop.png
 
 6.2 Crossings
 -------------
@@ -191,39 +219,34 @@ core. The crossings and the Monte Carlo run are given below.
 the crossings that the specification's ranges allow, outside CI, from
 crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
 corner and is not repeated there. The table gives the main figures of its run on commit
-b676512 (C1 to C3 of 10, 22 and 10 units, C_sc of 45 units), with the extracted core in
-every whole-circuit testbench. It has not been run again since C1 to C3 went to 8, 18 and 8 units and the replica to two cells with C_sc of 78 units. signoff labels these
-rows "on the schematic", although the run's netlist holds the Magic extraction of
-filter_core (listed in signoff/pending). Every record is in crossings/table.md and
-crossings/values.csv.
+024679a, with the extracted core in every whole-circuit testbench (38 minutes, three runs
+at a time on a shared machine). signoff labels these rows "on the schematic", although the
+run's netlist holds the Magic extraction of filter_core (listed in signoff/pending). Every
+record is in crossings/table.md and crossings/values.csv.
 
 =========================  ===========  ===========  ============  ==============  ==============  ============
 Figure                     ss 1.71 V    ff 1.71 V    ff 1.89 V     ss, R and C     ff, R and C     Limit
                            85 C         85 C         -20 C         low, -20 C      high, 85 C
 =========================  ===========  ===========  ============  ==============  ==============  ============
-Cutoff, MHz                53.20        48.83        **46.27**     47.09           50.55           46.5 to 53.5
-Attenuation, dB            15.67        16.68        19.34         19.63           15.69           at least 15
-Passband, dB               -0.96        -1.65        -0.55         0.00            -1.85           0 +/- 1
-Settling, us               3.67         2.44         1.62          1.59            3.27            at most 5
-Input CM at READY, mV      **-6.01**    -1.59        -0.09         -0.02           -4.38           +/- 5
-Tuning loop PM, deg        79.1         75.2         67.5          68.9            78.4            at least 45
-Fast loop PM, deg          84.3         75.6         70.9          67.3            80.8            at least 45
-VDD to VRAIL, dB           -22.9        -27.9        -29.7         -26.1           -29.5           at most -20
-Sampled R error, %         +0.33        +0.89        +0.11         -0.03           +0.63           +/- 1
+Cutoff, MHz                53.36        49.56        47.44         47.85           52.23           46.5 to 53.5
+Attenuation, dB            15.68        16.22        18.64         19.14           **14.91**       at least 15
+Passband, dB               -0.65        -1.60        -0.55         0.02            -1.67           0 +/- 1
+Settling, us               2.77         1.99         1.88          1.47            2.77            at most 5
+Input CM at READY, mV      -1.94        -0.24        -0.10         -0.09           -1.71           +/- 5
+Tuning loop PM, deg        77.0         73.1         64.9          65.9            76.5            at least 45
+Fast loop PM, deg          80.4         76.7         71.7          67.6            81.4            at least 45
+VDD to VRAIL, dB           -27.6        -27.6        -29.6         -28.5           -29.3           at most -20
+Sampled R error, %         +0.52        **+1.007**   +0.19         +0.41           +0.53           +/- 1
 clk_ok after the loss, ns  137.8        94.5         109.9         126.6           125.5           60 to 700
 =========================  ===========  ===========  ============  ==============  ==============  ============
 
-Two figures miss. The cutoff at ff, 1.89 V, -20 C is 46.27 MHz. The cutoff rises with
-temperature and is lowest in the fast process, so it spans 46.27 MHz (ff, -20 C) to
-53.20 MHz (ss, 85 C). That spread of 6.9 MHz leaves 0.1 MHz of the 7 MHz window, less
-than the 2.3 % step of one C_sc unit, so the spread itself must shrink. The later
-change of the chopper's input switches from 1/0.15 to 6/0.15 took ss at 1.71 V and 85 C
-from 53.67 to 52.13 MHz (filter, signoff sim, extracted core, two replica cells and C_sc of
-76 units; orgmtune: design failures and fixes, section 3.5);
-the crossings have not been run at that state. The core input common mode at READY is
-6.0 mV off at ss, 1.71 V, 85 C, because READY is a count and the loop settles slowest there. Both are listed in
-signoff/pending. The replica common mode, the non-overlap gap, the chopper margin and the
-rail impedance hold at every crossing (crossings/table.md).
+The cutoff now holds at every crossing, from 47.44 MHz (ff, 1.89 V, -20 C) to 53.36 MHz
+(ss, 1.71 V, 85 C). Two figures miss. The attenuation at 100 MHz is 14.91 dB at ff,
+1.89 V, 85 C with resistors and capacitors high, where Ao is lowest (the passband droops
+1.67 dB with it). The sampled resistance reads 1.007 % above 1/(4 f C_sc) at ff, 1.71 V,
+85 C. Both are listed in signoff/pending. The replica common mode, the non-overlap gap,
+the chopper margin (0.51 ns at the least) and the rail impedance hold at every crossing
+(crossings/table.md).
 
 6.3 Cutoff spread with mismatch
 -------------------------------
@@ -285,6 +308,95 @@ with vid across their outputs. It builds the ladder from the cells on that rail,
 from the rail that the transistors found, and compares its cutoff with the filter
 testbench of the whole circuit, which the same command runs.
 
+7.1 Model against the transistors
+---------------------------------
+
+The table compares the model with the whole circuit's filter testbench at the locked
+corners (signoff sim on commit 024679a) and at the crossings (the model testbench of
+crossings/orgmtune_crossings.toml on the same circuit). Model figures come from the model,
+the others from transistors with the extracted core.
+
+=========================  =======  =======  ========  ===========  ===========  ========
+Corner                     Model    Circuit  Model Ao  Model        Circuit      Cutoff
+                           VRAIL V  VRAIL V            cutoff MHz   cutoff MHz   error %
+=========================  =======  =======  ========  ===========  ===========  ========
+tt                         1.224    1.233    124       50.16        49.96        +0.41
+ss_cold                    1.425    1.429    -256      51.18        50.26        +1.83
+ff_hot                     1.031    1.036    24.6      50.00        49.20        +1.63
+ss 1.71 V 85 C             1.355    1.378    101       51.82        53.36        -2.88
+ff 1.71 V 85 C             1.029    1.039    24.6      49.78        49.56        +0.44
+ff 1.89 V -20 C            1.120    1.122    92.9      48.72        47.44        +2.70
+ss, R and C low, -20 C     1.352    1.355    -201      48.93        47.85        +2.24
+ff, R and C high, 85 C     1.150    1.160    25.0      52.43        52.23        +0.39
+=========================  =======  =======  ========  ===========  ===========  ========
+
+The model's lock sits 2 to 10 mV under the circuit's at every corner but ss at 1.71 V and
+85 C, where the circuit's rail is 24 mV higher and its cutoff 3 % above the model's. The
+model holds the replica's own cell at its reference with ideal switches, so that excess
+lies in the chopped replica and the sampled loop (the chopper's switches and the sampler),
+not in the core or the capacitor ratio. Ao is the cell's differential gain, gm / g_out;
+a negative Ao at ss_cold means that the cross-coupled pair outweighs the output
+conductance there (listed in signoff/pending).
+
+7.2 Cutoff Monte Carlo
+----------------------
+
+The model draws the mismatch of the two replica cells, the replica's trip-point diodes,
+the error amplifier and each of the eight core cells, with sigmas from .op runs of each
+block over 25 to 29 fixed seeds with the kit's mismatch models (orgmtune: design failures
+and fixes, section 3.5): 1.8 % of one cell's gm, 0.92 % of amplifier offset against the
+tap voltage, and 1.75 mV of trip point for four diode pairs at 4.4 % of gm per 10 mV. Over
+2,000 draws at tt (numpy seed 20261225) the regulated cutoff has a mean of 50.17 MHz and a
+sigma of 1.15 MHz (2.30 %), and 6 draws (0.3 %) lie above 53.5 MHz. The same core cells on
+an unregulated 1.8 V rail give 126.6 MHz with a sigma of 1.35 %, because only the core's
+own mismatch moves it. The regulated spread is wider, because the lock adds the replica's
+and the amplifier's offsets to every cell, but it is centred in the window, where the
+unregulated ladder is 2.5 times too fast.
+
+.. image:: plot_montecarlo.png
+
+The transistor Monte Carlo (`make montecarlo`) is given in section 6.3.
+
+7.3 Dynamic range
+-----------------
+
+The model sweeps two tones at 10 and 11 MHz through the ladder with each cell's fitted
+cubic and fifth-order terms, integrated in time (scipy's LSODA) over a 1 us window after
+1 us of settling. IM3 reaches -40 dBc at 521 mVpp a tone. Against the output noise over 1
+to 50 MHz of 82.4 uVrms at tt (noise testbench, an estimate from .noise with sc_equiv),
+one tone's rms at that level gives a dynamic range of 67.0 dB (model, tt). At the 150 mVpp
+of the im3 testbench the model gives -65.0 dBc, where the whole circuit gives -48.3 dBc.
+The circuit's lower product at 9 MHz is 20 MHz less the upper tone, where the clock's
+ripple on the rail lands, so the circuit's IM3 at that level is set by the clock and
+not by the cells' own curvature, and the model's dynamic range is an upper bound.
+
+.. image:: plot_dynamic_range.png
+
+7.4 Regulated against unregulated rail
+--------------------------------------
+
+The same ladder on VRAIL = VDD, with no tuning loop, gives the cutoffs below (model, from
+each corner's own block runs). The regulated model and the circuit hold 47.4 to 53.4 MHz,
+while the unregulated ladder spans 85 to 187 MHz.
+
+=========================  ======  ==================  ================  ==================
+Corner                     VDD V   Circuit cutoff MHz  Regulated model   Unregulated model
+                                                       MHz               MHz
+=========================  ======  ==================  ================  ==================
+tt                         1.80    49.96               50.16             126.5
+ss_cold                    1.71    50.26               51.18             96.6
+ff_hot                     1.89    49.20               50.00             146.2
+ss 1.71 V 85 C             1.71    53.36               51.82             85.4
+ff 1.71 V 85 C             1.71    49.56               49.78             129.8
+ff 1.89 V -20 C            1.89    47.44               48.72             186.7
+ss, R and C low, -20 C     1.71    47.85               48.93             121.5
+ff, R and C high, 85 C     1.89    52.23               52.43             116.2
+=========================  ======  ==================  ================  ==================
+
+The studies are made by `make model-studies`. The records above come from `python3 -m
+model.studies build/final_runs build/model/crossings build/model` on the model runs named
+in section 7.1, which took 21 s; the model testbench itself takes 9 to 11 minutes a corner.
+
 8 Testbenches
 =============
 
@@ -323,9 +435,26 @@ error_amp_ol      error_amp into rail_regulator and pass device     gain_db, ugf
 pass_device_dc    pass device at 3.5 mA, gate at 0.2 V              drop_v, vrail_off_v         0.1
 clock_gen         clock_gen into 0.3 pF a phase, then a clock stop  gap_min_ns, clk_ok_loss_ns  0.4
 tune_ctrl         synthesised tune_ctrl with clock_gen              run, fast and READY cycles  4 to 5
+model             block runs of gm_cell, replica and sc_resistor_r  cutoff_mhz,                 9 to 11
+                  (command), the model's lock and ladder, and the   cutoff_error_pct,
+                  filter testbench of the whole circuit             vrail_v, gm_ms, ao
+logic_bench       tune_ctrl in Icarus against its behavioural       failures                    under 0.1
+                  model, reset test on RTL and kit cells (command)
+logic_flow        stock OpenROAD flow of tune_ctrl on sky130hd,     setup_slack_ns,             1 (two
+                  timed at the slow and fast corners (command)      hold_slack_ns, violations   cores)
 ================  ================================================  ==========================  ==========
 
-Two planted faults come with the drawn core and the loop. A finger of inverter 1 strapped
-onto the wrong output in every cell (tests/faults/input_finger_wrong_output.patch) must
-fail lvs, and error_amp's integrating capacitor moved to the mirror node
-(tests/faults/miller_cap.patch) must fail loop_pm.
+Four planted faults are applied by signoff to a copy of the project, and each must fail
+its row. They are listed below.
+
+======================================  ==================================================  ====================
+Patch (tests/faults/)                   Deliberate bug                                      Row that must fail
+======================================  ==================================================  ====================
+input_finger_wrong_output.patch         a finger of inverter 1 strapped onto the wrong      lvs (orgmtune_core)
+                                        output in every cell
+miller_cap.patch                        error_amp's integrating capacitor on the mirror     loop_pm
+                                        node
+csc_row.patch                           one row of 13 units left out of C_sc in             model_cutoff_band
+                                        sc_resistor, which the model reads
+sync_one_stage.patch                    a one-stage EN synchroniser in tune_ctrl            logic_bench
+======================================  ==================================================  ====================

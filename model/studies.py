@@ -103,9 +103,9 @@ def intermodulation(model, tone_vpp, periods_settle=10):
     window = 1e-6
     settle = periods_settle / (TONES_HZ[1] - TONES_HZ[0]) / 10
     step = 0.25e-9
-    times = settle + np.arange(int(window / step)) * step
+    times = settle + np.arange(int(round(window / step))) * step
     solution = solve_ivp(derivative, (0, times[-1]), np.zeros(len(ladder.STATES)), t_eval=times,
-                         method="LSODA", rtol=1e-8, atol=1e-12)
+                         method="LSODA", rtol=1e-8, atol=1e-12, max_step=step)
     if not solution.success:
         raise RuntimeError(f"two-tone integration failed: {solution.message}")
     spectrum = np.abs(np.fft.rfft(solution.y[out])) / len(times)
@@ -132,12 +132,13 @@ def crossing_at(levels, values, target):
 
 #---------------------------------------------------------------- report
 def noise_uvrms(folder):
-    path = os.path.join(folder, "values.csv")
+    """The noise row at tt from the run's table of values, an estimate from .noise."""
+    path = os.path.join(folder, "spec", "values.csv")
     with open(path) as handle:
         for row in csv.DictReader(handle):
-            if row.get("figure") == "noise.noise_uvrms" and row.get("corner") == "tt":
+            if row.get("row") == "noise" and row.get("where") == "tt":
                 return float(row["value"])
-    raise ValueError(f"{path} holds no noise.noise_uvrms at tt")
+    raise ValueError(f"{path} holds no noise row at tt")
 
 
 def main():

@@ -148,3 +148,35 @@ def test_block_log_line_split_by_a_note_fails():
     text = cases.block_log().replace("vd=0.05 i_d=", "vd=0.0Note: Starting dynamic gmin stepping\n", 1)
     with pytest.raises(blocks.BlockError):
         blocks.parse_blocks(text)
+
+
+#---------------------------------------------------------------- two tones
+from model import studies  # noqa: E402
+
+
+def cubic_ladder(g3):
+    model = ideal_ladder()
+    for k, cell in enumerate(model.cells):
+        model.cells[k] = ladder.Cell(**{**cell.__dict__, "g3": g3})
+    return model
+
+
+def test_linear_ladder_makes_no_intermodulation():
+    assert studies.intermodulation(cubic_ladder(0.0), 0.15)[0] < -150
+
+
+def test_intermodulation_rises_as_the_square_of_the_tones():
+    model = cubic_ladder(2e-4)
+    low, high = (studies.intermodulation(model, vpp)[0] for vpp in (0.05, 0.1))
+    assert high - low == pytest.approx(12.04, abs=0.2)
+
+
+def test_intermodulation_follows_the_cubic_term():
+    weak, strong = (studies.intermodulation(cubic_ladder(g3), 0.1)[0] for g3 in (1e-4, 2e-4))
+    assert strong - weak == pytest.approx(6.02, abs=0.2)
+
+
+def test_crossing_found_in_both_orders_of_a_rising_sweep():
+    assert studies.crossing_at([100, 200, 400], [-50, -44, -38], -40) == pytest.approx(
+        200 * 10 ** ((4 / 6) * np.log10(2)), rel=1e-6)
+    assert studies.crossing_at([100, 200], [-50, -45], -40) is None
