@@ -251,29 +251,27 @@ the chopper margin (0.51 ns at the least) and the rail impedance hold at every c
 6.3 Cutoff spread with mismatch
 -------------------------------
 
-`make montecarlo` runs the filter testbench at tt over 30 fixed-seed mismatch samples.
-Its one run so far was made before the core was drawn (schematic core, earlier plate
-sampler, commit d7f10fa) and is recorded in montecarlo/record.md. The table gives its
-spread.
+`make montecarlo` runs the filter testbench at tt over 30 fixed-seed mismatch samples,
+with the extracted core. Its run on commit e9fda57 is recorded in montecarlo/record.md,
+and the table gives its spread.
 
 ==============================  ==============================
 Figure                          Value
 ==============================  ==============================
-Mean                            50.77 MHz
-Sigma                           1.44 MHz (2.83 %)
-Lowest and highest sample       48.08 and 54.03 MHz
-Passband, every sample          -0.60 to +0.68 dB
-Sigma left at a given rail      0.38 MHz (0.75 %)
+Mean                            49.70 MHz
+Sigma                           1.00 MHz (2.02 %)
+Lowest and highest sample       47.64 and 51.51 MHz
+Mean plus and minus 3 sigma     46.64 to 52.76 MHz
+Passband, every sample          -0.78 to +0.10 dB
+Sigma left at a given rail      0.40 MHz (0.80 %)
 ==============================  ==============================
 
-A straight line of cutoff against the settled rail carries 93 % of the variance, so the
-spread comes from the lock (the replica's gm against the core's average, sampler injection
-and the amplifier's offset), not from the core. The 1 % budget is missed, and the case is
-listed in signoff/pending. The lock was later split by block (orgmtune: design failures
-and fixes, section 3.5): one replica cell, the single diode pair that set its input common
-mode, and the amplifier's offset. The replica is now two cells with four diode pairs, and
-the four fixed-seed samples of the filter testbench at each locked corner are given in the
-README. The 30-sample run has not been repeated at this state.
+A straight line of cutoff against the settled rail carries 84 % of the variance, so the
+spread still comes mostly from the lock (the replica's gm against the core's average,
+sampler injection and the amplifier's offset), not from the core. Every sample and the
+3-sigma range meet the specification's cutoff, but the 1 % budget for mismatch is missed
+by a factor of 2, and the case is listed in signoff/pending. The gm-C model's Monte Carlo
+(section 7.2) gives 2.30 %, with block sigmas taken at ff_hot.
 
 7 Model
 =======
@@ -355,7 +353,8 @@ unregulated ladder is 2.5 times too fast.
 
 .. image:: plot_montecarlo.png
 
-The transistor Monte Carlo (`make montecarlo`) is given in section 6.3.
+The transistor Monte Carlo of 30 samples (`make montecarlo`, section 6.3) gives 2.02 %, with a mean of
+49.70 MHz.
 
 7.3 Dynamic range
 -----------------
