@@ -96,7 +96,8 @@ class RailTable:
     vid: np.ndarray
     cm_ref: np.ndarray
     i_lock: np.ndarray
-    vd: np.ndarray
+    vi: np.ndarray
+    vo: np.ndarray
     i_transfer: np.ndarray
     g: dict
     c: dict
@@ -113,27 +114,37 @@ class RailTable:
         return g, c
 
     def transfer(self, rail):
-        """Output current against differential input at rail, outputs held."""
-        column = [np.interp(rail, self.rail, self.i_transfer[:, k]) for k in range(len(self.vd))]
-        return self.vd, np.array(column)
+        """Current out of the cell over the swept (vi, vo) points at rail."""
+        column = [np.interp(rail, self.rail, self.i_transfer[:, k]) for k in range(len(self.vi))]
+        return self.vi, self.vo, np.array(column)
+
+
+TAGS = ("unit", "bias", "lock", "transfer", "ac")
+NUMBER = r"[-+0-9.eE]+"
+# sweep voltages are read to the microvolt, so that a printed -1e-17 still meets 0
+GRID_DIGITS = 6
 
 
 def parse_blocks(output):
-    numbers = r"([-+0-9.eE]+)"
-
     def fields(line):
-        return dict(re.findall(r"(\w+)=" + numbers, line))
+        if not re.fullmatch(rf"\w+(\s+\w+={NUMBER})+\s*", line):
+            raise BlockError(f"block log line garbled: {line!r}")
+        return dict(re.findall(rf"(\w+)=({NUMBER})", line))
 
     try:
         return build_table(output, fields)
     except KeyError as error:
         raise BlockError(f"block log line lacks {error}") from None
+    except ValueError as error:
+        raise BlockError(f"block log line garbled: {error}") from None
 
 
 def build_table(output, fields):
     unit, bias, lock, transfer, conductance, capacitance = None, {}, {}, {}, {}, {}
     for line in output.splitlines():
         tag = line.split(" ", 1)[0]
+        if tag not in TAGS:
+            continue
         values = fields(line)
         if tag == "unit":
             unit = values
@@ -142,7 +153,8 @@ def build_table(output, fields):
         elif tag == "lock":
             lock[float(values["rail"])] = float(values["i_lock"])
         elif tag == "transfer":
-            transfer.setdefault(float(values["rail"]), {})[float(values["vd"])] = float(values["i_d"])
+            point = (round(float(values["vi"]), GRID_DIGITS), round(float(values["vo"]), GRID_DIGITS))
+            transfer.setdefault(float(values["rail"]), {})[point] = float(values["i"])
         elif tag == "ac" and "g11" in values:
             conductance[float(values["rail"])] = values
         elif tag == "ac" and "c11" in values:
@@ -155,8 +167,8 @@ def build_table(output, fields):
                         ("capacitance", capacitance)]:
         if sorted(table) != rails:
             raise BlockError(f"block log misses {name} lines at some rail points")
-    vd = np.array(sorted(transfer[rails[0]]))
-    if any(sorted(transfer[rail]) != list(vd) for rail in rails):
+    points = sorted(transfer[rails[0]])
+    if any(sorted(transfer[rail]) != points for rail in rails):
         raise BlockError("transfer sweeps differ between rail points")
 
     try:
@@ -166,8 +178,9 @@ def build_table(output, fields):
             vid=np.array([float(bias[r]["vid"]) for r in rails]),
             cm_ref=np.array([float(bias[r]["cm_ref"]) for r in rails]),
             i_lock=np.array([lock[r] for r in rails]),
-            vd=vd,
-            i_transfer=np.array([[transfer[r][v] for v in vd] for r in rails]),
+            vi=np.array([vi for vi, _ in points]),
+            vo=np.array([vo for _, vo in points]),
+            i_transfer=np.array([[transfer[r][p] for p in points] for r in rails]),
             g={k: np.array([float(conductance[r][k]) for r in rails]) for k in ["g11", "g12", "g21", "g22"]},
             c={k: np.array([float(capacitance[r][k]) for r in rails]) for k in ["c11", "c12", "c21", "c22"]},
             c_unit=float(unit["c_unit"]),

@@ -34,43 +34,68 @@ LADDER = [
 ]
 
 
+# odd monomials vi^p vo^q of total degree 3 and 5 in the cell's large-signal current
+EXCESS_TERMS = [(3, 0), (2, 1), (1, 2), (0, 3),
+                (5, 0), (4, 1), (3, 2), (2, 3), (1, 4), (0, 5)]
+
+
 @dataclass
 class Cell:
     """One gm_cell at its rail in differential quantities.
 
-    i_out = gm v + g3 v^3 + g5 v^5 - g_out v_out, with g_out = 3 go + gm4 - gm3
-    from the outputs, so Ao = gm / g_out. Capacitances are those of the
-    two-port, c_fwd and c_rev the input-output coupling.
+    The current out of the cell into its output node is
+
+        i(vi, vo) = gm vi - g_out vo + sum k_pq vi^p vo^q
+
+    over EXCESS_TERMS, with g_out = 3 go + gm4 - gm3 from the outputs, so
+    Ao = gm / g_out. Capacitances are those of the two-port, c_fwd and c_rev the
+    input-output coupling.
     """
     gm: float
-    g3: float
-    g5: float
     g_out: float
     g_in: float
     c_in: float
     c_fwd: float
     c_rev: float
     c_out: float
+    excess: tuple = (0.0,) * len(EXCESS_TERMS)
 
     @property
     def ao(self):
         return self.gm / self.g_out
 
-    def current(self, v):
-        return self.gm * v + self.g3 * v ** 3 + self.g5 * v ** 5
+    def excess_current(self, vi, vo):
+        """Large-signal current beyond gm vi - g_out vo, out of the cell."""
+        return sum(k * vi ** p * vo ** q for k, (p, q) in zip(self.excess, EXCESS_TERMS))
+
+    def current(self, vi, vo):
+        return self.gm * vi - self.g_out * vo + self.excess_current(vi, vo)
+
+    def term(self, p, q):
+        return self.excess[EXCESS_TERMS.index((p, q))]
 
 
 def cell_at(table, rail, gm_scale=1.0):
-    """gm_cell's figures at rail, from the block sweeps; gm_scale carries mismatch."""
-    g, c = table.y(rail)
-    vd, i_d = table.transfer(rail)
-    gm = -g["g21"]
+    """gm_cell's figures at rail, from the block sweeps; gm_scale carries mismatch.
 
-    # odd polynomial through the swept transfer, small-signal slope kept from .ac
-    basis = np.column_stack([vd ** 3, vd ** 5])
-    g3, g5 = np.linalg.lstsq(basis, i_d - gm * vd, rcond=None)[0]
-    return Cell(gm=gm * gm_scale, g3=g3 * gm_scale, g5=g5 * gm_scale, g_out=g["g22"],
-                g_in=g["g11"], c_in=c["c11"], c_fwd=c["c21"], c_rev=c["c12"], c_out=c["c22"])
+    The small-signal gm and g_out come from the .ac two-port, so the cutoff does
+    not depend on the fit; the odd polynomial takes what the swept current adds
+    to them. gm_scale multiplies the whole current i(vi, vo).
+    """
+    g, c = table.y(rail)
+    vi, vo, current = table.transfer(rail)
+    gm = -g["g21"]
+    g_out = g["g22"]
+
+    # fit of the excess over the swept plane
+    basis = np.column_stack([vi ** p * vo ** q for p, q in EXCESS_TERMS])
+    excess, _, rank, _ = np.linalg.lstsq(basis, current - (gm * vi - g_out * vo), rcond=None)
+    if rank < len(EXCESS_TERMS):
+        raise ValueError(f"the transfer sweep of {len(vi)} points cannot fix {len(EXCESS_TERMS)} terms")
+
+    return Cell(gm=gm * gm_scale, g_out=g_out * gm_scale, g_in=g["g11"], c_in=c["c11"],
+                c_fwd=c["c21"], c_rev=c["c12"], c_out=c["c22"],
+                excess=tuple(float(k) * gm_scale for k in excess))
 
 
 #---------------------------------------------------------------- lock
@@ -92,10 +117,11 @@ def lock_rail(table, resistance, offset=0.0, replica_scale=1.0):
 
 #---------------------------------------------------------------- ladder
 class Ladder:
-    """Nodal equations C dv/dt + G v + b vs = 0 of the differential ladder.
+    """Nodal equations C dv/dt + G v + b vs = i_x(v) of the differential ladder.
 
     Per-side elements enter at half their value and capacitors across a pair in
-    full, so every node voltage and current is differential.
+    full, so every node voltage and current is differential. i_x is the cells'
+    large-signal excess, which the small-signal analyses leave out.
     """
 
     def __init__(self, cells, core_capacitors, c_coupling):
@@ -131,9 +157,11 @@ class Ladder:
         self.C += projection.T @ single @ projection
 
         # cells, as two-ports with currents into their ports
+        self.ports = []
         for (source, target, sign), cell in zip(LADDER, cells):
             i = STATES.index(target)
             j = STATES.index("in" if source == "vs_in" else source)
+            self.ports.append((i, j, sign))
             self.G[i, i] += cell.g_out
             self.C[i, i] += cell.c_out
             self.G[i, j] += -sign * cell.gm
@@ -142,20 +170,18 @@ class Ladder:
             self.C[j, j] += cell.c_in
             self.C[j, i] += sign * cell.c_rev
 
+    def excess_currents(self, v):
+        """i_x: each cell's excess current into its output node, vi = sign v_j, vo = v_i."""
+        currents = np.zeros(len(STATES))
+        for (i, j, sign), cell in zip(self.ports, self.cells):
+            currents[i] += cell.excess_current(sign * v[j], v[i])
+        return currents
+
     def stamp_capacitor(self, i, j, value):
         self.C[i, i] += value
         self.C[j, j] += value
         self.C[i, j] -= value
         self.C[j, i] -= value
-
-    def state_space(self):
-        """A, B, C, D with the differential output as the last state."""
-        inverse = np.linalg.inv(self.C)
-        a = -inverse @ self.G
-        b = -(inverse @ self.b)[:, None]
-        c = np.zeros((1, len(STATES)))
-        c[0, STATES.index("out")] = 1.0
-        return a, b, c, np.zeros((1, 1))
 
     def response(self, frequencies):
         out = STATES.index("out")

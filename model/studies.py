@@ -10,6 +10,7 @@ import sys
 import numpy as np
 from scipy.integrate import solve_ivp
 
+from measure import intermod
 from model import blocks, ladder
 
 #---------------------------------------------------------------- mismatch, 1 sigma
@@ -26,6 +27,7 @@ SEED = 20261225
 # two tones of the im3 testbench, each swept in differential peak-to-peak volts
 TONES_HZ = (10e6, 11e6)
 TONE_MVPP = [50, 100, 150, 200, 300, 400, 500, 600, 700, 800]
+IM3_LIMIT_DBC = -40.0
 
 
 class Corner:
@@ -70,35 +72,23 @@ def monte_carlo(corner, draws=DRAWS, seed=SEED):
 
 #---------------------------------------------------------------- two tones
 def intermodulation(model, tone_vpp, periods_settle=10):
-    """IM3 of the ladder with its cells' cubic and fifth-order terms, in dBc."""
-    a, b, _, _ = model.state_space()
+    """Third-order products of the ladder with its cells' large-signal currents.
+
+    Returns the worse product beside the tones (2 f1 - f2, 2 f2 - f1) and the worse
+    one above them (2 f1 + f2, 2 f2 + f1), each in dBc against its nearer tone, and
+    the output tone in volts peak.
+    """
     inverse = np.linalg.inv(model.C)
     out = ladder.STATES.index("out")
     linear = -inverse @ model.G
     source = -(inverse @ model.b)
-
-    # the cells' transconductance leaves the linear matrix and returns through f(v)
-    for (input_node, target, sign), cell in zip(ladder.LADDER, model.cells):
-        i = ladder.STATES.index(target)
-        j = ladder.STATES.index("in" if input_node == "vs_in" else input_node)
-        linear[:, j] += inverse[:, i] * (-sign * cell.gm)
-
-    couplings = []
-    for (input_node, target, sign), cell in zip(ladder.LADDER, model.cells):
-        i = ladder.STATES.index(target)
-        j = ladder.STATES.index("in" if input_node == "vs_in" else input_node)
-        couplings.append((inverse[:, i], j, sign, cell))
-
     amplitude = tone_vpp / 2
 
     def vs(t):
         return amplitude * (np.cos(2 * np.pi * TONES_HZ[0] * t) + np.cos(2 * np.pi * TONES_HZ[1] * t))
 
     def derivative(t, v):
-        dv = linear @ v + source * vs(t)
-        for column, j, sign, cell in couplings:
-            dv += column * cell.current(sign * v[j])
-        return dv
+        return linear @ v + source * vs(t) + inverse @ model.excess_currents(v)
 
     window = 1e-6
     settle = periods_settle / (TONES_HZ[1] - TONES_HZ[0]) / 10
@@ -108,16 +98,27 @@ def intermodulation(model, tone_vpp, periods_settle=10):
                          method="LSODA", rtol=1e-8, atol=1e-12, max_step=step)
     if not solution.success:
         raise RuntimeError(f"two-tone integration failed: {solution.message}")
-    spectrum = np.abs(np.fft.rfft(solution.y[out])) / len(times)
-    bins = np.fft.rfftfreq(len(times), step)
 
-    def line(f):
-        return spectrum[int(round(f / (bins[1] - bins[0])))]
-
+    # the window holds whole periods of every line, so each sits on its own bin
+    spectrum = 2 * np.abs(np.fft.rfft(solution.y[out])) / len(times)
+    resolution = 1 / window
     f1, f2 = TONES_HZ
-    tone = min(line(f1), line(f2))
-    product = max(line(2 * f1 - f2), line(2 * f2 - f1))
-    return 20 * np.log10(product / tone), 20 * np.log10(tone * 2)
+    lines = [f1, f2, 2 * f1 - f2, 2 * f2 - f1, 2 * f1 + f2, 2 * f2 + f1]
+    peak = {f: spectrum[int(round(f / resolution))] for f in lines}
+    beside = intermod.worst_dbc(peak, [2 * f1 - f2, 2 * f2 - f1], [f1, f2])
+    above = intermod.worst_dbc(peak, [2 * f1 + f2, 2 * f2 + f1], [f1, f2])
+    return beside, above, min(peak[f1], peak[f2])
+
+
+def two_tone_sweep(model, levels=TONE_MVPP):
+    """Products beside and above the tones, in dBc, at each tone level in mVpp."""
+    rows = [intermodulation(model, mvpp * 1e-3) for mvpp in levels]
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def dynamic_range_db(level_mvpp, noise_uvrms):
+    """One tone's rms at level_mvpp against the output noise in 1 to 50 MHz."""
+    return float(20 * np.log10(level_mvpp * 1e-3 / 2 / np.sqrt(2) / (noise_uvrms * 1e-6)))
 
 
 def crossing_at(levels, values, target):
@@ -166,15 +167,16 @@ def main():
     #-------------------------------------------------------- dynamic range at tt
     _, model = ladder.tuned_ladder(tt.table, tt.resistance, tt.capacitors)
     noise = noise_uvrms(runs)
-    sweep = [intermodulation(model, mvpp * 1e-3)[0] for mvpp in TONE_MVPP]
+    beside, above = two_tone_sweep(model)
     with open(os.path.join(output, "dynamic_range.csv"), "w") as handle:
         handle.write(f"# noise_uvrms = {noise:.2f}\n")
-        handle.write("tone_mvpp,im3_dbc\n")
-        for mvpp, im3 in zip(TONE_MVPP, sweep):
-            handle.write(f"{mvpp},{im3:.2f}\n")
+        handle.write("tone_mvpp,im3_dbc,im3_above_dbc\n")
+        for mvpp, im3, im3_above in zip(TONE_MVPP, beside, above):
+            handle.write(f"{mvpp},{im3:.2f},{im3_above:.2f}\n")
     regulated = np.array([row[1] for row in rows])
     unregulated = np.array([row[2] for row in rows])
-    level = crossing_at(TONE_MVPP, sweep, -40.0)
+    level = crossing_at(TONE_MVPP, beside, IM3_LIMIT_DBC)
+    level_above = crossing_at(TONE_MVPP, above, IM3_LIMIT_DBC)
     with open(os.path.join(output, "summary.txt"), "w") as handle:
         handle.write(f"draws = {len(rows)}\n")
         handle.write(f"regulated_mean_mhz = {regulated.mean():.2f}\n")
@@ -184,9 +186,12 @@ def main():
         if level is None:
             handle.write("im3_40dbc_mvpp = none in the sweep\n")
         else:
-            # one tone's rms at the crossing against the noise in 1 to 50 MHz
             handle.write(f"im3_40dbc_mvpp = {level:.1f}\n")
-            handle.write(f"dynamic_range_db = {20 * np.log10(level * 1e-3 / 2 / np.sqrt(2) / (noise * 1e-6)):.1f}\n")
+            handle.write(f"dynamic_range_db = {dynamic_range_db(level, noise):.1f}\n")
+        if level_above is None:
+            handle.write("im3_above_40dbc_mvpp = none in the sweep\n")
+        else:
+            handle.write(f"im3_above_40dbc_mvpp = {level_above:.1f}\n")
     print(open(os.path.join(output, "summary.txt")).read(), end="")
     return 0
 

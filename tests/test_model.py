@@ -12,7 +12,7 @@ FC = 50e6
 
 def ideal_ladder(g=0.7e-3, cutoff=FC, sized_for=0.7e-3):
     """Doubly terminated Butterworth ladder of lossless cells, 1, 2, 1 times g/wc."""
-    cell = ladder.Cell(gm=g, g3=0, g5=0, g_out=0, g_in=0, c_in=0, c_fwd=0, c_rev=0, c_out=0)
+    cell = ladder.Cell(gm=g, g_out=0, g_in=0, c_in=0, c_fwd=0, c_rev=0, c_out=0)
     unit = sized_for / (2 * np.pi * cutoff)
     capacitors = [("n1p", "n1n", unit), ("n2p", "n2n", 2 * unit),
                   ("outp", "outn", unit - 0.5 * ladder.C_LOAD)]
@@ -58,17 +58,55 @@ def test_lock_outside_the_sweep_fails():
         ladder.lock_rail(table, 1e5)
 
 
-def test_cell_fit_recovers_the_cubic_term():
-    table = blocks.parse_blocks(cases.block_log(g3=3e-4))
-    cell = ladder.cell_at(table, 1.2)
+#---------------------------------------------------------------- large-signal fit
+CUBIC_TERMS = {(3, 0): 3e-4, (2, 1): -2e-4, (1, 2): 1e-4, (0, 3): -1.5e-4}
+
+
+def test_cell_fit_recovers_input_output_and_cross_cubic_terms():
+    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log(CUBIC_TERMS)), 1.2)
+    for term, value in CUBIC_TERMS.items():
+        assert cell.term(*term) == pytest.approx(value, rel=2e-2)
+    for term in [(5, 0), (4, 1), (3, 2), (2, 3), (1, 4), (0, 5)]:
+        assert abs(cell.term(*term)) < 1e-6
+
+
+def test_cell_fit_keeps_the_signs_of_every_cubic_term():
+    flipped = {term: -value for term, value in CUBIC_TERMS.items()}
+    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log(flipped)), 1.2)
+    for term, value in flipped.items():
+        assert cell.term(*term) == pytest.approx(value, rel=2e-2)
+
+
+def test_cell_fit_keeps_the_small_signal_figures_of_the_two_port():
+    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log(CUBIC_TERMS)), 1.2)
     assert cell.gm == pytest.approx(cases.gm_of(1.2), rel=1e-3)
-    assert cell.g3 == pytest.approx(3e-4, rel=2e-2)
+    assert cell.g_out == pytest.approx(5e-6, rel=1e-3)
     assert cell.ao == pytest.approx(cases.gm_of(1.2) / 5e-6, rel=1e-3)
 
 
-def test_cell_fit_keeps_the_sign_of_an_compressive_cubic_term():
-    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log(g3=-3e-4)), 1.2)
-    assert cell.g3 == pytest.approx(-3e-4, rel=2e-2)
+def test_cell_current_matches_the_swept_current():
+    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log(CUBIC_TERMS)), 1.2)
+    expected = cases.cell_current(cases.gm_of(1.2), 5e-6, CUBIC_TERMS, 0.2, -0.25)
+    assert cell.current(0.2, -0.25) == pytest.approx(expected, rel=1e-4)
+    assert cell.current(-0.2, 0.25) == pytest.approx(-expected, rel=1e-4)
+
+
+def test_excess_current_leaves_out_the_small_signal_part():
+    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log(CUBIC_TERMS)), 1.2)
+    vi, vo = 0.15, 0.1
+    expected = 3e-4 * vi ** 3 - 2e-4 * vi ** 2 * vo + 1e-4 * vi * vo ** 2 - 1.5e-4 * vo ** 3
+    assert cell.excess_current(vi, vo) == pytest.approx(expected, rel=1e-3)
+
+
+def test_mismatch_scales_the_whole_cell_current():
+    table = blocks.parse_blocks(cases.block_log(CUBIC_TERMS))
+    nominal, scaled = ladder.cell_at(table, 1.2), ladder.cell_at(table, 1.2, gm_scale=1.05)
+    assert scaled.current(0.25, -0.2) == pytest.approx(1.05 * nominal.current(0.25, -0.2), rel=1e-9)
+
+
+def test_cell_fit_of_a_linear_cell_has_no_excess():
+    cell = ladder.cell_at(blocks.parse_blocks(cases.block_log({})), 1.2)
+    assert max(abs(k) for k in cell.excess) < 1e-7
 
 
 #---------------------------------------------------------------- block logs
@@ -81,6 +119,41 @@ def test_block_log_missing_a_line_fails():
 def test_garbled_block_log_fails():
     with pytest.raises(blocks.BlockError):
         blocks.parse_blocks(cases.block_log().replace("g21=-", "g21=x"))
+
+
+def test_block_log_missing_a_transfer_point_fails():
+    lines = cases.block_log().splitlines()
+    point = next(k for k, line in enumerate(lines) if line.startswith("transfer rail=1.20 vi=0.1 vo=0.1 "))
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_blocks("\n".join(lines[:point] + lines[point + 1:]))
+
+
+@pytest.mark.parametrize("old, new", [("vo=0.2 i=", "vo=0.2 i=x"), ("vo=0.2 i=", "vo=0.2 j="),
+                                      ("vo=0.2 i=", "vo=0.2 i=1.2.3 "), ("vi=0.1 ", "vi=0.1.5 ")])
+def test_garbled_transfer_line_fails(old, new):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_blocks(cases.block_log().replace(old, new, 1))
+
+
+def test_block_log_cut_inside_a_transfer_line_fails():
+    text = cases.block_log()
+    cut = text.index("transfer rail=1.50 vi=0.2 vo=0.1 ") + len("transfer rail=1.50 vi=0.2 vo=")
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_blocks(text[:cut])
+
+
+def test_transfer_sweeps_that_differ_between_rails_fail():
+    text = cases.block_log()
+    lines = [line.replace(" vo=0.3 ", " vo=0.25 ") if line.startswith("transfer rail=1.20 ") else line
+             for line in text.splitlines()]
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_blocks("\n".join(lines))
+
+
+def test_transfer_sweep_too_small_to_fit_fails():
+    table = blocks.parse_blocks(cases.block_log(vo_sweep=[0]))
+    with pytest.raises(ValueError):
+        ladder.cell_at(table, 1.2)
 
 
 def test_empty_block_log_fails():
@@ -116,7 +189,7 @@ def test_floating_units_add_in_full_and_grounded_ones_in_half(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(cases.NETLIST)
     capacitors = [c for c in blocks.core_capacitors(str(path), cases.C_UNIT) if c[0].startswith("n1")]
-    cell = ladder.Cell(gm=1e-3, g3=0, g5=0, g_out=0, g_in=0, c_in=0, c_fwd=0, c_rev=0, c_out=0)
+    cell = ladder.Cell(gm=1e-3, g_out=0, g_in=0, c_in=0, c_fwd=0, c_rev=0, c_out=0)
     empty = ladder.Ladder([cell] * len(ladder.LADDER), [], 1e-12)
     model = ladder.Ladder([cell] * len(ladder.LADDER), capacitors, 1e-12)
     n1 = ladder.STATES.index("n1")
@@ -145,7 +218,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_block_log_line_split_by_a_note_fails():
-    text = cases.block_log().replace("vd=0.05 i_d=", "vd=0.0Note: Starting dynamic gmin stepping\n", 1)
+    text = cases.block_log().replace("vo=0.1 i=", "vo=0.Note: Starting dynamic gmin stepping\n", 1)
     with pytest.raises(blocks.BlockError):
         blocks.parse_blocks(text)
 
@@ -154,26 +227,58 @@ def test_block_log_line_split_by_a_note_fails():
 from model import studies  # noqa: E402
 
 
-def cubic_ladder(g3):
+def excess_ladder(terms):
+    """The lossless ladder with every cell carrying the excess terms {(p, q): k}."""
     model = ideal_ladder()
-    for k, cell in enumerate(model.cells):
-        model.cells[k] = ladder.Cell(**{**cell.__dict__, "g3": g3})
+    excess = tuple(terms.get(term, 0.0) for term in ladder.EXCESS_TERMS)
+    model.cells = [ladder.Cell(**{**cell.__dict__, "excess": excess}) for cell in model.cells]
     return model
 
 
+def test_excess_current_enters_at_the_output_node_with_the_input_sign():
+    # LADDER[3] is the crossed cell from n2 into n1: vi = -v(n2) = 0.1, vo = v(n1) = 0.2
+    n1, n2 = ladder.STATES.index("n1"), ladder.STATES.index("n2")
+    v = np.zeros(len(ladder.STATES))
+    v[n1], v[n2] = 0.2, -0.1
+    for term, expected in [((3, 0), 1e-3), ((2, 1), 2e-3), ((1, 2), 4e-3), ((0, 3), 8e-3)]:
+        model = excess_ladder({})
+        excess = tuple(1.0 if t == term else 0.0 for t in ladder.EXCESS_TERMS)
+        model.cells[3] = ladder.Cell(**{**model.cells[3].__dict__, "excess": excess})
+        currents = model.excess_currents(v)
+        assert currents[n1] == pytest.approx(expected, rel=1e-12)
+        assert np.count_nonzero(currents) == 1
+
+
 def test_linear_ladder_makes_no_intermodulation():
-    assert studies.intermodulation(cubic_ladder(0.0), 0.15)[0] < -150
+    beside, above, _ = studies.intermodulation(excess_ladder({}), 0.15)
+    assert beside < -150
+    assert above < -150
+
+
+@pytest.mark.parametrize("term", [(3, 0), (2, 1), (1, 2), (0, 3)])
+def test_each_cubic_term_makes_intermodulation(term):
+    beside, above, _ = studies.intermodulation(excess_ladder({term: 2e-4}), 0.15)
+    assert beside > -100
+    assert above > -100
 
 
 def test_intermodulation_rises_as_the_square_of_the_tones():
-    model = cubic_ladder(2e-4)
-    low, high = (studies.intermodulation(model, vpp)[0] for vpp in (0.05, 0.1))
-    assert high - low == pytest.approx(12.04, abs=0.2)
+    model = excess_ladder(CUBIC_TERMS)
+    low, high = (studies.intermodulation(model, vpp) for vpp in (0.025, 0.05))
+    assert high[0] - low[0] == pytest.approx(12.04, abs=0.2)
+    assert high[1] - low[1] == pytest.approx(12.04, abs=0.2)
 
 
-def test_intermodulation_follows_the_cubic_term():
-    weak, strong = (studies.intermodulation(cubic_ladder(g3), 0.1)[0] for g3 in (1e-4, 2e-4))
-    assert strong - weak == pytest.approx(6.02, abs=0.2)
+def test_intermodulation_follows_the_cubic_terms():
+    weak = studies.intermodulation(excess_ladder(CUBIC_TERMS), 0.05)
+    strong = studies.intermodulation(excess_ladder({t: 2 * k for t, k in CUBIC_TERMS.items()}), 0.05)
+    assert strong[0] - weak[0] == pytest.approx(6.02, abs=0.2)
+    assert strong[1] - weak[1] == pytest.approx(6.02, abs=0.2)
+
+
+def test_output_tone_follows_the_input_in_the_passband():
+    _, _, tone = studies.intermodulation(excess_ladder({}), 0.1)
+    assert tone == pytest.approx(0.05 * abs(ideal_ladder().response([11e6])[0]), rel=1e-3)
 
 
 def test_crossing_found_in_both_orders_of_a_rising_sweep():

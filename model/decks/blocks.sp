@@ -20,13 +20,15 @@ xref   refop  refon  refp   refn   0      ibias  vrail  vrail  vdd    0      rep
 xrefl  refon  refop  refop  refon  vrail  vrail  0      gm_cell
 
 *------------------------------------------------------------------ large-signal cell
-* inputs at cm_in +/- vid/2 and outputs held at cm_out +/- vout/2
+* inputs at cm_in +/- vi/2 and outputs held at cm_out +/- vo/2; the n sides mirror
+* the p sides, so one dc sweep of vlip and vlop covers the differential plane
 vcmi   cmi    0      0
 vcmo   cmo    0      0
 vlip   lip    cmi    0
-vlin   lin    cmi    0
+elin   lin    cmi    cmi    lip    1
 vlop   lop    cmo    0
-vlon   lon    cmo    0
+elon   lonx   cmo    cmo    lop    1
+vlon   lon    lonx   0
 xlarge lip    lin    lop    lon    vrail  vrail  0      gm_cell
 
 *------------------------------------------------------------------ small-signal cells
@@ -78,23 +80,24 @@ foreach rail 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.
   alter vcmi dc = $cm_ref
   alter vcmo dc = $trip
   alter vlip dc = $vid/2
-  alter vlin dc = -$vid/2
   alter vlop dc = $vid/2
-  alter vlon dc = -$vid/2
   op
   let i_lock = (i(vlop)-i(vlon))/2
   echo "lock rail=$rail i_lock=$&i_lock"
 
-  * transfer at the core's common mode, outputs held
+  * large-signal current at the core's common mode, vi 0 to 0.3 V by vo -0.3 to 0.3 V
   alter vcmi dc = $trip
-  alter vlop dc = 0
-  alter vlon dc = 0
-  foreach vd 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3
-    alter vlip dc = $vd/2
-    alter vlin dc = -$vd/2
-    op
-    let i_d = (i(vlop)-i(vlon))/2
-    echo "transfer rail=$rail vd=$vd i_d=$&i_d"
+  dc vlop -0.15 0.15 0.05 vlip 0 0.15 0.025
+  let i_out = (i(vlop)-i(vlon))/2
+  let vi_swept = v(lip)-v(lin)
+  let vo_swept = v(lop)-v(lon)
+  let k = 0
+  while k < length(i_out)
+    let vi_point = vi_swept[k]
+    let vo_point = vo_swept[k]
+    let i_point = i_out[k]
+    echo "transfer rail=$rail vi=$&vi_point vo=$&vo_point i=$&i_point"
+    let k = k + 1
   end
 
   * two-port at 1 MHz (conductances) and 50 MHz (capacitances), in differential
