@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 from dataclasses import dataclass
 
+import control
 import numpy as np
 from scipy.optimize import brentq
 
@@ -182,6 +183,13 @@ class Ladder:
         self.C[j, j] += value
         self.C[i, j] -= value
         self.C[j, i] -= value
+
+    def state_space(self):
+        """dv/dt = A v + B vs + C^-1 i_x(v) and y = v_out, the linear part as a system."""
+        inverse = np.linalg.inv(self.C)
+        output = np.zeros((1, len(STATES)))
+        output[0, STATES.index("out")] = 1.0
+        return control.ss(-inverse @ self.G, -(inverse @ self.b)[:, None], output, np.zeros((1, 1)))
 
     def response(self, frequencies):
         out = STATES.index("out")

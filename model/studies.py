@@ -78,17 +78,17 @@ def intermodulation(model, tone_vpp, periods_settle=10):
     one above them (2 f1 + f2, 2 f2 + f1), each in dBc against its nearer tone, and
     the output tone in volts peak.
     """
+    system = model.state_space()
     inverse = np.linalg.inv(model.C)
     out = ladder.STATES.index("out")
-    linear = -inverse @ model.G
-    source = -(inverse @ model.b)
+    source = system.B[:, 0]
     amplitude = tone_vpp / 2
 
     def vs(t):
         return amplitude * (np.cos(2 * np.pi * TONES_HZ[0] * t) + np.cos(2 * np.pi * TONES_HZ[1] * t))
 
     def derivative(t, v):
-        return linear @ v + source * vs(t) + inverse @ model.excess_currents(v)
+        return system.A @ v + source * vs(t) + inverse @ model.excess_currents(v)
 
     window = 1e-6
     settle = periods_settle / (TONES_HZ[1] - TONES_HZ[0]) / 10

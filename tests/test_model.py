@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # test_model.py  gm-C model: lock, ladder and the block logs it reads
 #------------------------------------------------------------------------------
+import control
 import numpy as np
 import pytest
 
@@ -31,6 +32,15 @@ def test_cutoff_follows_gm():
 def test_ladder_passes_dc_with_unit_positive_gain():
     gain = ideal_ladder().response([1e3])[0]
     assert gain.real == pytest.approx(1.0, abs=1e-3)
+
+
+def test_state_space_matches_the_nodal_response():
+    model = ideal_ladder()
+    system = model.state_space()
+    for frequency in (1e3, FC, 4 * FC):
+        gain = complex(np.squeeze(system(2j * np.pi * frequency)))
+        assert gain == pytest.approx(model.response([frequency])[0], rel=1e-6)
+    assert isinstance(system, control.StateSpace)
 
 
 def test_third_order_rolloff():
