@@ -271,16 +271,18 @@ spread still comes mostly from the lock (the replica's gm against the core's ave
 sampler injection and the amplifier's offset), not from the core. Every sample and the
 3-sigma range meet the specification's cutoff, but the 1 % budget for mismatch is missed
 by a factor of 2, and the case is listed in signoff/pending. The gm-C model's Monte Carlo
-(section 7.2) gives 2.30 %, with block sigmas taken at ff_hot.
+(section 7.2) gives 2.29 %, with block sigmas taken at ff_hot.
 
 7 Model
 =======
 
-model/ holds a gm-C model of the ladder in Python (numpy, scipy), written as its nodal
-equations C dv/dt + G v + b vs = 0 in differential voltages. Each cell carries its
-transconductance with a fitted odd polynomial (cubic and fifth-order terms), its
+model/ holds a gm-C model of the ladder in Python (numpy, scipy and python-control),
+written as its nodal equations C dv/dt + G v + b vs = i_x(v) in differential voltages.
+Their linear part is a state-space system. Each cell carries its transconductance, its
 differential output conductance g_out = 3 go + gm4 - gm3 (so Ao = gm / g_out), its input
-conductance and the capacitances of its two ports. The ladder adds the 50 ohm source, the
+conductance and the capacitances of its two ports. i_x is the current that each cell adds
+beyond gm vi - g_out vo at large signal, fitted as an odd polynomial of the third and fifth
+degree in its input and output voltages together. The ladder adds the 50 ohm source, the
 10 pF coupling capacitors of input_bias and the 250 fF load, and the node capacitances of
 the extracted core (its MIM units and every wiring capacitor between the ladder's nets or to
 ground, read from the netlist of the run).
@@ -292,8 +294,9 @@ makes at the same corner through signoff's header and netlist.
 Block run           What the model takes from it
 ==================  ===========================================================================
 gm_cell (blocks)    on a VRAIL grid of 0.80 to 1.90 V in 20 mV steps: the trip point of a
-                    terminating cell, the transfer at up to 300 mV of differential input with
-                    the outputs held, and the two-port at 1 MHz and 50 MHz
+                    terminating cell, the output current on a 7 by 7 grid of 0 to 300 mV of
+                    differential input and -300 to 300 mV of differential output, and the
+                    two-port at 1 MHz and 50 MHz
 replica (blocks)    the tap voltage vid and its common mode against VRAIL, and one cell's
                     current with vid at its input and the same vid across its output
 sc_resistor_r       the sampled resistance inside its own tuning loop, mean of the 1 and 3 ns
@@ -309,10 +312,10 @@ testbench of the whole circuit, which the same command runs.
 7.1 Model against the transistors
 ---------------------------------
 
-The table compares the model with the whole circuit's filter testbench at the locked
-corners (signoff sim on commit 024679a) and at the crossings (the model testbench of
-crossings/orgmtune_crossings.toml on the same circuit). Model figures come from the model,
-the others from transistors with the extracted core.
+The table compares the model with the whole circuit's filter testbench, which the model
+testbench runs in the same command, at the locked corners and at the crossings (`make
+model-studies` on commit 5e6d156, whose circuit is that of commit 024679a). Model figures
+come from the model, the others from transistors with the extracted core.
 
 =========================  =======  =======  ========  ===========  ===========  ========
 Corner                     Model    Circuit  Model Ao  Model        Circuit      Cutoff
@@ -345,7 +348,7 @@ block over 25 to 29 fixed seeds with the kit's mismatch models (orgmtune: design
 and fixes, section 3.5): 1.8 % of one cell's gm, 0.92 % of amplifier offset against the
 tap voltage, and 1.75 mV of trip point for four diode pairs at 4.4 % of gm per 10 mV. Over
 2,000 draws at tt (numpy seed 20261225) the regulated cutoff has a mean of 50.17 MHz and a
-sigma of 1.15 MHz (2.30 %), and 6 draws (0.3 %) lie above 53.5 MHz. The same core cells on
+sigma of 1.15 MHz (2.29 %), and 6 draws (0.3 %) lie above 53.5 MHz. The same core cells on
 an unregulated 1.8 V rail give 126.6 MHz with a sigma of 1.35 %, because only the core's
 own mismatch moves it. The regulated spread is wider, because the lock adds the replica's
 and the amplifier's offsets to every cell, but it is centred in the window, where the
@@ -359,15 +362,29 @@ The transistor Monte Carlo of 30 samples (`make montecarlo`, section 6.3) gives 
 7.3 Dynamic range
 -----------------
 
-The model sweeps two tones at 10 and 11 MHz through the ladder with each cell's fitted
-cubic and fifth-order terms, integrated in time (scipy's LSODA) over a 1 us window after
-1 us of settling. IM3 reaches -40 dBc at 521 mVpp a tone. Against the output noise over 1
-to 50 MHz of 82.4 uVrms at tt (noise testbench, an estimate from .noise with sc_equiv),
-one tone's rms at that level gives a dynamic range of 67.0 dB (model, tt). At the 150 mVpp
-of the im3 testbench the model gives -65.0 dBc, where the whole circuit gives -48.3 dBc.
-The circuit's lower product at 9 MHz is 20 MHz less the upper tone, where the clock's
-ripple on the rail lands, so the circuit's IM3 at that level is set by the clock and
-not by the cells' own curvature, and the model's dynamic range is an upper bound.
+The model sweeps two tones at 10 and 11 MHz through the ladder, with each cell's fitted
+large-signal current over its input and output, integrated in time (scipy's LSODA) over a
+1 us window after 1 us of settling. The table compares it with the whole circuit's im3
+testbench at tt (signoff sim on commit 024679a, extracted core).
+
+==========================================  ===========  ===========
+Figure at tt                                Model        Circuit
+==========================================  ===========  ===========
+IM3 beside the tones at 150 mVpp, dBc       -46.0        -48.3
+Products above the tones at 150 mVpp, dBc   -45.5        -34.6
+Tone for -40 dBc beside the tones, mVpp     218
+Tone for -40 dBc above the tones, mVpp      210
+Dynamic range, dB                           59.4
+==========================================  ===========  ===========
+
+The dynamic range is one tone's rms at the -40 dBc level beside the tones against the
+output noise over 1 to 50 MHz of 82.4 uVrms at tt (noise testbench, an estimate from
+.noise with sc_equiv). The model follows the circuit beside the tones within 2.3 dB, but
+it gives the products above the tones 11 dB lower than the circuit does, because those do
+not come from the cells' static curvature (orgmtune: design failures and fixes, 1.20 and
+4.4). If the circuit's products above the tones grow 2 dB for each dB of tone, as third-order
+products do, they reach -40 dBc near 110 mVpp a tone. That level is extrapolated from the
+one circuit point and was not run.
 
 .. image:: plot_dynamic_range.png
 
@@ -392,9 +409,10 @@ ss, R and C low, -20 C     1.71    47.85               48.93             121.5
 ff, R and C high, 85 C     1.89    52.23               52.43             116.2
 =========================  ======  ==================  ================  ==================
 
-The studies are made by `make model-studies`. The records above come from `python3 -m
-model.studies build/final_runs build/model/crossings build/model` on the model runs named
-in section 7.1, which took 21 s; the model testbench itself takes 9 to 11 minutes a corner.
+The studies are made by `make model-studies`. The records above come from its run on
+commit 5e6d156 with eight runs at a time: the model testbench took 10 minutes at the
+three corners and 19 minutes at the five crossings, and `python3 -m model.studies` took
+48 s.
 
 8 Testbenches
 =============

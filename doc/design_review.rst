@@ -242,7 +242,7 @@ state of the design (schematic core, or extracted core).
      - make montecarlo: 30 samples at tt, sigma 2.83 %, 48.08 to 54.03 MHz (schematic
        core, before the sampler change). Run again on commit e9fda57 with the extracted
        core: sigma 2.02 %, 47.64 to 51.51 MHz, rail sigma 5.8 mV, 84 % of the variance
-       through the lock. The gm-C model gives 2.30 % over 2,000 draws. The 1 % budget is
+       through the lock. The gm-C model gives 2.29 % over 2,000 draws. The 1 % budget is
        still missed, listed in signoff/pending.
    * - C10
      - A short EN low pulse left the loop's held state, and the rail overshot to 1.66 V.

@@ -429,3 +429,36 @@ rose. warm is now set while clk_ok is low and cleared by a clock edge with EN lo
 power-up always waits and a start after EN has been low does not. A flop with both an
 asynchronous set and an asynchronous clear was tried first, and the SystemVerilog front
 end of Yosys (read_slang) rejects more than one asynchronous load.
+
+4.4 Model distortion from the input alone
+-----------------------------------------
+
+The model first fitted each cell's nonlinearity to a sweep of the differential input with
+the outputs held at the trip point. At the 150 mVpp tones of the im3 testbench it gave
+-65.0 dBc beside the tones, where the circuit gives -48.3 dBc, and the difference was put
+down to the clock. A sweep of one cell at tt (VRAIL 1.2326 V) showed that the output side
+carries a cubic term of about -0.18 gm per V squared against +0.40 gm per V squared on the
+input side, and that with 0.3 V on both ports the cross terms take 4.4 uA off the 228.6 uA
+of the input alone. The model now fits an odd polynomial of the third and fifth degree in
+the input and output voltages together (a 7 by 7 grid a rail point) and gives -46.0 dBc
+beside the tones at tt, near the -46.6 dBc that the core gave on an ideal rail (1.20).
+Above the tones it gives -45.5 dBc against the circuit's -34.6 dBc, so those products do
+not come from the cells' static curvature alone.
+
+4.5 Sampler charge and the sampled resistance
+---------------------------------------------
+
+sc_resistor_r read R 1.007 % above 1/(4 f C_sc) at ff, 1.71 V, 85 C. Runs of the same
+testbench with the sampler changed showed the cause. When the track switches open, their
+channel charge lands on the 1 pF holds in proportion to the plate voltage, and it reads
+the sample about 1.8 % high. Copies of the testbench's runs with the 1 ns gap, averaged
+over 3 to 4 us, gave the shifts. With 1.5 pF holds R fell 0.39, 0.51 and 0.22 % at tt,
+ss_cold and ff_hot, 0.78 % at ss at 85 C and 0.47 % at ff, 1.71 V, 85 C, which would put
+the testbench's error between -0.3 and +0.5 %. 2 pF holds lagged the frozen plates and
+read -0.78 % at ss_cold, and half-size dummy switches left -0.25 % at ff, 1.71 V, 85 C but
++0.78 % at ff_hot. The whole circuit did not follow the testbench. With 1.5 pF holds and
+79 units of C_sc the filter testbench gave 50.88, 51.46 and 50.05 MHz at tt, ss_cold and
+ff_hot (49.96, 50.26 and 49.20 MHz before, with 78 units). Less the 1.3 % of the added
+unit, that is a rise of 3.0 to 3.7 % for a sampled R that fell only 0.2 to 0.5 %. The size
+of the holds therefore moves the lock through the chopped loop by more than through R, and
+the change was not kept.

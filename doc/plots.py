@@ -354,7 +354,7 @@ def dynamic_range_plot(model, corner, out):
     _, _, im3_max = limits()
     path = Path(model) / "dynamic_range.csv"
     comments = []
-    columns = read_csv(path, ["tone_mvpp", "im3_dbc"], comments)
+    columns = read_csv(path, ["tone_mvpp", "im3_dbc", "im3_above_dbc"], comments)
 
     noise = [line for line in comments if line.split("=")[0].strip() == "noise_uvrms"]
     if len(noise) != 1:
@@ -368,11 +368,13 @@ def dynamic_range_plot(model, corner, out):
 
     order = np.argsort(columns["tone_mvpp"])
     tone, im3 = columns["tone_mvpp"][order], columns["im3_dbc"][order]
+    above = columns["im3_above_dbc"][order]
     if np.any(tone <= 0) or np.any(np.diff(tone) == 0):
         raise PlotError(f"{path} holds a tone amplitude that is not positive or appears twice")
 
     figure, axes = new_figure()
-    axes.semilogx(tone, im3, "o-", color="tab:blue", markersize=3, label="IM3, worse product")
+    axes.semilogx(tone, im3, "o-", color="tab:blue", markersize=3, label="IM3 beside the tones")
+    axes.semilogx(tone, above, "s--", color="tab:green", markersize=3, label="products above the tones")
     axes.axhline(im3_max, color="tab:red", linestyle="--", linewidth=1, label=f"{im3_max:g} dBc")
     largest = rising_crossing(tone, im3, im3_max)
     if largest is not None:

@@ -43,5 +43,5 @@ testbench's vrail_v, 3.7 to 4.7 us) gives the split below.
 The earlier run (commit d7f10fa, schematic core, one replica cell, sigma 2.83 %,
 rail sigma 9.5 mV) shows that the second replica cell and the four diode pairs took
 the lock's share down, and the lock is still the larger part. The gm-C model's Monte
-Carlo of 2,000 draws, with block sigmas taken at ff_hot, gives 2.30 % at tt
+Carlo of 2,000 draws, with block sigmas taken at ff_hot, gives 2.29 % at tt
 (orgmtune datasheet, section 7.2).
