@@ -23,9 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.intermod import im3_above_dbc, im3_dbc  # noqa: E402
-from measure.posts import IM3_TONES_HZ, SPAN, STEP, STOP, clock_lines, ready_window  # noqa: E402
+from measure.posts import IM3_TONES_HZ, SPAN, STEP, STOP, ready_window  # noqa: E402
+from measure.posts import tone_gains as filter_tone_gains  # noqa: E402
 from measure.record import RecordError, first_crossing, phasors, read_record, window  # noqa: E402
-from measure.response import PASSBAND_HZ, TONES_HZ, gain_db  # noqa: E402
+from measure.response import PASSBAND_HZ, TONES_HZ  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -70,30 +71,9 @@ def find_record(runs, bench, corner, name):
 def read_sweep(path, names):
     """Columns of an ac wrdata file (wr_singlescale, wr_vecnames) by vector name."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error}") from None
-
-    missing = [name for name in ["frequency", *names] if name not in header]
-    if missing:
-        raise PlotError(f"{path} has no column {', '.join(missing)}")
-    if len(rows) < 16:
-        raise PlotError(f"{path} holds {len(rows)} rows")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise PlotError(f"{path} holds a line that is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise PlotError(f"{path} has rows of unequal length")
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path} holds a value that is not finite")
-
-    columns = {name: table[:, header.index(name)] for name in ["frequency", *names]}
-    if np.any(np.diff(columns["frequency"]) <= 0):
-        raise PlotError(f"{path} has frequency that does not increase")
-    return columns
+        return read_record(path, names, scale="frequency")
+    except RecordError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_csv(path, names, comments=None):
@@ -144,13 +124,7 @@ def limits():
 #---------------------------------------------------------------- measurements
 def tone_gains(path):
     """Gain of every tone of a filter record, fitted as the post script fits it."""
-    columns = read_record(path, ["vin", "vout", "ready"])
-    _, start = ready_window(columns, STOP)
-    grid, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
-    _, vout = window(columns["time"], columns["vout"], start, SPAN, STEP)
-    fitted = TONES_HZ + clock_lines(TONES_HZ, max(TONES_HZ))
-    count = len(TONES_HZ)
-    return np.array(TONES_HZ), gain_db(phasors(grid, vin, fitted)[:count], phasors(grid, vout, fitted)[:count])
+    return np.array(TONES_HZ), filter_tone_gains(path)[1]
 
 
 def falling_crossing(x, y, level):

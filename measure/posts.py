@@ -43,7 +43,8 @@ def ready_window(columns, stop, span=SPAN):
     return t_ready, start
 
 
-def filter_figures(path, stop=STOP):
+def tone_gains(path, stop=STOP):
+    """READY time and the gain of every tone of a filter record, in dB."""
     columns = read_record(path, ["vin", "vout", "ready"])
     t_ready, start = ready_window(columns, stop)
     grid, vin = window(columns["time"], columns["vin"], start, SPAN, STEP)
@@ -51,7 +52,11 @@ def filter_figures(path, stop=STOP):
 
     fitted = TONES_HZ + clock_lines(TONES_HZ, max(TONES_HZ))
     count = len(TONES_HZ)
-    gains = gain_db(phasors(grid, vin, fitted)[:count], phasors(grid, vout, fitted)[:count])
+    return t_ready, gain_db(phasors(grid, vin, fitted)[:count], phasors(grid, vout, fitted)[:count])
+
+
+def filter_figures(path, stop=STOP):
+    t_ready, gains = tone_gains(path, stop)
     passband = gains[TONES_HZ.index(PASSBAND_HZ)]
     return {
         "ready_us": t_ready * 1e6,

@@ -8,7 +8,7 @@ class RecordError(ValueError):
     pass
 
 
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames) by vector name."""
     try:
         with open(path) as handle:
@@ -17,7 +17,7 @@ def read_record(path, names):
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error}") from None
 
-    missing = [name for name in ["time", *names] if name not in header]
+    missing = [name for name in [scale, *names] if name not in header]
     if missing:
         raise RecordError(f"{path} has no column {', '.join(missing)}")
     if len(rows) < 16:
@@ -32,9 +32,9 @@ def read_record(path, names):
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path} holds a value that is not finite")
 
-    columns = {name: table[:, header.index(name)] for name in ["time", *names]}
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise RecordError(f"{path} has time that does not increase")
+    columns = {name: table[:, header.index(name)] for name in [scale, *names]}
+    if np.any(np.diff(columns[scale]) <= 0):
+        raise RecordError(f"{path} has {scale} that does not increase")
     return columns
 
 

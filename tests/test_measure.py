@@ -246,6 +246,18 @@ def test_read_record_columns(tmp_path):
         read_record(str(path), ["vout"])
 
 
+def test_read_sweep_by_frequency(tmp_path):
+    path = tmp_path / "s.dat"
+    write_record(path, {"frequency": np.geomspace(1e3, 1e8, 20), "gain_db": np.arange(20.0)})
+    assert read_record(str(path), ["gain_db"], scale="frequency")["gain_db"][3] == 3.0
+    with pytest.raises(RecordError):
+        read_record(str(path), ["gain_db"])
+    falling = tmp_path / "f.dat"
+    write_record(falling, {"frequency": np.geomspace(1e8, 1e3, 20), "gain_db": np.zeros(20)})
+    with pytest.raises(RecordError):
+        read_record(str(falling), ["gain_db"], scale="frequency")
+
+
 #---------------------------------------------------------------- supply rejection
 def psr_case(leak):
     time = np.arange(0, 3.5e-6, 0.05e-9)

@@ -35,8 +35,9 @@ fixed-seed samples; the samples are drawn per device in netlist order, so they r
 whenever a block's device count changes (the last change was in tune_ctrl's cells). The
 noise is an estimate from .noise with sc_equiv in place of the switched capacitor. The
 model's figures come from the gm-C model in model/, the others from transistors.
-en_restart, startup_offset and sc_resistor_r were not run at this state; their rows run
-in CI.
+en_restart and startup_offset were not run with `signoff sim` at this state; their rows
+run in CI. sc_resistor_r ran at commit 4b6d336 (the same circuit) and reads the sampled
+resistance +0.84, +0.36 and +0.33 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot.
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
