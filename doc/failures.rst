@@ -459,6 +459,12 @@ read -0.78 % at ss_cold, and half-size dummy switches left -0.25 % at ff, 1.71 V
 +0.78 % at ff_hot. The whole circuit did not follow the testbench. With 1.5 pF holds and
 79 units of C_sc the filter testbench gave 50.88, 51.46 and 50.05 MHz at tt, ss_cold and
 ff_hot (49.96, 50.26 and 49.20 MHz before, with 78 units). Less the 1.3 % of the added
-unit, that is a rise of 3.0 to 3.7 % for a sampled R that fell only 0.2 to 0.5 %. The size
-of the holds therefore moves the lock through the chopped loop by more than through R, and
-the change was not kept.
+unit, that is a rise of 3.0 to 3.7 % for a sampled R that fell only 0.2 to 0.5 %. With the
+replica's chopper held still (chop tied low in copies of the tt run) the filter testbench
+gave 49.30 MHz with 1 pF holds and 49.53 MHz with 1.5 pF holds, both with 78 units, a rise
+of 0.47 % that the sampled R predicts. Chopping therefore adds 1.3 % to the cutoff with 1
+pF holds and about 4 % with 1.5 pF holds, so the error lies in how the chopper's swap
+meets the sampler and not in the switched capacitor. A tt run that saved the plates showed
+the plate at the end of phase 2 about 5 % above the plate at the end of phase 1 in both
+chop states (159.6 against 151.9 mV on average), and the chopper's swap falls in the gap
+before phase 1. The change was not kept.
