@@ -229,10 +229,12 @@ state of the design (schematic core, or extracted core).
    * - C8
      - The products above the tones (2 f1 + f2, 2 f2 + f1) were -35.8 dBc at tt.
      - serious
-     - The im3 post prints im3_above_dbc. The mechanism is confirmed (1.20). The products
-       are not lowered yet.
+     - The im3 post prints im3_above_dbc. On an ideal rail they were -38.0 dBc (1.20), but
+       the gm-C model with each cell's static current over both ports gives -45.5 dBc (4.4),
+       so the mechanism is not settled. The products are not lowered yet.
      - Stretch row im3_above_stretch. im3 at tt: -34.95 dBc above the tones against
-       -48.4 dBc beside them (schematic core).
+       -48.4 dBc beside them (schematic core); -34.6 dBc with the extracted core (signoff
+       sim on commit 024679a). Model at tt: -45.5 dBc (make model-studies on 5e6d156).
    * - C9
      - The cutoff's mismatch sigma was about 2.2 %.
      - serious

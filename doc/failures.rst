@@ -199,7 +199,8 @@ the products beside the tones 8.6 dB further down, where a memoryless cubic woul
 equal. The products above the tones are therefore the cells' own cubic term, which the
 ladder's loop gain suppresses well inside the band but not at 0.6 fc. The regulated rail
 adds about 3 dB at tt (-34.95 dBc in the im3 testbench). Narrower load pairs cut them to
--43.7 dBc but failed the cutoff (1.19), so they are not lowered yet.
+-43.7 dBc but failed the cutoff (1.19), so they are not lowered yet. The two-port fit of the
+model later gave only -45.5 dBc there from the cells' static current (4.4).
 
 1.21 Cutoff spread through the lock
 -----------------------------------
