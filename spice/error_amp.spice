@@ -29,10 +29,11 @@ xncas  ncas   ncas   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=8     
 
 *------------------------------------------------------------------ tail sources
 * 10 uA each at 0.18 V overdrive, 512 um2 for the tail match
-* the sample pair's tail is 0.6 % wider, which lowers the cutoff about 0.5 %: a trim finer
-* than one C_sc unit (1.3 %) that centres the lowest ff_hot mismatch sample and ss at
-* 1.71 V and 85 C inside the cutoff limits (1 % wider lowered it 0.8 to 1.0 %)
-xtails tail_s pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64.38 l=8     ad=18.67  as=18.67  pd=129.34  ps=129.34
+* the sample pair's tail is 1.45 % wider, which lowers the cutoff about 1.2 %. It centres
+* the lowest ff_hot mismatch sample and ss at 1.71 V and 85 C inside the cutoff limits,
+* where a C_sc unit moves the cutoff in steps of 1.3 %. It went from 0.6 to 1.45 % when
+* the 4/0.15 track switches of sc_resistor stopped reading the sample about 1 % high
+xtails tail_s pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64.93 l=8     ad=18.83  as=18.83  pd=130.44  ps=130.44
 xtailr tail_r pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
 
 *------------------------------------------------------------------ input pairs
