@@ -18,11 +18,14 @@ xd1n   chop_1  chop    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=1.3   ad=0.2
 xd1p   chop_1  chop    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=1.3   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xd2n   chop_2  chop_1  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=1.3   ad=0.29  as=0.29  pd=2.58   ps=2.58
 xd2p   chop_2  chop_1  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=1.3   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xd3n   chop_3  chop_2  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=1.3   ad=0.29  as=0.29  pd=2.58   ps=2.58
-xd3p   chop_3  chop_2  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=1.3   ad=0.58  as=0.58  pd=4.58   ps=4.58
-* 4/8 edges drive the four 40 um output switches in about 0.3 ns
-xd4n   chop_d  chop_3  vss    vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
-xd4p   chop_d  chop_3  vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+* the last long inverter is L 1.0: with 12/0.15 input switches on chop_d and L 1.3 the
+* edge came 0.50 ns before p1 at ff_hot and 0.89 ns after p2; L 1.0 centres it
+xd3n   chop_3  chop_2  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=1.0   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xd3p   chop_3  chop_2  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=1.0   ad=0.58  as=0.58  pd=4.58   ps=4.58
+* 5/10 drives the four 40 um output and four 12 um input switches; 4/8 had driven
+* the output switches in about 0.3 ns
+xd4n   chop_d  chop_3  vss    vss  sky130_fd_pr__nfet_01v8  w=5   l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58
+xd4p   chop_d  chop_3  vdd    vdd  sky130_fd_pr__pfet_01v8  w=10  l=0.15  ad=2.9   as=2.9   pd=20.58  ps=20.58
 xd5n   chop_db chop_d  vss    vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
 xd5p   chop_db chop_d  vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
