@@ -185,6 +185,10 @@ README. Each figure there names its testbench and corner, and every whole-circui
 comes from the extracted core. The plots below are drawn by doc/plots.py from the
 `signoff sim` runs of commit 024679a (filter, startup, im3 and loop of
 signoff/orgmtune.toml, and core of signoff/orgmtune_core.toml), all with the extracted core.
+They were not redrawn after commit 49b8c59, which changed the sampler's track switches,
+the chopper's input switches and the error amplifier's tail trim (design failures and
+fixes, 4.6); the cutoffs at the locked corners moved -0.5 to +0.1 % with it, and the
+README gives the figures of the final state.
 
 6.1 Main curves
 ---------------
@@ -219,34 +223,42 @@ clock period of sample delay the margin is 71.1 deg at 0.35 MHz.
 the crossings that the specification's ranges allow, outside CI, from
 crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
 corner and is not repeated there. The table gives the main figures of its run on commit
-024679a, with the extracted core in every whole-circuit testbench (38 minutes, three runs
-at a time on a shared machine). signoff labels these rows "on the schematic", although the
-run's netlist holds the Magic extraction of filter_core (listed in signoff/pending). Every
-record is in crossings/table.md and crossings/values.csv.
+49b8c59, with the extracted core in every whole-circuit testbench (41 minutes, three runs
+at a time beside other runs on the same machine). signoff labels these rows "on the
+schematic", although the run's netlist holds the Magic extraction of filter_core (listed in
+signoff/pending). Every record is in crossings/table.md and crossings/values.csv.
 
 =========================  ===========  ===========  ============  ==============  ==============  ============
 Figure                     ss 1.71 V    ff 1.71 V    ff 1.89 V     ss, R and C     ff, R and C     Limit
                            85 C         85 C         -20 C         low, -20 C      high, 85 C
 =========================  ===========  ===========  ============  ==============  ==============  ============
-Cutoff, MHz                53.36        49.56        47.44         47.85           52.23           46.5 to 53.5
-Attenuation, dB            15.68        16.22        18.64         19.14           **14.91**       at least 15
-Passband, dB               -0.65        -1.60        -0.55         0.02            -1.67           0 +/- 1
-Settling, us               2.77         1.99         1.88          1.47            2.77            at most 5
-Input CM at READY, mV      -1.94        -0.24        -0.10         -0.09           -1.71           +/- 5
-Tuning loop PM, deg        77.0         73.1         64.9          65.9            76.5            at least 45
-Fast loop PM, deg          80.4         76.7         71.7          67.6            81.4            at least 45
-VDD to VRAIL, dB           -27.6        -27.6        -29.6         -28.5           -29.3           at most -20
-Sampled R error, %         +0.52        **+1.007**   +0.19         +0.41           +0.53           +/- 1
+Cutoff, MHz                53.38        49.53        47.42         47.57           52.19           46.5 to 53.5
+Attenuation, dB            15.67        16.23        18.64         19.30           **14.94**       at least 15
+Passband, dB               -0.65        -1.61        -0.57         0.03            -1.68           0 +/- 1
+Settling, us               2.77         2.07         1.88          1.48            2.87            at most 5
+Input CM at READY, mV      -1.93        -0.36        -0.27         -0.07           -1.81           +/- 5
+Tuning loop PM, deg        76.8         72.9         64.6          65.7            76.3            at least 45
+Fast loop PM, deg          80.2         76.7         71.6          67.4            81.3            at least 45
+VDD to VRAIL, dB           -27.7        -27.6        -29.6         -28.5           -29.3           at most -20
+Sampled R error, %         -0.05        +0.19        +0.51         +0.55           +0.53           +/- 1
 clk_ok after the loss, ns  137.8        94.5         109.9         126.6           125.5           60 to 700
+Chopper edge margin, ns    0.76         0.66         0.52          0.77            **0.50**        at least 0.5
 =========================  ===========  ===========  ============  ==============  ==============  ============
 
-The cutoff now holds at every crossing, from 47.44 MHz (ff, 1.89 V, -20 C) to 53.36 MHz
-(ss, 1.71 V, 85 C). Two figures miss. The attenuation at 100 MHz is 14.91 dB at ff,
-1.89 V, 85 C with resistors and capacitors high, where Ao is lowest (the passband droops
-1.67 dB with it). The sampled resistance reads 1.007 % above 1/(4 f C_sc) at ff, 1.71 V,
-85 C. Both are listed in signoff/pending. The replica common mode, the non-overlap gap,
-the chopper margin (0.51 ns at the least) and the rail impedance hold at every crossing
-(crossings/table.md).
+The cutoff holds at every crossing, from 47.42 MHz (ff, 1.89 V, -20 C) to 53.38 MHz (ss,
+1.71 V, 85 C), and the sampled resistance now holds at every crossing, within -0.05 and
++0.55 % of 1/(4 f C_sc). Two figures miss in this run. The attenuation at 100 MHz is
+14.94 dB at ff, 1.89 V, 85 C with resistors and capacitors high, where Ao is lowest (the
+passband droops 1.68 dB with it); it is listed in signoff/pending. The chopper's edge came
+0.499 ns before p1 there, because the 12/0.15 input switches load its last stage, and it
+missed at the locked ff_hot corner as well (0.498 ns). Commit b09c762 makes the last long
+inverter of the chopper's delay L 1.0 and its driver 5/10 (design failures and fixes,
+4.7), and `make crossings` was not run again after it. `signoff sim` runs of its circuit
+gave a chopper edge margin of 0.90, 0.72, 0.56, 0.85 and 0.65 ns at the five crossings in
+the order of the table (tune_ctrl), and the filter testbench gave 53.39, 47.49, 47.52 and
+52.21 MHz at ss, 1.71 V, 85 C, at ff, 1.89 V, -20 C and at the two R and C crossings,
+with 14.93 dB of attenuation at the last. The replica common mode, the non-overlap gap
+and the rail impedance hold at every crossing (crossings/table.md, commit 49b8c59).
 
 6.3 Cutoff spread with mismatch
 -------------------------------
@@ -271,7 +283,9 @@ spread still comes mostly from the lock (the replica's gm against the core's ave
 sampler injection and the amplifier's offset), not from the core. Every sample and the
 3-sigma range meet the specification's cutoff, but the 1 % budget for mismatch is missed
 by a factor of 2, and the case is listed in signoff/pending. The gm-C model's Monte Carlo
-(section 7.2) gives 2.29 %, with block sigmas taken at ff_hot.
+(section 7.2) gives 2.29 %, with block sigmas taken at ff_hot. The 30-sample run was not
+repeated after commit 49b8c59; its changed switch and tail sizes draw different samples
+(the four samples of the filter testbench at tt now read 49.05 to 51.18 MHz).
 
 7 Model
 =======
@@ -338,6 +352,14 @@ lies in the chopped replica and the sampled loop (the chopper's switches and the
 not in the core or the capacitor ratio. Ao is the cell's differential gain, gm / g_out;
 a negative Ao at ss_cold means that the cross-coupled pair outweighs the output
 conductance there (listed in signoff/pending).
+
+`make model-studies` was not run again after commit 49b8c59, so sections 7.1 to 7.4
+describe the circuit of commit 024679a. At commit 49b8c59 the model testbench (`signoff
+sim`, model, one corner a run) gave 50.52, 51.28 and 49.91 MHz at tt, ss_cold and ff_hot
+against the circuit's 49.69, 50.10 and 49.22 MHz, errors of +1.68, +2.35 and +1.40 %. The
+model reads the new sampler's lower resistance through sc_resistor_r and rises with it,
+but it leaves out error_amp's tail trim, which now lowers the circuit's cutoff about 1.2 %
+instead of 0.5 %.
 
 7.2 Cutoff Monte Carlo
 ----------------------

@@ -73,8 +73,9 @@ unless stated otherwise.
        coefficient is not tracked, the sampled resistance sits below 1/(4 f C_sc), and the
        charge that the replica chopper exchanges at a and b is absent with the chopper held.
        The chopper's part was found later to be the lag of its 1/0.15 input switches
-       (3.5); with 6/0.15 switches the chopped rail sits 4 mV (tt) and 7 mV (ss, 1.71 V,
-       85 C) above the held one, against 8 and 20 mV before.
+       (3.5); with 6/0.15 switches the chopped rail sat 4 mV (tt) and 7 mV (ss, 1.71 V,
+       85 C) above the held one, against 8 and 20 mV before. The switches are 12/0.15
+       since 4.6.
    * - R8
      - The input coupling left the core input common mode up to 147 mV low when the
        measurement opened.
@@ -178,9 +179,12 @@ state of the design (schematic core, or extracted core).
      - serious
      - Wider track switches released later inside the gap (1.15 of the failure notes).
        sc_resistor_r runs inside a closed tuning loop, so each corner sets its own rail.
+       Their channel charge then read R up to 1.007 % high at ff, 1.71 V, 85 C; 4/0.15
+       track switches, with the chopper's and the amplifier's changes that keep the
+       cutoff centred, replaced them (4.5 and 4.6).
      - Rows sc_r_error, sc_r_error_ss_hot, cutoff_ss_hot and atten_ss_hot.
-       sc_resistor_r: +0.73 % at tt, -0.07 % at ss_cold, +0.23 % at ff_hot and +0.29 % at
-       ss_cold taken to 85 C.
+       sc_resistor_r at commit 49b8c59: +0.16 % at tt, +0.20 % at ss_cold, +0.51 % at
+       ff_hot and -0.05 % at ss_cold taken to 85 C (signoff sim).
    * - C3
      - The passband followed Ao and the input bias over the corners (-0.48, +1.48 and
        -4.35 dB), and Ao was negative at ss_cold.
@@ -196,11 +200,16 @@ state of the design (schematic core, or extracted core).
      - serious
      - Corners re-centred (C2, C3). After the CI run missed this row at 38 units (3.5),
        the replica became two cells with C_sc of 78 units, the chopper's input switches
-       were widened, and error_amp's sample tail trims the cutoff by -0.5 % (3.7).
+       were widened, and error_amp's sample tail trims the cutoff by -0.5 % (3.7), by
+       about -1.2 % since the sampler change of 4.6.
      - Row cutoff_mismatch_corners (four samples at ss_cold and ff_hot) with the locked
        cutoff_mismatch row at tt: 46.59 to 51.77 MHz over the twelve samples, and
        53.37 MHz at ss, 1.71 V, 85 C (filter, signoff sim at commit f12f8f9, extracted
-       core). The lowest sample and ss at 85 C sit 0.09 and 0.13 MHz inside the limits.
+       core). The lowest sample and ss at 85 C sat 0.09 and 0.13 MHz inside the limits.
+       On the circuit of commit b09c762 the twelve samples read 48.72 to 51.66 MHz and
+       ss at 85 C 53.39 MHz (filter, signoff sim, extracted core); the samples were
+       redrawn by the changed device sizes, and ss at 85 C still sits 0.11 MHz under the
+       limit.
    * - C5
      - The settle row could not fail.
      - serious

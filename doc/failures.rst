@@ -469,3 +469,48 @@ meets the sampler and not in the switched capacitor. A tt run that saved the pla
 the plate at the end of phase 2 about 5 % above the plate at the end of phase 1 in both
 chop states (159.6 against 151.9 mV on average), and the chopper's swap falls in the gap
 before phase 1. The change was not kept.
+
+4.6 Smaller track switches and the chopper's switches
+-----------------------------------------------------
+
+Attempts 2 and 3 on the sampled resistance at ff, 1.71 V, 85 C (4.5 records attempt 1).
+The figures are `signoff sim` runs of copies of commit 2f9566d with one change each, the
+filter testbench with the extracted core at its nominal sample.
+
+- 3/0.15 track switches read R -0.02, -0.32 and -0.01 % at tt, ss_cold and ff_hot in
+  sc_resistor_r, but lagged the plates and read -1.17 % at ss, 1.71 V, 85 C.
+- Attempt 2, 4/0.15 track switches: sc_resistor_r read +0.16, +0.20 and +0.51 % at tt,
+  ss_cold and ff_hot, -0.04 % at ss, 1.71 V, 85 C and +0.19 % at ff, 1.71 V, 85 C. The
+  filter testbench read 50.12, 50.60, 49.60 and 53.96 MHz at tt, ss_cold, ff_hot and ss
+  at 1.71 V and 85 C, against 49.96, 50.26, 49.20 and 53.36 MHz before. From the sampled R
+  alone ss at 85 C should have risen 0.56 % and ff_hot fallen 0.18 %; they rose 1.1 and
+  0.8 %. With the chopper held still (chop tied low in the copies) the switches alone
+  moved ss at 85 C from 52.48 to 53.02 MHz and ff_hot from 48.61 to 48.95 MHz, so
+  sc_resistor_r, whose phases come from pulse sources, does not predict the whole
+  circuit's change. ss at 85 C sat 8.79 % above ff_hot instead of 8.46 %, and that ratio
+  with the lowest ff_hot mismatch sample uses up the 46.5 to 53.5 MHz window.
+- The runs with chop held still also split the spread. Chopping adds 1.34, 1.21 and
+  1.68 % to the cutoff at tt, ff_hot and ss at 85 C (49.30, 48.61 and 52.48 MHz held),
+  so the chopper carries 0.5 % of the 8.46 %, and the rest of the spread is not the
+  chopper's.
+- Attempt 3, 4/0.15 track switches and 12/0.15 chopper input switches (6/0.15 before):
+  50.04, 50.51, 49.56 and 53.81 MHz, a ratio of 8.58 % (12/0.15 alone on the earlier
+  circuit gave 8.32 %). With the error amplifier's sample tail 1.45 % wider instead of
+  0.6 % the filter testbench read 49.69, 50.10, 49.22 and 53.38 MHz, within 0.6 % of the
+  earlier circuit at every corner, and 1.6 % wider gave 49.63, 50.03, 49.17 and 53.31 MHz.
+
+Fix: attempt 3 with the 1.45 % tail is kept (commit 49b8c59). In `make crossings` on that
+commit sc_resistor_r reads -0.05 to +0.55 % at every crossing, and the cutoff spans 47.42
+to 53.38 MHz.
+
+4.7 Chopper edge after the wider input switches
+-----------------------------------------------
+
+The 12/0.15 input switches of 4.6 load chop_d and chop_db, and the replica's swap came
+later: 0.499 ns before p1 at ff, 1.89 V, 85 C with resistors and capacitors high (make
+crossings on commit 49b8c59) and 0.498 ns at ff_hot (tune_ctrl, signoff sim), against the
+0.5 ns of the chop_gap row, while it came 0.89 ns after p2. A wider last driver alone
+(5/10) made it later still (0.471 ns), because it loads the long inverter before it. That
+inverter at L 1.0 with the 5/10 driver puts the edge 0.65 ns after p2 and 0.71 ns before
+p1 at ff_hot, and 0.56 and 0.69 ns at ff, 1.89 V, -20 C (tune_ctrl, signoff sim of the
+circuit of commit b09c762).

@@ -28,46 +28,51 @@ drawn by a klayout.db script and every whole-circuit testbench simulates its ext
 
 The table gives the figures of the whole circuit at the final state, with the extracted
 core in every whole-circuit testbench. They come from `signoff sim` runs of the testbench
-named in the first column: filter, im3, noise, startup, loop and model at commit 024679a,
-psr, power_up, clock_stop and the logic at commit 1142d94 (the same circuit), and the core
-row of `signoff/orgmtune_core.toml` at commit 024679a. Mismatch figures span the four
-fixed-seed samples; the samples are drawn per device in netlist order, so they reshuffle
-whenever a block's device count changes (the last change was in tune_ctrl's cells). The
-noise is an estimate from .noise with sc_equiv in place of the switched capacitor. The
-model's figures come from the gm-C model in model/, the others from transistors.
-en_restart and startup_offset were not run with `signoff sim` at this state; their rows
-run in CI. sc_resistor_r ran at commit 4b6d336 (the same circuit) and reads the sampled
-resistance +0.84, +0.36 and +0.33 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot.
+named in the first column. filter and tune_ctrl come from the circuit of
+commit b09c762, the final one. im3, psr, noise, startup, loop, power_up, clock_stop and
+model come from commit 49b8c59, the step before, which had the chopper's edge 0.24 to
+0.30 ns later; b09c762 moved the filter's cutoffs by less than 0.2 %. The logic rows come from
+commit 1142d94 and the core row of `signoff/orgmtune_core.toml` from commit 024679a;
+neither the logic nor the core has changed since. Mismatch figures span the four
+fixed-seed samples; the samples are drawn per device in netlist order and with each
+device's size, so they reshuffle whenever a block's devices change (the last change was
+in sc_resistor, replica and error_amp). The noise is an estimate from .noise with
+sc_equiv in place of the switched capacitor. The model's figures come from the gm-C model
+in model/, the others from transistors. en_restart and startup_offset were not run with
+`signoff sim` at this state; their rows run in CI. sc_resistor_r reads the sampled
+resistance +0.16, +0.20 and +0.51 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot
+(commit 49b8c59; it holds the chopper still).
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Cutoff, MHz (filter) | 49.96 | 50.26 | 49.20 | 46.5 to 53.5 |
-| Cutoff with mismatch, MHz (filter, 4 samples) | 49.32 to 51.51 | 49.37 to 52.02 | 48.77 to 50.83 | 46.5 to 53.5 |
-| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 53.36 |  | 46.5 to 53.5 (own row) |
-| Attenuation at 100 MHz, dB (filter) | 17.39 | 17.64 | 16.42 | at least 15 |
-| Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 15.68 |  | at least 15 (own row) |
-| Passband at 5 MHz, dB (filter) | -0.45 | 0.00 | -1.60 | 0 +/- 1 (stretch) |
-| IM3, dBc (im3) | -48.3 | -46.0 | -44.1 | at most -40 |
-| Products above the tones, dBc (im3) | -34.6 | -32.8 | -36.8 | at most -40 (stretch) |
-| Supply rejection at 1 MHz, dB, worst sample (psr) | 73.5 |  |  | at least 30 |
-| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 82.4 | 72.2 | 92.4 | at most 300 |
-| Rail settling to 1 %, us (startup) | 1.72 | 1.77 | 2.02 | at most 5 |
-| Input common mode at READY, mV (startup) | -0.01 | -0.06 | -0.11 | +/- 5 (own row) |
-| Power, mW (startup) | 6.06 |  |  | at most 6.5 at tt |
-| Tuning loop phase margin, deg (loop) | 71.1 | 72.2 | 72.5 | at least 45 |
-| Fast rail loop phase margin, deg (loop) | 74.6 | 77.5 | 76.6 | at least 45 (own row) |
-| VDD to VRAIL at 1 MHz, dB (loop) | -30.1 | -27.4 | -28.5 | at most -20 (own row) |
-| Rail impedance at 1 MHz, ohm (loop) | 4.9 | 4.7 | 6.1 | at most 15 (own row) |
-| Rail while CLK is held low, % of lock (clock_stop) | +0.92, -0.45 |  |  | +/- 1 (own rows) |
-| Rail and input CM at READY after power-up, %, mV (power_up) | -0.11, -0.05 |  |  | 1 %, 5 mV (own rows) |
+| Cutoff, MHz (filter) | 49.68 | 50.04 | 49.30 | 46.5 to 53.5 |
+| Cutoff with mismatch, MHz (filter, 4 samples) | 49.00 to 51.19 | 49.17 to 51.66 | 48.72 to 50.92 | 46.5 to 53.5 |
+| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 53.39 |  | 46.5 to 53.5 (own row) |
+| Attenuation at 100 MHz, dB (filter) | 17.53 | 17.75 | 16.36 | at least 15 |
+| Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 15.67 |  | at least 15 (own row) |
+| Passband at 5 MHz, dB (filter) | -0.45 | 0.00 | -1.62 | 0 +/- 1 (stretch) |
+| IM3, dBc (im3) | -48.8 | -45.8 | -43.7 | at most -40 |
+| Products above the tones, dBc (im3) | -34.5 | -32.8 | -36.9 | at most -40 (stretch) |
+| Supply rejection at 1 MHz, dB, worst sample (psr) | 69.9 |  |  | at least 30 |
+| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 82.7 | 72.5 | 92.7 | at most 300 |
+| Rail settling to 1 %, us (startup) | 1.77 | 1.77 | 2.07 | at most 5 |
+| Input common mode at READY, mV (startup) | -0.12 | -0.06 | -0.31 | +/- 5 (own row) |
+| Power, mW (startup) | 6.02 |  |  | at most 6.5 at tt |
+| Tuning loop phase margin, deg (loop) | 70.9 | 71.9 | 72.3 | at least 45 |
+| Fast rail loop phase margin, deg (loop) | 74.5 | 77.3 | 76.6 | at least 45 (own row) |
+| VDD to VRAIL at 1 MHz, dB (loop) | -30.1 | -27.5 | -28.5 | at most -20 (own row) |
+| Rail impedance at 1 MHz, ohm (loop) | 4.9 | 4.7 | 6.2 | at most 15 (own row) |
+| Chopper edge inside the p2 to p1 gap, nearer margin, ns (tune_ctrl) | 0.68 | 0.85 | 0.65 | at least 0.5 (own row) |
+| Rail while CLK is held low, % of lock (clock_stop) | +0.95, -0.43 |  |  | +/- 1 (own rows) |
+| Rail and input CM at READY after power-up, %, mV (power_up) | -0.11, -0.04 |  |  | 1 %, 5 mV (own rows) |
 | Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 51.30 | 51.84 | 50.79 | 46.5 to 53.5 |
-| Model cutoff, MHz (model, gm-C model) | 50.16 | 51.18 | 50.00 | 46.5 to 53.5 (own row) |
-| Model against transistor cutoff, % (model) | 0.41 | 1.83 | 1.63 | at most 3 |
+| Model cutoff, MHz (model, gm-C model) | 50.52 | 51.28 | 49.91 | 46.5 to 53.5 (own row) |
+| Model against transistor cutoff, % (model) | 1.68 | 2.35 | 1.40 | at most 3 |
 | Logic testbench failures (logic_bench) | 0 |  |  | 0 |
 | Setup and hold slack, ns, routed (logic_flow) | 12.81, 0.16 |  |  | at least 0 |
 | Routing, DRC and antenna violations (logic_flow) | 0 |  |  | 0 |
 
-The core testbench reads 1.3 to 1.6 MHz above the filter testbench at the same corner,
+The core testbench reads 1.5 to 1.8 MHz above the filter testbench at the same corner,
 because it takes the small-signal AC response of a second core on the averaged rail,
 while the filter testbench measures the running circuit with its clock and chopper. The
 crossings, the Monte Carlo runs, the dynamic range and the comparison with an unregulated
