@@ -255,9 +255,11 @@ missed at the locked ff_hot corner as well (0.498 ns). Commit b09c762 makes the 
 inverter of the chopper's delay L 1.0 and its driver 5/10 (design failures and fixes,
 4.7), and `make crossings` was not run again after it. `signoff sim` runs of its circuit
 gave a chopper edge margin of 0.90, 0.72, 0.56, 0.85 and 0.65 ns at the five crossings in
-the order of the table (tune_ctrl), and the filter testbench gave 53.39, 47.49, 47.52 and
-52.21 MHz at ss, 1.71 V, 85 C, at ff, 1.89 V, -20 C and at the two R and C crossings,
-with 14.93 dB of attenuation at the last. The replica common mode, the non-overlap gap
+the order of the table (tune_ctrl, a block testbench of the schematic), and the filter
+testbench, with the extracted core, gave 53.39, 47.49, 47.52 and 52.21 MHz at ss, 1.71 V,
+85 C, at ff, 1.89 V, -20 C and at the two R and C crossings, with 14.93 dB of attenuation
+at the last. replica_cm and sc_resistor_r hold the chopper still, so the changed delay
+does not reach them, and they were not run again. The replica common mode, the non-overlap gap
 and the rail impedance hold at every crossing (crossings/table.md, commit 49b8c59).
 
 6.3 Cutoff spread with mismatch
@@ -356,7 +358,8 @@ conductance there (listed in signoff/pending).
 `make model-studies` was not run again after commit 49b8c59, so sections 7.1 to 7.4
 describe the circuit of commit 024679a. At commit 49b8c59 the model testbench (`signoff
 sim`, model, one corner a run) gave 50.52, 51.28 and 49.91 MHz at tt, ss_cold and ff_hot
-against the circuit's 49.69, 50.10 and 49.22 MHz, errors of +1.68, +2.35 and +1.40 %. The
+against the circuit's 49.69, 50.10 and 49.22 MHz (filter, extracted core, in the same
+command), errors of +1.68, +2.35 and +1.40 %. The
 model reads the new sampler's lower resistance through sc_resistor_r and rises with it,
 but it leaves out error_amp's tail trim, which now lowers the circuit's cutoff about 1.2 %
 instead of 0.5 %.

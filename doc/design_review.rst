@@ -184,7 +184,8 @@ state of the design (schematic core, or extracted core).
        cutoff centred, replaced them (4.5 and 4.6).
      - Rows sc_r_error, sc_r_error_ss_hot, cutoff_ss_hot and atten_ss_hot.
        sc_resistor_r at commit 49b8c59: +0.16 % at tt, +0.20 % at ss_cold, +0.51 % at
-       ff_hot and -0.05 % at ss_cold taken to 85 C (signoff sim).
+       ff_hot and -0.05 % at ss_cold taken to 85 C (signoff sim, schematic); -0.05 to
+       +0.55 % at the five crossings (make crossings on commit 49b8c59, schematic).
    * - C3
      - The passband followed Ao and the input bias over the corners (-0.48, +1.48 and
        -4.35 dB), and Ao was negative at ss_cold.

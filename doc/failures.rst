@@ -474,8 +474,9 @@ before phase 1. The change was not kept.
 -----------------------------------------------------
 
 Attempts 2 and 3 on the sampled resistance at ff, 1.71 V, 85 C (4.5 records attempt 1).
-The figures are `signoff sim` runs of copies of commit 2f9566d with one change each, the
-filter testbench with the extracted core at its nominal sample.
+The figures are `signoff sim` runs of copies of commit 2f9566d with one change each: the
+filter testbench with the extracted core at its nominal sample, and sc_resistor_r, a
+block testbench of the schematic.
 
 - 3/0.15 track switches read R -0.02, -0.32 and -0.01 % at tt, ss_cold and ff_hot in
   sc_resistor_r, but lagged the plates and read -1.17 % at ss, 1.71 V, 85 C.
@@ -508,7 +509,8 @@ to 53.38 MHz.
 
 The 12/0.15 input switches of 4.6 load chop_d and chop_db, and the replica's swap came
 later: 0.499 ns before p1 at ff, 1.89 V, 85 C with resistors and capacitors high (make
-crossings on commit 49b8c59) and 0.498 ns at ff_hot (tune_ctrl, signoff sim), against the
+crossings on commit 49b8c59) and 0.498 ns at ff_hot (tune_ctrl, a block testbench of the
+schematic, signoff sim), against the
 0.5 ns of the chop_gap row, while it came 0.89 ns after p2. A wider last driver alone
 (5/10) made it later still (0.471 ns), because it loads the long inverter before it. That
 inverter at L 1.0 with the 5/10 driver puts the edge 0.65 ns after p2 and 0.71 ns before

@@ -32,7 +32,7 @@ xd5p   chop_db chop_d  vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  ad=2.3
 * 12/0.15: the two cells' gates swing the full reference at each swap, and 1/0.15 switches
 * at ss, 1.71 V, 85 C still lagged them by ns, which read as less gm and set the rail
 * 20 mV high (8 mV at tt) against the chopper held still; 6 um left 7 mV and 4 mV, and
-* 12 um takes the cutoff at ss and 85 C a further 0.2 % nearer to ff_hot's
+* 12 um takes the cutoff at ss and 85 C a further 0.14 % nearer to ff_hot's
 xsi1   cinp    chop_db refp   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
 xsi2   cinn    chop_db refn   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
 xsi3   cinp    chop_d  refn   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58

@@ -145,7 +145,8 @@ xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad
 * tracks x and y in late phase 1 and dumps in phase 2
 * 4/0.15 track switches: their channel charge reads the sample high in proportion to
 * the plate voltage, 6/0.15 by about 1.8 % (R +1.0 % at ff, 1.71 V, 85 C); 3/0.15 lagged
-* the plates and read R 1.2 % low at ss, 1.71 V, 85 C; 4/0.15 reads -0.04 to +0.51 %
+* the plates and read R 1.2 % low at ss, 1.71 V, 85 C; 4/0.15 reads -0.05 to +0.55 %
+* over the locked corners and the crossings
 xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58

@@ -39,7 +39,8 @@ device's size, so they reshuffle whenever a block's devices change (the last cha
 in sc_resistor, replica and error_amp). The noise is an estimate from .noise with
 sc_equiv in place of the switched capacitor. The model's figures come from the gm-C model
 in model/, the others from transistors. en_restart and startup_offset were not run with
-`signoff sim` at this state; their rows run in CI. sc_resistor_r reads the sampled
+`signoff sim` at this state; their rows run in CI. tune_ctrl and sc_resistor_r are block
+testbenches of the schematic. sc_resistor_r reads the sampled
 resistance +0.16, +0.20 and +0.51 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot
 (commit 49b8c59; it holds the chopper still).
 
