@@ -76,8 +76,9 @@ error_amp       sp sn refp refn out en run ibias vdd vss    folded cascode DDA i
                                                             MIM, hold gate on run
 rail_regulator  ref fb gate en ibias vdd vss                folded cascode, pass gate capacitor to VDD
 pass_device     gate vrail en vdd vss                       PMOS pass, 50 pF MOS decoupling
-tune_ctrl       clk en clk_ok run fast ready chop tune      synchroniser, start-up count, chopper
-                vdd vss                                     toggle, integrator release (kit cells)
+tune_ctrl       clk en clk_ok still run fast ready chop     synchroniser, start-up count, chopper
+                tune look vdd vss                           toggle, integrator release, lock
+                                                            windows (kit cells)
 orgmtune        inp inn outp outn clk en ibias ready        top level, vq tied to vrail
                 vrail vdd vss
 ==============  ==========================================  =========================================
