@@ -267,7 +267,8 @@ state of the design (schematic core, or extracted core).
      - serious
      - The detector's capacitor returns to VDD, so clk_ok is low until edges arrive on a
        working supply, and it clears the logic. fast and READY count from the release of
-       the integrator. READY is still a count and is not qualified by the lock. warm,
+       the integrator. READY also waits for lock_detect, which must see ref move less
+       than about 7 mV over a 16-cycle window ending at count 64 or later (section 5). warm,
        which makes a start wait 16 cycles for fresh samples, is set while clk_ok is low,
        so every power-up waits, also with EN tied high (it started in either state
        before, which the gate-level reset test of logic_bench showed as unknown).
@@ -338,3 +339,55 @@ state of the design (schematic core, or extracted core).
      - minor
      - Separate wells for vrail (inverters 1 and 2) and vq (3 to 6).
      - lvs in orgmtune_core.
+
+5 Findings of the review of the lock detector
+=============================================
+
+READY waits for lock_detect, which was added after the review of 4 and reviewed on its own
+plan: 32-cycle windows, edges of 2 to 8 mV, and READY at the first window end from count 64
+at which ref moved less than an edge. The reviewer worked the cases by hand from the plan
+alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - L1
+     - A window of 32 cycles from count 32 starts with the rail about 3 % off, so READY
+       cannot rise at count 64 and comes at 96 or later, past the windows of the
+       whole-circuit testbenches.
+     - serious
+     - Windows of 16 cycles, and edges raised to about 7 mV.
+     - With 32 cycles READY never rose in the filter testbench at tt. With 16 cycles and
+       7 mV READY rises at count 64 at tt, ss_cold and ff_hot and at count 80 at ss, 1.71 V,
+       85 C (failure note 4.8). filter and im3 now run to 5.5 us and psr to 6.5 us.
+   * - L2
+     - The sampling capacitors kick ref at every look, and a restart could start from a
+       stored value that the first start does not have.
+     - serious
+     - None beyond the block as built. Each comparator is auto-zeroed on its own 0.24 pF
+       capacitor, so only the change since the last look is given back at the next one,
+       and EN low parks both sampling nodes at vss in every start.
+     - lock_detect testbench, ref_kick_mv: 0.025 to 0.133 mV as a step on 7.7 pF at the
+       corners and crossings. en_restart rows restart_overshoot and restart_relock in CI.
+   * - L3
+     - still is high while look is high and just after it, so one cycle of extra latency
+       would read that state as settled.
+     - minor
+     - None. The decision at a window end reads the second synchroniser flop, which took
+       still 14 cycles after the look had ended.
+     - logic_bench cases still_in_time and still_one_edge_late move READY by one window
+       when still comes one edge later, which pins the depth of the synchroniser.
+   * - L4
+     - A 7-bit count that runs on without end wraps at 128 and could raise fast again or
+       skip window ends.
+     - minor
+     - The count goes from 127 back to 64, so window ends keep their places. fast falls
+       at count 48 and rises again only with the clears.
+     - logic_bench case still_low: 400 cycles with still low, no READY, and fast stays low
+       against the model, whose count does not wrap.

@@ -399,6 +399,32 @@ The sample pair's tail in error_amp is therefore 0.6 % wider than the reference 
 a trim of about -0.5 % of the cutoff; 1 % wider moved the cutoff -0.8 to -1.0 % and put
 that ff_hot sample at 46.46 MHz.
 
+3.8 Interdigitated load fingers
+-------------------------------
+
+Inverters 3 and 6, and 4 and 5, are now two fingers a device in ABBA strips. Fingers of
+3.2 and 2.8 um (3.2) fell into two model bins (3 to 5 um and 1 to 3 um). Widths that keep
+both devices in the 3 to 5 um bin were compared in the filter testbench with the
+extracted core (signoff sim, nominal sample, copies of commit 5c42b3c). 3.02 um fingers
+failed DRC, because the mcon column came 25 nm inside met1.
+
+- 3.45/3.05: 50.49, 51.10 and 49.96 MHz at tt, ss_cold and ff_hot, 54.06 MHz at ss,
+  1.71 V, 85 C, 52.64 MHz and 14.64 dB of attenuation at ff, 1.89 V, 85 C with resistors
+  and capacitors high, 48.84 and 48.51 MHz at ss_cold with them low and at ff, 1.89 V,
+  -20 C.
+- 3.47/3.05: 50.46 MHz at tt, 53.95, 52.62 (14.77 dB), 48.78 and 48.52 MHz at the same
+  crossings.
+- 3.50/3.05: 53.79, 52.58 (14.98 dB), 48.70 and 48.55 MHz, but gm_cell_ao gives a
+  slightly negative output conductance at tt as well as at ss_cold.
+
+Every corner moved up by 1.3 to 2.5 %, the low crossings most, so the spread from the
+lowest crossing to ss at 85 C fell from 12.6 % to 11.2 %. 3.47/3.05 is kept (Ao 46.6 dB at
+tt, 27.9 dB at ff_hot, negative at ss_cold), and C_sc went from 78 to 77 units (-1.3 %).
+The filter testbench then read 49.82, 50.35 and 49.30 MHz at the three corners, 53.17 MHz
+at ss, 1.71 V, 85 C, 51.90 MHz and 15.08 dB at ff_hot with resistors and capacitors high,
+48.16 and 47.96 MHz at the two low crossings, and im3 gave -47.5, -44.0 and -43.9 dBc
+(commit 8d872e9, before the lock detector).
+
 4 Logic and model
 =================
 
@@ -516,3 +542,28 @@ schematic, signoff sim), against the
 inverter at L 1.0 with the 5/10 driver puts the edge 0.65 ns after p2 and 0.71 ns before
 p1 at ff_hot, and 0.56 and 0.69 ns at ff, 1.89 V, -20 C (tune_ctrl, signoff sim of the
 circuit of commit b09c762).
+
+4.8 Lock detector windows
+-------------------------
+
+READY now also waits for lock_detect, which compares the change of ref over a window with
+two auto-zeroed comparators. A plain pair of comparators on one sampled node was not
+built: by an estimate from the kit's matching figures, inputs large enough for an offset
+well under 1 mV would have halved the part of ref's change that reaches the node. A tail
+current raised during look, gain stages with fixed trip points and a full-size dummy on
+the gain-stage gate were tried in the block testbench and dropped (offset that followed
+the current, about 2 mV of trip offset, and 1.2 mV of over-compensation).
+
+- Windows of 32 cycles: READY never rose inside the filter testbench's 4.7 us at tt. The
+  window that began at count 32 started with the rail 2.3 % low, and ref moved 20 mV in
+  it (a copy of the filter run at tt with ref, look and still saved, extracted core).
+- Windows of 16 cycles with edges of about 5 mV: READY at count 64 at tt, ss_cold and
+  ff_hot, but at count 80 (4.21 us) at tt and 85 C and at ss, 1.71 V, 85 C. There the
+  window from count 48 began with the rail 0.87 % and 1.87 % low, and ref moved 6.2 and
+  14.1 mV in it. The filter testbench opened its window at 3.7 us and failed.
+
+Fix: edges near 7 mV (7.2 mV at tt), which pass a loop that is within about 0.9 % at
+count 48, and testbench windows that open after a READY at count 80 (filter and im3 run
+to 5.5 us, psr to 6.5 us). At ss, 1.71 V, 85 C the detector still holds READY to count
+80, where the rail is 0.15 % low. It was 0.54 % low at count 64, so there the detector
+waits longer than the 1 % needs (the same saved copy of the ss run).
