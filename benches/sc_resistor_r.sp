@@ -16,7 +16,7 @@
 * The kit's MIM is an area term only, so this is C_sc exactly. It must follow the
 * plate count and size of the xcsc instances in sc_resistor.
 .param f_clock = {1/period}
-.param n_plate = 77
+.param n_plate = 78
 .param w_plate = 10.6
 .param c_sc    = {n_plate*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)**2}
 .param r_ideal = {1/(4*f_clock*c_sc)}
