@@ -70,7 +70,7 @@ input_bias      inp inn outp outn fast vrail vss            10 pF coupling, trip
                                                             400 kohm
 replica         outp outn refp refn chop ibias vrail vq     two gm_cells with chopper, 150 mV tap
                 vdd vss                                     string
-sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 77 unit MIMs (17.8 pF), plate  
+sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 78 unit MIMs (18.0 pF), plate  
                                                             sampler
 sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
 clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.4 to 1.9

@@ -12,14 +12,13 @@ L_GATE         = 350
 
 # finger width and fingers a device: input inverters (inv1, inv2), cross-coupled pair
 # (inv3, inv6) and diodes (inv4, inv5). A new cross-coupled to diode ratio is a new pair
-# of widths W_CROSS and W_DIODE here and in gm_cell.spice. Widths near 3 um must leave
-# the mcon column 30 nm inside met1 (3020 did not).
+# of widths W_CROSS and W_DIODE here and in gm_cell.spice.
 W_INPUT        = 6000
 INPUT_FINGERS  = 2
-W_CROSS        = 3470
-CROSS_FINGERS  = 2
-W_DIODE        = 3050
-DIODE_FINGERS  = 2
+W_CROSS        = 6400
+CROSS_FINGERS  = 1
+W_DIODE        = 5600
+DIODE_FINGERS  = 1
 
 # unit cap_mim_m3_1 and the units of each floating capacitor, half with either node on top
 MIM_SIDE       = 10600
@@ -246,9 +245,6 @@ def gm_cell():
     cell = LAYOUT.create_cell("gm_cell")
     x = 0
     extents = []
-
-    # both load pairs put outp on the end drains, which balances the input pair's two
-    # end drains on outn
     for width, count, drains, gates in (
             (W_INPUT, INPUT_FINGERS, {"a": "outn", "b": "outp"}, {"a": "inp", "b": "inn"}),
             (W_CROSS, CROSS_FINGERS, {"a": "outp", "b": "outn"}, {"a": "outn", "b": "outp"}),

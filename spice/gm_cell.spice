@@ -19,26 +19,18 @@ xp2_1  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.3
 xp2_2  outp  inn   vrail vrail sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.35 ad=1.35   as=1.35   pd=6.45 ps=6.45
 
 *------------------------------------------------------------------ output conductance
-* diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 3.47/3.05 rather than equal:
-* the extra cross-coupled gm cancels most of the output conductance (Ao 46.6 dB at tt, 27.9 dB
-* at ff_hot, negative at ss_cold) until a separate Q rail exists
-* two fingers a device, interdigitated as drawn: inv3 and inv4 at the ends of their strips,
-* inv6 and inv5 inside on a shared drain. Both widths stay in the 3 to 5 um model bin;
-* 3.2/2.8 fingers fell into two bins and widened the cutoff spread.
-xn3_1  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.47 l=0.35 ad=1.56   as=0.78   pd=4.37 ps=3.92
-xp3_1  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.47 l=0.35 ad=1.56   as=0.78   pd=4.37 ps=3.92
-xn6_1  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.47 l=0.35 ad=0.78   as=0.78   pd=3.92 ps=3.92
-xp6_1  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.47 l=0.35 ad=0.78   as=0.78   pd=3.92 ps=3.92
-xn6_2  outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.47 l=0.35 ad=0.78   as=0.78   pd=3.92 ps=3.92
-xp6_2  outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.47 l=0.35 ad=0.78   as=0.78   pd=3.92 ps=3.92
-xn3_2  outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.47 l=0.35 ad=1.56   as=0.78   pd=4.37 ps=3.92
-xp3_2  outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.47 l=0.35 ad=1.56   as=0.78   pd=4.37 ps=3.92
-xn4_1  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.05 l=0.35 ad=1.37   as=0.69   pd=3.95 ps=3.5
-xp4_1  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.05 l=0.35 ad=1.37   as=0.69   pd=3.95 ps=3.5
-xn5_1  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.05 l=0.35 ad=0.69   as=0.69   pd=3.5  ps=3.5
-xp5_1  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.05 l=0.35 ad=0.69   as=0.69   pd=3.5  ps=3.5
-xn5_2  outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.05 l=0.35 ad=0.69   as=0.69   pd=3.5  ps=3.5
-xp5_2  outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.05 l=0.35 ad=0.69   as=0.69   pd=3.5  ps=3.5
-xn4_2  outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=3.05 l=0.35 ad=1.37   as=0.69   pd=3.95 ps=3.5
-xp4_2  outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=3.05 l=0.35 ad=1.37   as=0.69   pd=3.95 ps=3.5
+* diodes (inv4, inv5) against the cross-coupled pair (inv3, inv6), 6.4/5.6 rather than equal:
+* the extra cross-coupled gm cancels most of the output conductance (Ao 21.6 dB when equal,
+* 40 dB at tt with this ratio) until a separate Q rail exists
+* one finger a device, mirrored about a shared source (inv3 beside inv6, inv4 beside inv5),
+* in the model bins of the widths the ratio was set with. Two fingers a device widened the
+* extracted core's cutoff spread from ss_cold to ff_hot to 13.5 percent (12.0 as drawn now).
+xn3    outp  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xp3    outp  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xn6    outn  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xp6    outn  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=6.4  l=0.35 ad=2.88   as=1.44   pd=7.3  ps=6.85
+xn4    outp  outp  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
+xp4    outp  outp  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
+xn5    outn  outn  vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
+xp5    outn  outn  vq    vq    sky130_fd_pr__pfet_01v8_lvt  w=5.6  l=0.35 ad=2.52   as=1.26   pd=6.5  ps=6.05
 .ends gm_cell

@@ -7,7 +7,7 @@
 * the length follows the kit's MIM and high_po corner parameters, so R stays 1/(4 f C_sc)
 * temper cannot reach a kit subcircuit parameter, so the body TC (+0.05 %/K) is not tracked
 .param f_clock    = 20e6
-.param units      = 77
+.param units      = 78
 .param w_plate    = 10.6
 .param c_sc       = {units*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)*(w_plate+sw_cap_mim_dw*1e6)}
 .param r_target   = {1/(4*f_clock*c_sc)}

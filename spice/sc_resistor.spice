@@ -17,7 +17,7 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 *------------------------------------------------------------------ switched capacitor
-* 77 units of the core's 10.6 um MIM make C_sc 17.8 pF, so R is 703 ohm at 20 MHz for the
+* 78 units of the core's 10.6 um MIM make C_sc 18.0 pF, so R is 693 ohm at 20 MHz for the
 * replica's two cells. The count centres the extracted core between ff_hot and ss at 85 C,
 * and each unit moves the cutoff 1.3 percent.
 xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
@@ -97,6 +97,7 @@ xcsc74  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc75  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc76  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc77  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc78  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 *------------------------------------------------------------------ hold across a and b
 * 25 pF in nine plates, above C_sc, so a - b never reverses when the plates flip
