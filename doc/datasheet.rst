@@ -178,11 +178,12 @@ The logic is verified in three ways, each a command testbench of signoff/orgmtun
 
 filter_core is drawn by layout/filter_core.py, a klayout.db script (`make layout`). The
 eight cells sit in a column, each a row of nFETs under a row of pFETs, with the ladder's
-nodes on vertical met3 buses beside the capacitor arrays. Each matched pair is
-interdigitated (ABBA) in two fingers a device: inverters 1 and 2 in 6 um fingers, 3 and 6
-in 3.47 um and 4 and 5 in 3.05 um. The load widths keep both devices of the ratio in one
-model bin (failure notes 3.2 and 3.8), and the load pairs put outp on their end drains,
-which balances the input pair's end drains on outn. The pFETs of inverters 1 and 2 sit in a well on vrail and those of 3 to 6
+nodes on vertical met3 buses beside the capacitor arrays. The fingers of inverters 1 and 2
+are interdigitated (ABBA). Inverters 3 and 6, and 4 and 5, are single devices mirrored
+about a shared source, because narrower fingers fell into other model bins and lost the
+negative conductance that sets Ao (failure note 3.2), so these pairs are not
+interdigitated. Fingers of 3.47 and 3.05 um in one bin held the cutoff, but moved the
+cells' output common mode away from the replica's (3.8). The pFETs of inverters 1 and 2 sit in a well on vrail and those of 3 to 6
 in a separate well on vq. Every cell has a p+ guard ring to vss, and each n-well has an n+
 tap strip along its top. C1, C2 and C3 are two-row arrays of one 10.6 um unit MIM, the unit
 of C_sc too, with half the units of each node's capacitor having the p node on the top
@@ -209,8 +210,9 @@ comes from the extracted core. The plots below are drawn by doc/plots.py from th
 signoff/orgmtune.toml, and core of signoff/orgmtune_core.toml), all with the extracted core.
 They were not redrawn after commit 49b8c59, which changed the sampler's track switches,
 the chopper's input switches and the error amplifier's tail trim (design failures and
-fixes, 4.6); the cutoffs at the locked corners moved -0.5 to +0.1 % with it, and the
-README gives the figures of the final state.
+fixes, 4.6), nor after the lock detector, which can move READY by a window (4.8). The
+cutoffs at the locked corners moved by less than 1 % with these, and the README gives the
+figures of the final state.
 
 6.1 Main curves
 ---------------

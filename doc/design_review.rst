@@ -365,7 +365,8 @@ alone.
      - Windows of 16 cycles, and edges raised to about 7 mV.
      - With 32 cycles READY never rose in the filter testbench at tt. With 16 cycles and
        7 mV READY rises at count 64 at tt, ss_cold and ff_hot and at count 80 at ss, 1.71 V,
-       85 C (failure note 4.8). filter and im3 now run to 5.5 us and psr to 6.5 us.
+       85 C (failure note 4.8, with the interdigitated loads that were later reverted).
+       filter and im3 now run to 5.5 us and psr to 6.5 us.
    * - L2
      - The sampling capacitors kick ref at every look, and a restart could start from a
        stored value that the first start does not have.

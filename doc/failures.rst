@@ -418,12 +418,22 @@ failed DRC, because the mcon column came 25 nm inside met1.
   slightly negative output conductance at tt as well as at ss_cold.
 
 Every corner moved up by 1.3 to 2.5 %, the low crossings most, so the spread from the
-lowest crossing to ss at 85 C fell from 12.6 % to 11.2 %. 3.47/3.05 is kept (Ao 46.6 dB at
+lowest crossing to ss at 85 C fell from 12.6 % to 11.2 %. 3.47/3.05 was kept (Ao 46.6 dB at
 tt, 27.9 dB at ff_hot, negative at ss_cold), and C_sc went from 78 to 77 units (-1.3 %).
 The filter testbench then read 49.82, 50.35 and 49.30 MHz at the three corners, 53.17 MHz
 at ss, 1.71 V, 85 C, 51.90 MHz and 15.08 dB at ff_hot with resistors and capacitors high,
 48.16 and 47.96 MHz at the two low crossings, and im3 gave -47.5, -44.0 and -43.9 dBc
 (commit 8d872e9, before the lock detector).
+
+The CI run of commit 465c66a then missed the replica_cm row: the replica's input common
+mode sat 6.81 mV below a core node at ss_cold (4.41 mV at tt, 2.25 mV at ff_hot). The new
+load fingers moved the cells' output common mode, which the loads set, while the replica
+still takes its centre from 6 um diode pairs like the input inverters. Diode pairs of
+4.9 um read -2.16, -4.30 and -0.88 mV and of 3.47 um +2.73, +2.99 and +2.00 mV
+(replica_cm, signoff sim), so about 4.2 um would centre them, but the replica's gm moves
+about 4.4 % for 10 mV of input common mode and the cutoff would have to be centred again.
+That did not fit in the time left, and commit 21c6a03 returns to the single load devices
+and 78 units of C_sc. The interdigitated loads stay listed in signoff/pending.
 
 4 Logic and model
 =================
@@ -553,6 +563,8 @@ well under 1 mV would have halved the part of ref's change that reaches the node
 current raised during look, gain stages with fixed trip points and a full-size dummy on
 the gain-stage gate were tried in the block testbench and dropped (offset that followed
 the current, about 2 mV of trip offset, and 1.2 mV of over-compensation).
+
+The runs below used the interdigitated loads of 3.8, which were reverted afterwards.
 
 - Windows of 32 cycles: READY never rose inside the filter testbench's 4.7 us at tt. The
   window that began at count 32 started with the rail 2.3 % low, and ref moved 20 mV in
