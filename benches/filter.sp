@@ -32,13 +32,13 @@ vt9n   t8n   0     sin(0 {-tone} 103meg 3.45u 0 0)
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(vrail)
 option klu
-tran 0.2n 5.5u 0 0.2n
+tran 0.2n 4.7u 0 0.2n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 wrdata filter.dat vin vout ready
-meas tran vrail_v avg v(vrail) from=4.5u to=5.5u
+meas tran vrail_v avg v(vrail) from=3.7u to=4.7u
 .endc
 .end

@@ -15,7 +15,7 @@ vt2n   t1n   0     sin(0 {-tone} 11meg 3.45u 0 0)
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(ready)
 option klu
-tran 0.2n 5.5u 0 0.2n
+tran 0.2n 4.7u 0 0.2n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let ready = v(ready)

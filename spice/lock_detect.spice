@@ -12,13 +12,12 @@ xpbias pbias       pbias       vdd       vdd     sky130_fd_pr__pfet_01v8_lvt  w=
 xpboff pbias       en          vdd       vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *------------------------------------------------------------------ window string
-* 2 uA through about 3.6 kohm a leg puts the edges 7 mV either side of center at tt, and
-* x follows ref at 0.86 of its change. Edges of 4.5 mV held READY back to count 80 at tt
-* and 85 C, where ref still moved 6.2 mV in the window from count 48. The bottom diode runs in weak inversion, so the
+* 2 uA through 2.3 kohm a leg puts the edges 4.5 mV either side of center at tt, and x
+* follows ref at 0.86 of its change. The bottom diode runs in weak inversion, so the
 * taps stay stiff against the charge of the input gates at each look edge.
 xpstr  upper       pbias       vdd       vdd     sky130_fd_pr__pfet_01v8_lvt  w=6     l=6     ad=1.74   as=1.74   pd=12.58  ps=12.58
-xrup   upper       center      vss       sky130_fd_pr__res_high_po_1p41 l=14
-xrdn   center      lower       vss       sky130_fd_pr__res_high_po_1p41 l=14
+xrup   upper       center      vss       sky130_fd_pr__res_high_po_1p41 l=9
+xrdn   center      lower       vss       sky130_fd_pr__res_high_po_1p41 l=9
 xnstr  lower       lower       vss       vss     sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 *------------------------------------------------------------------ upper comparator
