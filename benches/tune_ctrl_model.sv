@@ -18,7 +18,7 @@ module tune_ctrl_model (
   localparam int FRESH_CYCLES  = 16;
   localparam int FAST_CYCLES   = 48;
   localparam int READY_CYCLES  = 64;
-  localparam int WINDOW_CYCLES = 16;
+  localparam int WINDOW_CYCLES = 32;
 
   //---------------------------------------------------------------- state
   // The hold capacitors carry samples once the loop has run, and an unknown charge

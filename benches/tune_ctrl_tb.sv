@@ -14,7 +14,7 @@ module tune_ctrl_tb;
 
   localparam int  FAST_CYCLES    = 48;
   localparam int  READY_CYCLES   = 64;
-  localparam int  WINDOW_CYCLES  = 16;
+  localparam int  WINDOW_CYCLES  = 32;
 
   // end_case values of ready_at besides an edge count
   localparam int  NO_READY       = -1;
@@ -345,21 +345,21 @@ module tune_ctrl_tb;
     restart(1'b0);
     set_still(94, 1'b1);
     cycles(40);
-    end_case(112);
+    end_case(128);
 
     begin_case("still_toggling");
     restart(1'b1);
     set_still(61, 1'b0);
     set_still(63, 1'b1);
-    set_still(76, 1'b0);
+    set_still(92, 1'b0);
 
     // a pulse inside a high phase meets no edge
     set_still(100, 1'b1);
     #10 still = 1'b0;
-    set_still(109, 1'b1);
-    set_still(111, 1'b0);
+    set_still(125, 1'b1);
+    set_still(127, 1'b0);
     cycles(10);
-    end_case(112);
+    end_case(128);
 
     begin_case("still_low");
     restart(1'b0);
@@ -401,7 +401,7 @@ module tune_ctrl_tb;
     wait_for_tune();
     set_still(70, 1'b1);
     cycles(40);
-    end_case(80);
+    end_case(96);
 
     $display("total: %0d checks, %0d failures", checks, failures);
     $display("end of run");

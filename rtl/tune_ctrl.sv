@@ -17,7 +17,7 @@ module tune_ctrl (
   localparam int FAST_CYCLES   = 48;
   localparam int READY_CYCLES  = 64;
   localparam int FRESH_CYCLES  = 16;
-  localparam int WINDOW_CYCLES = 16;
+  localparam int WINDOW_CYCLES = 32;
 
   //---------------------------------------------------------------- asynchronous clear
   // clk_ok is low from power-up until VDD carries a running clock, and again when the
