@@ -1,4 +1,4 @@
-* tune_ctrl testbench: run, fast, READY and look of the synthesised cells after enable
+* tune_ctrl testbench: run, fast and READY of the synthesised cells after enable
 .include ../build/tune_ctrl.spice
 .include ../spice/clock_gen.spice
 .include ../spice/gm_cell.spice
@@ -18,17 +18,12 @@ rclk   clk_s clk   50
 ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.9005u {vdd})
 ren    en_s  en    1k
 
-*------------------------------------------------------------------ lock detector output
-vstill still_s 0   {vdd}
-rstill still_s still 1k
-
 *------------------------------------------------------------------ logic and its loads
-xctrl  clk en clk_ok still run fast ready chop tune look vdd 0 tune_ctrl
+xctrl  clk en clk_ok run fast ready chop tune vdd 0 tune_ctrl
 xclock clk run p1 p1b p2 p2b clk_ok ibias vdd 0 clock_gen
 cfast  fast  0     60f
 cready ready 0     20f
 ctune  tune  0     20f
-clook  look  0     20f
 
 * the replica's chopper is the load of chop; its mirrors are left unbiased
 xrep   outp  outn  refp  refn  chop  0     vrail vrail vdd 0 replica
@@ -37,7 +32,7 @@ coutn  outn  0     1p
 
 .control
 set num_threads=1
-save v(run) v(fast) v(ready) v(look) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
+save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
 tran 0.2n 4.5u
 let half = v(vdd)[0]/2
 meas tran t_run when v(run)=$&half rise=1
@@ -47,16 +42,12 @@ meas tran t_p1 when v(p1)=$&half rise=1
 meas tran ready_off find v(ready) at=3.85u
 meas tran fast_on find v(fast) at=3.85u
 meas tran t_ready2 when v(ready)=$&half rise=2
-meas tran t_look_rise when v(look)=$&half rise=1
-meas tran t_look_fall when v(look)=$&half fall=1
 let run_cycles = (t_run - 100n)/50n
 let fast_cycles = (t_fast - t_run)/50n
 let ready_cycles = (t_ready - t_run)/50n
 let first_phase_ns = (t_p1 - t_run)*1e9
 let ready_cleared = ready_off lt half
 let fast_restored = fast_on gt half
-let look_rise_ns = t_look_rise*1e9
-let look_fall_ns = t_look_fall*1e9
 
 * the replica's delayed chopper edge against the gap between p2 and p1
 meas tran t_chop when v(xrep.chop_d)=$&half rise=2
@@ -67,7 +58,6 @@ let chop_after_p2_ns = (t_chop - t_p2_fall)*1e9
 let chop_before_p1_ns = (t_p1_rise - t_chop)*1e9
 let chop_margin_ns = (chop_after_p2_ns + chop_before_p1_ns - abs(chop_after_p2_ns - chop_before_p1_ns))/2
 print run_cycles fast_cycles ready_cycles first_phase_ns ready_cleared fast_restored
-print look_rise_ns look_fall_ns
 print chop_after_p2_ns chop_before_p1_ns chop_margin_ns
 .endc
 .end

@@ -30,10 +30,8 @@ arrive on a working supply, and falls about 120 ns after the clock stops. While 
 EN is low, tune_ctrl clears READY and its counters, the phases stop at the end of a whole
 phase 1, and the error amplifier's integrator holds. EN low also clears the integrator and
 the held samples, so a restart looks like the first start. After a clock loss, and after
-power-up, the integrator waits 16 cycles for fresh samples. fast is high for 48 cycles
-after the integrator is released. READY rises at the end of the first 16-cycle window, from
-cycle 64 on, over which a lock detector (lock_detect) saw the amplifier's output ref move
-less than about 7 mV, so it is not a bare count (section 4).
+power-up, the integrator waits 16 cycles for fresh samples. fast is high for 48 cycles and
+READY rises 64 cycles after the integrator is released (section 4).
 
 2 Ports
 =======
@@ -48,8 +46,7 @@ outp, outn    output     differential output at the last integrator, 250 fF a si
 clk           input      20 MHz reference, 1.8 V CMOS
 en            input      enable, active high, asynchronous
 ibias         input      10 uA sunk by the IP, from a source of at least 1 Mohm
-ready         output     high from 64 clock cycles after the tuning integrator is released,
-                         once ref has held within about 7 mV over 16 cycles
+ready         output     high 64 clock cycles after the tuning integrator is released
 vrail         output     tuned rail, for observation
 vdd, vss      supply     1.71 to 1.89 V, ground
 ============  =========  ==============================================================
@@ -79,11 +76,8 @@ error_amp       sp sn refp refn out en run ibias vdd vss    folded cascode DDA i
                                                             MIM, hold gate on run
 rail_regulator  ref fb gate en ibias vdd vss                folded cascode, pass gate capacitor to VDD
 pass_device     gate vrail en vdd vss                       PMOS pass, 50 pF MOS decoupling
-lock_detect     ref look still en ibias vdd vss             two auto-zeroed comparators on the change
-                                                            of ref, edges about 7 mV
-tune_ctrl       clk en clk_ok still run fast ready chop     synchroniser, start-up count, chopper
-                tune look vdd vss                           toggle, integrator release, lock
-                                                            windows (kit cells)
+tune_ctrl       clk en clk_ok run fast ready chop tune      synchroniser, start-up count, chopper
+                vdd vss                                     toggle, integrator release (kit cells)
 orgmtune        inp inn outp outn clk en ibias ready        top level, vq tied to vrail
                 vrail vdd vss
 ==============  ==========================================  =========================================
@@ -113,15 +107,8 @@ The port lists and blocks below differ from the plan of the architecture.
   amplifier side) and the regulator's sense input fb, so the loop testbench breaks each
   loop at a MOS gate.
 
-* lock_detect is not in the plan, and tune_ctrl has a still input and a look output for
-  it. While look is high each comparator is closed on itself, so its sampling node holds
-  ref together with its own offset. After look its reference steps from the centre of a
-  kit-resistor string to an edge, so still falls when ref has moved more than an edge
-  either way. still is held high during look and for 50 to 90 ns after it. EN low parks
-  the sampling nodes at vss and holds still low.
-
-The ibias line is the gate of the 10 uA NMOS diode inside error_amp. The replica, the
-missing-clock detector and lock_detect mirror their currents from it.
+The ibias line is the gate of the 10 uA NMOS diode inside error_amp. The replica and the
+missing-clock detector mirror their currents from it.
 
 4 Control logic
 ===============
@@ -141,10 +128,7 @@ tune                rises on the first synchronised edge after a start from EN l
                     cycles later after a clock loss or power-up, when the held samples are
                     stale
 fast                high from the clear until 48 cycles after tune rises
-look                high for the first cycle of every 16-cycle window from the edge that
-                    raises tune, until READY
-READY               rises at the first window end from 64 cycles after tune at which still,
-                    taken through two flops, is high; cleared at once by EN or clk_ok low
+READY               rises 64 cycles after tune rises; cleared at once by EN or clk_ok low
 chop                toggles on every rising edge while enabled, low while cleared
 ==================  ========================================================================
 
@@ -154,24 +138,18 @@ The logic is verified in three ways, each a command testbench of signoff/orgmtun
   compares every output with a behavioural model of the sequence
   (benches/tune_ctrl_model.sv) every 5 ns, over power-up, late EN, restarts, clock loss
   and return, and 60 EN glitches from a fixed seed, and checks that run moves only while
-  clk is low. Cases on still check the window ends: READY at 64 with still high, at 96
-  when still comes in time for that end and at 112 when it comes one edge later, none
-  over 400 cycles of still low, and clears inside a window. A reset test
-  (benches/tune_ctrl_reset_tb.sv) starts from unknown state and fails on any unknown or
-  floating output after the clear, on the RTL and on the synthesised cells with the
-  kit's Verilog models. It reads 0 failures (commit e20487d).
+  clk is low. A reset test (benches/tune_ctrl_reset_tb.sv) starts from unknown state and
+  fails on any unknown or floating output after the clear, on the RTL and on the
+  synthesised cells with the kit's Verilog models. It reads 0 failures (commit 1142d94).
 * logic_flow takes tune_ctrl through the stock OpenROAD flow on sky130hd (flow/) and times
   the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
   corners, each alone, with a 5 % derate and the flow's extracted parasitics. Worst setup
   slack is 12.81 ns, worst hold slack 0.16 ns, with no routing, DRC or antenna violation
-  (commit b0ae948, about one minute on two cores). en and clk_ok are timed as synchronous
-  to clk, so their release is checked as recovery and removal. still comes from the lock
-  detector and passes two flops.
-* The transistor testbench tune_ctrl runs the synthesised cells with clock_gen and still
-  driven high: fast falls 48.5 and READY rises 64.5 cycles after run rises, which is half
-  a cycle before the edge that raises tune, and look is high for 49.9 ns from that edge
-  (tune_ctrl, a block testbench of the schematic, tt, with the 32-cycle windows that
-  preceded commit e20487d; the first look does not depend on the window length).
+  (commit 1142d94, about one minute on two cores). en and clk_ok are timed as synchronous
+  to clk, so their release is checked as recovery and removal.
+* The transistor testbench tune_ctrl runs the synthesised cells with clock_gen: fast
+  falls 48.5 and READY rises 64.5 cycles after run rises, which is half a cycle before
+  the edge that raises tune (commit 1142d94, tt).
 
 5 Layout of the core
 ====================
@@ -182,8 +160,7 @@ nodes on vertical met3 buses beside the capacitor arrays. The fingers of inverte
 are interdigitated (ABBA). Inverters 3 and 6, and 4 and 5, are single devices mirrored
 about a shared source, because narrower fingers fell into other model bins and lost the
 negative conductance that sets Ao (failure note 3.2), so these pairs are not
-interdigitated. Fingers of 3.47 and 3.05 um in one bin held the cutoff, but moved the
-cells' output common mode away from the replica's (3.8). The pFETs of inverters 1 and 2 sit in a well on vrail and those of 3 to 6
+interdigitated. The pFETs of inverters 1 and 2 sit in a well on vrail and those of 3 to 6
 in a separate well on vq. Every cell has a p+ guard ring to vss, and each n-well has an n+
 tap strip along its top. C1, C2 and C3 are two-row arrays of one 10.6 um unit MIM, the unit
 of C_sc too, with half the units of each node's capacitor having the p node on the top
@@ -210,9 +187,8 @@ comes from the extracted core. The plots below are drawn by doc/plots.py from th
 signoff/orgmtune.toml, and core of signoff/orgmtune_core.toml), all with the extracted core.
 They were not redrawn after commit 49b8c59, which changed the sampler's track switches,
 the chopper's input switches and the error amplifier's tail trim (design failures and
-fixes, 4.6), nor after the lock detector, which can move READY by a window (4.8). The
-cutoffs at the locked corners moved by less than 1 % with these, and the README gives the
-figures of the final state.
+fixes, 4.6); the cutoffs at the locked corners moved -0.5 to +0.1 % with it, and the
+README gives the figures of the final state.
 
 6.1 Main curves
 ---------------

@@ -4,7 +4,7 @@
 .subckt orgmtune inp inn outp outn clk en ibias ready vrail vdd vss
 
 *------------------------------------------------------------------ control
-xctrl  clk   en    clk_ok still run fast ready chop tune look vdd vss tune_ctrl
+xctrl  clk   en    clk_ok run  fast  ready chop tune vdd vss      tune_ctrl
 xclock clk   run   p1    p1b   p2    p2b  clk_ok ibias vdd vss     clock_gen
 
 *------------------------------------------------------------------ signal path
@@ -33,6 +33,4 @@ cw_run   run   vss 10f
 cw_chop  chop  vss 20f
 cw_ok    clk_ok vss 20f
 cw_tune  tune  vss 10f
-cw_still still vss 10f
-cw_look  look  vss 10f
 .ends orgmtune
