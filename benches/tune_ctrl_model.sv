@@ -5,20 +5,17 @@ module tune_ctrl_model (
   input  logic clk,
   input  logic en,
   input  logic clk_ok,
-  input  logic still,
   output logic run,
   output logic fast,
   output logic ready,
   output logic chop,
-  output logic tune,
-  output logic look
+  output logic tune
 );
 
-  localparam int SYNC_EDGES    = 2;
-  localparam int FRESH_CYCLES  = 16;
-  localparam int FAST_CYCLES   = 48;
-  localparam int READY_CYCLES  = 64;
-  localparam int WINDOW_CYCLES = 32;
+  localparam int SYNC_EDGES   = 2;
+  localparam int FRESH_CYCLES = 16;
+  localparam int FAST_CYCLES  = 48;
+  localparam int READY_CYCLES = 64;
 
   //---------------------------------------------------------------- state
   // The hold capacitors carry samples once the loop has run, and an unknown charge
@@ -28,16 +25,12 @@ module tune_ctrl_model (
   int  cycles_since_tune   = 0;
   bit  samples_held        = 1'b1;
 
-  // still as taken by the last edges, the newest in bit 0
-  bit [SYNC_EDGES-1:0] still_taken = '0;
-
   initial begin
     run   = 1'b0;
     fast  = 1'b1;
     ready = 1'b0;
     chop  = 1'b0;
     tune  = 1'b0;
-    look  = 1'b0;
   end
 
   function automatic bit cleared();
@@ -55,8 +48,6 @@ module tune_ctrl_model (
       ready = 1'b0;
       chop  = 1'b0;
       tune  = 1'b0;
-      look  = 1'b0;
-      still_taken = '0;
       if (clk_ok !== 1'b1) run = 1'b0;
     end
     if (clk_ok !== 1'b1) samples_held = 1'b1;
@@ -72,28 +63,17 @@ module tune_ctrl_model (
       if (edges_since_release > SYNC_EDGES) begin
         chop = !chop;
 
-        if (tune && !ready) begin
+        if (tune) begin
           cycles_since_tune++;
-          look = 1'b0;
-          if (cycles_since_tune == FAST_CYCLES) fast = 1'b0;
-
-          // each window ends on the edge that starts the next one
-          if (cycles_since_tune % WINDOW_CYCLES == 0) begin
-            if (cycles_since_tune >= READY_CYCLES && still_taken[SYNC_EDGES - 1])
-              ready = 1'b1;
-            else
-              look = 1'b1;
-          end
-        end else if (!tune && (!samples_held ||
-                               edges_since_release - SYNC_EDGES == FRESH_CYCLES)) begin
+          if (cycles_since_tune == FAST_CYCLES)  fast  = 1'b0;
+          if (cycles_since_tune == READY_CYCLES) ready = 1'b1;
+        end else if (!samples_held ||
+                     edges_since_release - SYNC_EDGES == FRESH_CYCLES) begin
           tune = 1'b1;
-          look = 1'b1;
         end
 
         samples_held = 1'b1;
       end
-
-      still_taken = {still_taken, still === 1'b1};
     end
   end
 

@@ -5,19 +5,16 @@ module tune_ctrl (
   input  logic clk,
   input  logic en,
   input  logic clk_ok,
-  input  logic still,
   output logic run,
   output logic fast,
   output logic ready,
   output logic chop,
-  output logic tune,
-  output logic look
+  output logic tune
 );
 
-  localparam int FAST_CYCLES   = 48;
-  localparam int READY_CYCLES  = 64;
-  localparam int FRESH_CYCLES  = 16;
-  localparam int WINDOW_CYCLES = 32;
+  localparam int FAST_CYCLES  = 48;
+  localparam int READY_CYCLES = 64;
+  localparam int FRESH_CYCLES = 16;
 
   //---------------------------------------------------------------- asynchronous clear
   // clk_ok is low from power-up until VDD carries a running clock, and again when the
@@ -52,60 +49,32 @@ module tune_ctrl (
   // edge with EN low, so a start after EN has been low opens the gate at once.
   logic       warm;
   logic [6:0] count;
-  logic       tune_start;
 
   always_ff @(posedge clk or negedge clk_ok)
     if (!clk_ok)      warm <= 1'b1;
     else if (!en)     warm <= 1'b0;
     else if (enabled) warm <= 1'b1;
 
-  assign tune_start = enabled && !tune && (!warm || count == 7'(FRESH_CYCLES - 1));
-
   always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n)        tune <= 1'b0;
-    else if (tune_start) tune <= 1'b1;
+    if (!clear_n) tune <= 1'b0;
+    else if (enabled && (!warm || count == 7'(FRESH_CYCLES - 1))) tune <= 1'b1;
 
-  //---------------------------------------------------------------- still synchroniser
-  // still comes straight from the lock detector's comparators
-  logic [1:0] still_sync;
-  logic       settled;
-
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) still_sync <= 2'b00;
-    else          still_sync <= {still_sync[0], still};
-
-  assign settled = still_sync[1];
-
-  //---------------------------------------------------------------- start-up count and lock windows
+  //---------------------------------------------------------------- start-up count
   // fast and READY are counted from the cycle the amplifier starts to integrate, so a
   // restart that waits for fresh samples also waits longer for READY
-  logic [6:0] count_next;
-  logic       window_end;
-
-  // After 127 the count goes back to 64, not 0, so the windows keep their length
-  // and every later window end is still a READY check.
-  assign count_next = (count == 7'h7f) ? 7'(READY_CYCLES) : count + 7'd1;
-  assign window_end = count_next % 7'(WINDOW_CYCLES) == '0;
-
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       count <= '0;
       fast  <= 1'b1;
       ready <= 1'b0;
-      look  <= 1'b0;
     end else if (enabled && !tune) begin
-      // the edge that raises tune leaves the count at zero and opens the first window
-      if (tune_start) count <= '0;
-      else            count <= count + 7'd1;
-      look <= tune_start;
+      // the edge that raises tune leaves the count at zero
+      if (!warm || count == 7'(FRESH_CYCLES - 1)) count <= '0;
+      else                                        count <= count + 7'd1;
     end else if (tune && !ready) begin
-      count <= count_next;
-      look  <= 1'b0;
-      if (count == 7'(FAST_CYCLES - 1)) fast <= 1'b0;
-      if (window_end) begin
-        if (count_next >= 7'(READY_CYCLES) && settled) ready <= 1'b1;
-        else                                           look  <= 1'b1;
-      end
+      count <= count + 7'd1;
+      if (count == 7'(FAST_CYCLES - 1))  fast  <= 1'b0;
+      if (count == 7'(READY_CYCLES - 1)) ready <= 1'b1;
     end
 
   //---------------------------------------------------------------- replica chopper
