@@ -267,8 +267,7 @@ state of the design (schematic core, or extracted core).
      - serious
      - The detector's capacitor returns to VDD, so clk_ok is low until edges arrive on a
        working supply, and it clears the logic. fast and READY count from the release of
-       the integrator. READY also waits for lock_detect, which must see ref move less
-       than about 7 mV over a 16-cycle window ending at count 64 or later (section 5). warm,
+       the integrator. READY is still a count and is not qualified by the lock. warm,
        which makes a start wait 16 cycles for fresh samples, is set while clk_ok is low,
        so every power-up waits, also with EN tied high (it started in either state
        before, which the gate-level reset test of logic_bench showed as unknown).
@@ -343,10 +342,13 @@ state of the design (schematic core, or extracted core).
 5 Findings of the review of the lock detector
 =============================================
 
-READY waits for lock_detect, which was added after the review of 4 and reviewed on its own
-plan: 32-cycle windows, edges of 2 to 8 mV, and READY at the first window end from count 64
-at which ref moved less than an edge. The reviewer worked the cases by hand from the plan
-alone.
+A lock detector for READY (lock_detect, with a look output and a still input on tune_ctrl)
+was planned after the review of 4 and reviewed on its own plan: 32-cycle windows, edges of
+2 to 8 mV, and READY at the first window end from count 64 at which ref moved less than an
+edge. The reviewer worked the cases by hand from the plan alone. The detector was built
+with the fixes below (commits 72f1702 to b0ae948) and then reverted, because the
+clock_stop testbench aborted with it (design failures and fixes, 4.8). The results below
+are those of the reverted circuit, which also had the interdigitated loads of 3.8.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +377,7 @@ alone.
        capacitor, so only the change since the last look is given back at the next one,
        and EN low parks both sampling nodes at vss in every start.
      - lock_detect testbench, ref_kick_mv: 0.025 to 0.133 mV as a step on 7.7 pF at the
-       corners and crossings. en_restart rows restart_overshoot and restart_relock in CI.
+       corners and crossings. The en_restart rows were not run with the detector.
    * - L3
      - still is high while look is high and just after it, so one cycle of extra latency
        would read that state as settled.

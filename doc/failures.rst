@@ -425,8 +425,10 @@ at ss, 1.71 V, 85 C, 51.90 MHz and 15.08 dB at ff_hot with resistors and capacit
 48.16 and 47.96 MHz at the two low crossings, and im3 gave -47.5, -44.0 and -43.9 dBc
 (commit 8d872e9, before the lock detector).
 
-The CI run of commit 465c66a then missed the replica_cm row: the replica's input common
-mode sat 6.81 mV below a core node at ss_cold (4.41 mV at tt, 2.25 mV at ff_hot). The new
+The CI run of commit 465c66a, stopped before its end, then missed the replica_cm row: the
+replica's input common mode sat 6.81 mV below a core node at ss_cold (4.41 mV at tt,
+2.25 mV at ff_hot, read in its run folders). Its sc_resistor_r testbench also still took
+the ideal resistance from 78 units (fixed in commit ad4aa94, reverted with the rest). The new
 load fingers moved the cells' output common mode, which the loads set, while the replica
 still takes its centre from 6 um diode pairs like the input inverters. Diode pairs of
 4.9 um read -2.16, -4.30 and -0.88 mV and of 3.47 um +2.73, +2.99 and +2.00 mV
@@ -556,7 +558,7 @@ circuit of commit b09c762).
 4.8 Lock detector windows
 -------------------------
 
-READY now also waits for lock_detect, which compares the change of ref over a window with
+READY was to wait also for lock_detect, which compares the change of ref over a window with
 two auto-zeroed comparators. A plain pair of comparators on one sampled node was not
 built: by an estimate from the kit's matching figures, inputs large enough for an offset
 well under 1 mV would have halved the part of ref's change that reaches the node. A tail
@@ -579,3 +581,13 @@ count 48, and testbench windows that open after a READY at count 80 (filter and 
 to 5.5 us, psr to 6.5 us). At ss, 1.71 V, 85 C the detector still holds READY to count
 80, where the rail is 0.15 % low. It was 0.54 % low at count 64, so there the detector
 waits longer than the 1 % needs (the same saved copy of the ss run).
+
+With the load fingers of 3.8 reverted, the last check before the end of the work ran the
+clock_stop testbench at tt with the detector: ngspice stopped with "Timestep too small" at
+3.86 us, about 0.3 us after clk_ok fell with the clock held low, at the stop source
+(signoff sim on commit 21c6a03). The cause was not found in the time left. The detector,
+its logic and the longer testbenches were therefore reverted (commits 176ede8 to 3bf8898
+and the ones before them), and READY is again the count of 64 cycles. The detector's
+block testbench read edges of 4.9 to 7.4 mV at the corners and crossings and the logic
+testbench 0 failures, so the next step is the clock-loss case of the detector: what its
+comparators and the still gate do while look and the clock stand still.

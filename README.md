@@ -10,7 +10,6 @@ supply, process and temperature move only the rail. A fast regulator inside the 
 keeps the rail stiff against the core's own supply current, and the tuning amplifier's
 output is referred to ground, so the supply does not reach the rail. The filter core is
 drawn by a klayout.db script and every whole-circuit testbench simulates its extraction.
-READY rises only once a lock detector has seen the tuning amplifier's output hold still.
 
 ```
  INP/INN --[input_bias]--[filter_core: gm_cell x8, C1 C2 C3, drawn]-- OUTP/OUTN
@@ -21,9 +20,8 @@ READY rises only once a lock detector has seen the tuning amplifier's output hol
           ^ ref (ground-referred)                                  |
      [error_amp] <-- plate sample sp/sn, refp/refn -- [replica: gm_cell at the trip point, chopped]
           ^ IBIAS 10 uA, run (hold)                      | outp, outn
-          | ref --> [lock_detect] -- still               |
  CLK --[clock_gen]-- p1, p2, clk_ok -----------------> [sc_resistor, ping-pong plate sampler]
- EN ---[tune_ctrl]-- run, fast, tune, look, READY, chop
+ EN ---[tune_ctrl]-- run, fast, tune, READY, chop
 ```
 
 ## Results
