@@ -588,6 +588,6 @@ clock_stop testbench at tt with the detector: ngspice stopped with "Timestep too
 (signoff sim on commit 21c6a03). The cause was not found in the time left. The detector,
 its logic and the longer testbenches were therefore reverted (commits 176ede8 to 3bf8898
 and the ones before them), and READY is again the count of 64 cycles. The detector's
-block testbench read edges of 4.9 to 7.4 mV at the corners and crossings and the logic
+block testbench read edges of 6.4 to 8.1 mV at the corners and tt samples and the logic
 testbench 0 failures, so the next step is the clock-loss case of the detector: what its
 comparators and the still gate do while look and the clock stand still.
