@@ -585,7 +585,10 @@ waits longer than the 1 % needs (the same saved copy of the ss run).
 With the load fingers of 3.8 reverted, the last check before the end of the work ran the
 clock_stop testbench at tt with the detector: ngspice stopped with "Timestep too small" at
 3.86 us, about 0.3 us after clk_ok fell with the clock held low, at the stop source
-(signoff sim on commit 21c6a03). The cause was not found in the time left. The detector,
+(signoff sim on commit 21c6a03). A copy of that run with the gear method stopped at the
+same time and node, so the integration method is not the cause. 3.8625 us is a period
+boundary of the stop source's pulse train after its last pulse. The cause was not found
+in the time left. The detector,
 its logic and the longer testbenches were therefore reverted (commits 176ede8 to 3bf8898
 and the ones before them), and READY is again the count of 64 cycles. The detector's
 block testbench read edges of 6.4 to 8.1 mV at the corners and tt samples and the logic
