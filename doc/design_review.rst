@@ -365,7 +365,8 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
        whole-circuit testbenches.
      - serious
      - Windows of 16 cycles, and edges raised to about 7 mV.
-     - With 32 cycles READY never rose in the filter testbench at tt. With 16 cycles and
+     - With 32 cycles READY never rose in the filter testbench at tt (signoff sim,
+       extracted core). With 16 cycles and
        7 mV READY rises at count 64 at tt, ss_cold and ff_hot and at count 80 at ss, 1.71 V,
        85 C (failure note 4.8, with the interdigitated loads that were later reverted).
        filter and im3 now run to 5.5 us and psr to 6.5 us.
@@ -376,8 +377,9 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
      - None beyond the block as built. Each comparator is auto-zeroed on its own 0.24 pF
        capacitor, so only the change since the last look is given back at the next one,
        and EN low parks both sampling nodes at vss in every start.
-     - lock_detect testbench, ref_kick_mv: 0.025 to 0.133 mV as a step on 7.7 pF at the
-       corners and crossings. The en_restart rows were not run with the detector.
+     - lock_detect, a block testbench of the schematic with the first 2.3 kohm string,
+       ref_kick_mv: 0.025 to 0.133 mV as a step on 7.7 pF at the corners and crossings.
+       The en_restart rows were not run with the detector.
    * - L3
      - still is high while look is high and just after it, so one cycle of extra latency
        would read that state as settled.
@@ -385,7 +387,8 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
      - None. The decision at a window end reads the second synchroniser flop, which took
        still 14 cycles after the look had ended.
      - logic_bench cases still_in_time and still_one_edge_late move READY by one window
-       when still comes one edge later, which pins the depth of the synchroniser.
+       when still comes one edge later, which pins the depth of the synchroniser
+       (0 failures, commit e20487d).
    * - L4
      - A 7-bit count that runs on without end wraps at 128 and could raise fast again or
        skip window ends.
@@ -393,4 +396,4 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
      - The count goes from 127 back to 64, so window ends keep their places. fast falls
        at count 48 and rises again only with the clears.
      - logic_bench case still_low: 400 cycles with still low, no READY, and fast stays low
-       against the model, whose count does not wrap.
+       against the model, whose count does not wrap (0 failures, commit e20487d).

@@ -402,7 +402,7 @@ that ff_hot sample at 46.46 MHz.
 3.8 Interdigitated load fingers
 -------------------------------
 
-Inverters 3 and 6, and 4 and 5, are now two fingers a device in ABBA strips. Fingers of
+Inverters 3 and 6, and 4 and 5, were drawn as two fingers a device in ABBA strips. Fingers of
 3.2 and 2.8 um (3.2) fell into two model bins (3 to 5 um and 1 to 3 um). Widths that keep
 both devices in the 3 to 5 um bin were compared in the filter testbench with the
 extracted core (signoff sim, nominal sample, copies of commit 5c42b3c). 3.02 um fingers
@@ -423,16 +423,18 @@ tt, 27.9 dB at ff_hot, negative at ss_cold), and C_sc went from 78 to 77 units (
 The filter testbench then read 49.82, 50.35 and 49.30 MHz at the three corners, 53.17 MHz
 at ss, 1.71 V, 85 C, 51.90 MHz and 15.08 dB at ff_hot with resistors and capacitors high,
 48.16 and 47.96 MHz at the two low crossings, and im3 gave -47.5, -44.0 and -43.9 dBc
-(commit 8d872e9, before the lock detector).
+(signoff sim on commit 8d872e9, before the lock detector, extracted core).
 
 The CI run of commit 465c66a, stopped before its end, then missed the replica_cm row: the
 replica's input common mode sat 6.81 mV below a core node at ss_cold (4.41 mV at tt,
-2.25 mV at ff_hot, read in its run folders). Its sc_resistor_r testbench also still took
+2.25 mV at ff_hot, read in its run folders; replica_cm is a block testbench of the
+schematic). Its sc_resistor_r testbench also still took
 the ideal resistance from 78 units (fixed in commit ad4aa94, reverted with the rest). The new
 load fingers moved the cells' output common mode, which the loads set, while the replica
 still takes its centre from 6 um diode pairs like the input inverters. Diode pairs of
 4.9 um read -2.16, -4.30 and -0.88 mV and of 3.47 um +2.73, +2.99 and +2.00 mV
-(replica_cm, signoff sim), so about 4.2 um would centre them, but the replica's gm moves
+(replica_cm, signoff sim of the schematic), so about 4.2 um would centre them, but the
+replica's gm moves
 about 4.4 % for 10 mV of input common mode and the cutoff would have to be centred again.
 That did not fit in the time left, and commit 21c6a03 returns to the single load devices
 and 78 units of C_sc. The interdigitated loads stay listed in signoff/pending.
@@ -574,7 +576,8 @@ The runs below used the interdigitated loads of 3.8, which were reverted afterwa
 - Windows of 16 cycles with edges of about 5 mV: READY at count 64 at tt, ss_cold and
   ff_hot, but at count 80 (4.21 us) at tt and 85 C and at ss, 1.71 V, 85 C. There the
   window from count 48 began with the rail 0.87 % and 1.87 % low, and ref moved 6.2 and
-  14.1 mV in it. The filter testbench opened its window at 3.7 us and failed.
+  14.1 mV in it. The filter testbench opened its window at 3.7 us and failed (signoff
+  sim and saved copies of its tt and ss runs, extracted core).
 
 Fix: edges near 7 mV (7.2 mV at tt), which pass a loop that is within about 0.9 % at
 count 48, and testbench windows that open after a READY at count 80 (filter and im3 run
@@ -585,12 +588,13 @@ waits longer than the 1 % needs (the same saved copy of the ss run).
 With the load fingers of 3.8 reverted, the last check before the end of the work ran the
 clock_stop testbench at tt with the detector: ngspice stopped with "Timestep too small" at
 3.86 us, about 0.3 us after clk_ok fell with the clock held low, at the stop source
-(signoff sim on commit 21c6a03). A copy of that run with the gear method stopped at the
+(signoff sim on commit 21c6a03, extracted core). A copy of that run with the gear
+method stopped at the
 same time and node, so the integration method is not the cause. 3.8625 us is a period
 boundary of the stop source's pulse train after its last pulse. The cause was not found
-in the time left. The detector,
-its logic and the longer testbenches were therefore reverted (commits 176ede8 to 3bf8898
-and the ones before them), and READY is again the count of 64 cycles. The detector's
-block testbench read edges of 6.4 to 8.1 mV at the corners and tt samples and the logic
-testbench 0 failures, so the next step is the clock-loss case of the detector: what its
-comparators and the still gate do while look and the clock stand still.
+in the time left. The detector, its logic and the longer testbenches were therefore
+reverted (commits 176ede8 to 3bf8898 and the ones before them), and READY is again the
+count of 64 cycles. The detector's block testbench, a schematic run, read edges of 6.4 to
+8.1 mV at the corners and tt samples (CI run of commit 465c66a), and the logic testbench
+0 failures (commit e20487d). The next step is the clock-loss case of the detector: what
+its comparators and the still gate do while look and the clock stand still.
