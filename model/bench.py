@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # bench.py  model testbench: block runs, lock, ladder and the whole circuit
 #------------------------------------------------------------------------------
+import argparse
 import os
 import shutil
 import sys
@@ -16,7 +17,12 @@ def figure(name, value):
     print(f"{name} = {value:.4f}", flush=True)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gm-C model against the whole circuit")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="block runs, lock and ladder, without the whole-circuit transient")
+    options = parser.parse_args(argv)
+
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -42,6 +48,8 @@ def main():
         figure("passband_db", model.gain_db(ladder.PASSBAND_HZ))
         figure("atten_100m_db", model.gain_db(ladder.PASSBAND_HZ) - model.gain_db(100e6))
         figure("cutoff_mhz", cutoff)
+        if options.blocks_only:
+            return 0
 
         #-------------------------------------------------------- whole circuit
         shutil.copyfile(os.path.join(blocks.ROOT, "spice", "orgmtune.spice"),
