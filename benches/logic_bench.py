@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.cpu_time import own_seconds, report  # noqa: E402
+
 RESET_CASES = ["power_up_clock_held", "power_up_clock_running", "power_up_en_low", "en_low"]
 CELL_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 TIMEOUT_S = 600
@@ -224,4 +227,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report(own_seconds())
+    sys.exit(status)

@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.cpu_time import own_seconds, report  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "tune_ctrl.sdc"
@@ -151,3 +154,5 @@ if __name__ == "__main__":
     except (FlowError, OSError, ValueError) as error:
         print(f"run_flow: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report(own_seconds())

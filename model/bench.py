@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from measure.cpu_time import own_seconds, report
 from measure.posts import filter_figures
 from measure.record import RecordError
 from model import blocks, ladder
@@ -72,4 +73,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    report(own_seconds())
+    sys.exit(status)
