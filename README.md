@@ -92,10 +92,16 @@ packages of `requirements.txt` are installed by pip).
 | Command | What it does |
 |---|---|
 | `make main` | Synthesises tune_ctrl to kit cells, draws the core, and runs the whole-circuit filter testbench once at tt with the extracted core, printing cutoff, passband and attenuation |
-| `make test` | Runs the pytest tests of the measurements and the model, draws the core, then `signoff run` on both configurations in `signoff/` side by side, then prints `signoff/pending`; this is what `.ci/run` calls |
+| `make test` | Runs the pytest tests of the measurements and the model, draws the core, then `signoff run` on the three configurations in `signoff/` side by side, then prints `signoff/pending`; this is what `.ci/run` calls |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list.
+that everything that failed is on the pending list. The configuration
+`signoff/orgmtune_crossing_rows.toml` holds the corner crossings that still miss a row of
+the specification, so CI reads `SIGNOFF OPEN` while any of them misses.
+
+`.ci/run` ends with the CPU minutes of every simulation, read from the run folders by
+doc/run_table.py, and with its own wall and CPU minutes. Each testbench prints the CPU
+seconds of its run (measure/cpu_time.py) as the last line of its log.
 
 The longer runs are make targets outside CI: `make crossings` (block, filter and startup
 testbenches at the corner crossings) and `make montecarlo` (the filter testbench at tt over
@@ -117,6 +123,6 @@ doc/plots.py.
 | benches/ | ngspice testbenches (harness.spice holds the supplies, clock and loads of the whole-circuit benches), and the Icarus testbenches of tune_ctrl with their script |
 | measure/ | cutoff, attenuation, IM3, supply-rejection and settling measurements used as post scripts |
 | tests/ | pytest tests of the measurements, the model and the logic testbench's parser; tests/cases/ holds the inputs that the project writes, tests/faults/ the planted faults |
-| signoff/ | sign-off configurations (orgmtune, kind models; orgmtune_core, kind analog), the locked limits and the pending list |
+| signoff/ | sign-off configurations (orgmtune, kind models; orgmtune_core, kind analog; orgmtune_crossing_rows, the crossings that miss a row), the locked limits and the pending list |
 | crossings/, montecarlo/ | configurations and records of the runs outside CI |
 | doc/ | datasheet, design review, design failures, the plots and doc/plots.py that draws them |
