@@ -26,7 +26,7 @@ clok   clk_ok 0    20f
 
 .control
 set num_threads=1
-save p1 p2 p1b p2b vdd clk_ok xdut.det
+save p1 p2 vdd clk_ok xdut.det
 tran 20p 2u
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]/10

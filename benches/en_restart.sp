@@ -15,7 +15,7 @@ vinn   inn_s 0     0
 
 .control
 set num_threads=1
-save v(vrail) v(ready) v(vdd)
+save v(vrail)
 option klu
 tran 0.2n 7u 0 0.2n
 let restart = 3.50025u

@@ -49,7 +49,7 @@ cw_vrail vrail 0     200f
 
 .control
 set num_threads=1
-save sp sn refp refn ref gate vrail vamp#branch
+save sp sn refp refn ref vrail vamp#branch
 
 op
 let offset_mv = ((v(sp)-v(sn))-(v(refp)-v(refn)))*1e3

@@ -23,6 +23,7 @@ vinn   inn_s 0     0
 
 .control
 set num_threads=1
+save v(vrail) v(vdd) v(ref) v(ref_amp) v(fb) v(xdut.gate) v(xdut.fast) v(xdut.sp) v(xdut.sn) v(xdut.refp) v(xdut.refn)
 op
 let vrail_op_v = v(vrail)
 let gate_op_v = v(xdut.gate)
