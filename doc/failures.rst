@@ -241,7 +241,7 @@ benches/orgmtune_ac.spice.
 
 A 5.8 us whole-circuit transient at a 0.1 ns maximum step took 6.9 minutes on one core. With
 1 us windows (4.7 us records), a 0.2 ns maximum step and KLU, one run takes about 5 minutes.
-The clock edges, not the maximum step, set most of the time points.
+Most of the CPU goes to the clock edges, not to the steps between them (2.10).
 
 2.5 Synthesised netlist at every corner
 ---------------------------------------
@@ -282,6 +282,44 @@ window or when a line fitted to it drifts by more than half the band.
 The single-window transform read the decaying step of the coupling capacitors and the
 drift of the rail into the bins beside the tones. The tones are now fitted together with
 an offset, a slope and a curvature, and psr takes two periods of its 1 MHz tone.
+
+2.10 Maximum step of the whole-circuit transient
+------------------------------------------------
+
+A larger maximum step was accepted only if it kept the cutoff within 0.1 % and the
+passband, the attenuation at 100 MHz and both IM3 figures within 0.1 dB of the 0.2 ns
+run, at tt, ss_cold and ff_hot. The filter and im3 testbenches were run at 0.2, 0.4 and
+0.3 ns, with only the step and maximum step of the tran line changed (signoff sim
+signoff/orgmtune.toml filter im3 --corner tt,ss_cold,ff_hot --samples 0 on commit f8ed6b2,
+extracted core). CPU is the analysis time that ngspice printed. The machine carried a load
+of 6 to 7 on 8 cores during these runs, so the 0.2 ns runs took 560 to 650 s against the
+415 s of an idle core, and the CPU figures compare steps only with each other.
+
+The table below gives the figures. The 0.3 ns im3 runs were stopped once the cutoff had
+failed, and their cells are empty.
+
+=======  ====  ======  ========  ======  ======  =========  ========  ==========  =======
+Corner   Step  Cutoff  Passband  Atten   IM3     IM3 above  Points    CPU         CPU
+         (ns)  (MHz)   (dB)      (dB)    (dBc)   (dBc)      (filter)  filter (s)  im3 (s)
+=======  ====  ======  ========  ======  ======  =========  ========  ==========  =======
+tt       0.2   49.681  -0.453    17.532  -48.80  -34.49     27925     630         637
+tt       0.4   49.676  -0.449    17.610  -48.78  -34.50     18100     525         541
+tt       0.3   49.609  -0.446    17.604                     21310     609
+ss_cold  0.2   50.040  0.005     17.750  -45.74  -32.77     27780     639         649
+ss_cold  0.4   50.006  0.004     17.845  -45.88  -32.78     18411     575         614
+ss_cold  0.3   50.045  0.001     17.781                     21300     608
+ff_hot   0.2   49.300  -1.621    16.362  -43.84  -36.93     27828     563         615
+ff_hot   0.4   49.257  -1.621    16.454  -43.75  -36.92     17968     541         564
+ff_hot   0.3   49.203  -1.619    16.439                     21186     605
+=======  ====  ======  ========  ======  ======  =========  ========  ==========  =======
+
+At 0.4 ns the cutoff stayed within 0.09 % and the attenuation within 0.095 dB, but IM3 at
+ss_cold moved by 0.14 dB. At 0.3 ns the cutoff read 0.14 % low at tt and 0.20 % low at
+ff_hot, more than at 0.4 ns, so the cutoff does not converge steadily as the step falls
+and part of its spread comes from the time grid itself. Neither step holds the limits,
+and every whole-circuit testbench keeps the 0.2 ns maximum step. The gain would have been
+small in any case. A step of 0.4 ns removed 35 % of the time points but only 4 to 17 % of
+the CPU, so most of the CPU goes to the clock edges and little to the steps between them.
 
 3 Layout
 ========
