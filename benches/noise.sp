@@ -16,7 +16,6 @@ vinn   inn_s 0     0
 
 .control
 set num_threads=1
-save v(vrail) v(xdut.corep) v(xdut.coren) v(xdut.fast)
 op
 let vrail_op_v = v(vrail)
 let input_cm_op_v = (v(xdut.corep) + v(xdut.coren))/2
