@@ -30,7 +30,7 @@ save v(vrail) v(ready) v(o2p) v(o2n) v(in2p) v(in2n)
 option klu
 
 *------------------------------------------------------------------ lock
-tran 1n 4u 0 1n
+tran 1n 4u 0 2n
 meas tran vrail_lock_v avg v(vrail) from=3.5u to=4u
 meas tran vrail_first_v avg v(vrail) from=3.5u to=3.75u
 meas tran vrail_last_v avg v(vrail) from=3.75u to=4u
@@ -52,5 +52,6 @@ meas ac level_100m_db find gain_db at=100meg
 let cutoff_mhz = f3db/1e6
 let atten_100m_db = passband_db-level_100m_db
 print cutoff_mhz passband_db atten_100m_db
+rusage time
 .endc
 .end

@@ -33,7 +33,8 @@ coutn  outn  0     1p
 .control
 set num_threads=1
 save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
-tran 0.2n 4.5u
+* the record stops as EN returns, since a second READY would come 3.3 us later
+tran 0.2n 3.9u
 let half = v(vdd)[0]/2
 meas tran t_run when v(run)=$&half rise=1
 meas tran t_fast when v(fast)=$&half fall=1
@@ -41,7 +42,6 @@ meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_p1 when v(p1)=$&half rise=1
 meas tran ready_off find v(ready) at=3.85u
 meas tran fast_on find v(fast) at=3.85u
-meas tran t_ready2 when v(ready)=$&half rise=2
 let run_cycles = (t_run - 100n)/50n
 let fast_cycles = (t_fast - t_run)/50n
 let ready_cycles = (t_ready - t_run)/50n
@@ -59,5 +59,6 @@ let chop_before_p1_ns = (t_p1_rise - t_chop)*1e9
 let chop_margin_ns = (chop_after_p2_ns + chop_before_p1_ns - abs(chop_after_p2_ns - chop_before_p1_ns))/2
 print run_cycles fast_cycles ready_cycles first_phase_ns ready_cleared fast_restored
 print chop_after_p2_ns chop_before_p1_ns chop_margin_ns
+rusage time
 .endc
 .end

@@ -321,6 +321,36 @@ and every whole-circuit testbench keeps the 0.2 ns maximum step. The gain would 
 small in any case. A step of 0.4 ns removed 35 % of the time points but only 4 to 17 % of
 the CPU, so most of the CPU goes to the clock edges and little to the steps between them.
 
+2.11 Length of the tune_ctrl and core testbenches
+-------------------------------------------------
+
+The tune_ctrl record ran to 4.5 us for a second READY, which comes about 3.3 us after EN
+returns at 3.9 us and so never fell inside it. The record now stops at 3.9 us, just after
+the 3.85 us reads of READY and fast. The core testbench locks at a 2 ns maximum step
+instead of 1 ns. Each testbench was run once at tt before and after the change (signoff
+sim signoff/orgmtune.toml tune_ctrl --corner tt, schematic, and signoff sim
+signoff/orgmtune_core.toml core --corner tt, extracted core, on commit f8ed6b2 with the
+change applied). The machine carried the load given in 2.10.
+
+The figures and the CPU before and after the change are given below.
+
+=========  ==============  ==========  =========
+Testbench  Figure          Before      After
+=========  ==============  ==========  =========
+tune_ctrl  every figure    unchanged   unchanged
+tune_ctrl  CPU (s)         578         448
+core       vrail_lock_v    1.23048     1.23018
+core       lock_drift_pct  -0.014      -0.018
+core       cutoff_mhz      51.073      51.028
+core       passband_db     -0.4320     -0.4318
+core       atten_100m_db   17.163      17.185
+core       CPU (s)         503         400
+=========  ==============  ==========  =========
+
+The tune_ctrl figures, chop_margin_ns among them, agree in every printed digit. A 0.5 ns
+maximum step on the shorter record cut the CPU to 373 s but raised chop_margin_ns from 0.678 to 0.704 ns,
+and it was not kept. The core cutoff moved by 0.09 %, within the 0.1 % that 2.10 allows.
+
 3 Layout
 ========
 
