@@ -58,5 +58,6 @@ let det_running_v = det_running
 let clk_ok_loss_ns = (ok_lost - 500n)*1e9
 let clk_ok_return_ns = (ok_back - 1.305u)*1e9
 print clk_ok_start_ns clk_ok_running_v det_running_v clk_ok_loss_ns clk_ok_return_ns
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -42,5 +42,6 @@ meas tran vrail_end avg v(vrail) from=6.3u to=6.8u
 let run_again_us = (t_run_again - back)*1e6
 let rail_end_pct = (vrail_end/vrail_lock - 1)*100
 print vrail_lock ready_before_stop ready_drop_us rail_hold_high_pct rail_hold_low_pct run_again_us rail_end_pct
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -52,6 +52,6 @@ meas ac level_100m_db find gain_db at=100meg
 let cutoff_mhz = f3db/1e6
 let atten_100m_db = passband_db-level_100m_db
 print cutoff_mhz passband_db atten_100m_db
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

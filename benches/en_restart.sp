@@ -37,5 +37,6 @@ if miss_end > 0
   let relock_us = 99
 end
 print vrail_lock restart_overshoot_pct relock_us
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -68,5 +68,6 @@ meas ac ph_ugf find gain_ph at=$&ugf
 let ugf_mhz = ugf/1e6
 let amp_pm_deg = 180+ph_ugf
 print gain_db ugf_mhz amp_pm_deg
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -44,5 +44,6 @@ meas ac level_100m_db find gain_db at=100meg
 let cutoff_mhz = f3db/1e6
 let atten_100m_db = pass_db-level_100m_db
 print pass_db cutoff_mhz atten_100m_db
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

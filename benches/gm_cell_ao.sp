@@ -77,5 +77,6 @@ meas ac ao_re find gain_re at=1k
 let corner_db = ao_db-3
 meas ac pole_hz when gain_db=corner_db
 meas ac unity_hz when gain_db=0
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

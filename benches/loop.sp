@@ -85,5 +85,6 @@ meas ac vdd_to_rail_1m_db find vdd_to_rail_db at=1meg
 meas ac vdd_to_rail_100k_db find vdd_to_rail_db at=100k
 meas ac vdd_to_ref_1m_db find vdd_to_ref_db at=1meg
 print vdd_to_rail_1m_db vdd_to_rail_100k_db vdd_to_ref_1m_db
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

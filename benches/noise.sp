@@ -25,5 +25,6 @@ noise v(outp,outn) vinp dec 40 1meg 50meg
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -47,5 +47,6 @@ op
 let vrail_off_v = v(vrail)
 let gate_off_v = v(gate)
 print vrail_off_v gate_off_v
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

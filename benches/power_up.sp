@@ -33,5 +33,6 @@ let ready_us = t_ready*1e6
 let rail_error_at_ready_pct = (vrail_ready/vrail_final - 1)*100
 let input_cm_error_at_ready_mv = (input_cm_ready - input_cm_final)*1e3
 print ready_us vrail_final rail_error_at_ready_pct input_cm_error_at_ready_mv
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

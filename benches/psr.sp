@@ -14,12 +14,13 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(ready)
 option klu
-tran 0.2n 5.7u 0 0.2n
+tran 0.2n 6.75u 0 0.2n
 let vsupply = v(vdd)
 let vout = v(outp) - v(outn)
 let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
 wrdata psr.dat vsupply vout ready
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

@@ -52,5 +52,6 @@ let vid_at_zero_rail_mv = (v(refp)-v(refn))*1e3
 let mid_at_zero_rail_v = (v(refp)+v(refn))/2
 let vdd_at_zero_rail_ua = -i(vdd)*1e6
 print vid_at_zero_rail_mv mid_at_zero_rail_v vdd_at_zero_rail_ua
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

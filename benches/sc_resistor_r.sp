@@ -108,5 +108,6 @@ if abs(err_last) > abs(err_first)
   let r_error_pct = err_last
 end
 print r_ideal_ohm r_gap_change_pct r_error_pct
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

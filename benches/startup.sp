@@ -36,5 +36,6 @@ meas tran input_cm_final avg input_cm from=$&final_from to=$&final_to
 let input_cm_error_mv = (input_cm_ready - input_cm_final)*1e3
 let ready_us = t_ready*1e6
 print power_mw ready_us input_cm_error_mv
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

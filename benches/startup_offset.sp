@@ -28,5 +28,6 @@ print forced_offset_mv
 set wr_singlescale
 set wr_vecnames
 wrdata startup_offset.dat vrail
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

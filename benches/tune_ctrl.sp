@@ -59,6 +59,6 @@ let chop_before_p1_ns = (t_p1_rise - t_chop)*1e9
 let chop_margin_ns = (chop_after_p2_ns + chop_before_p1_ns - abs(chop_after_p2_ns - chop_before_p1_ns))/2
 print run_cycles fast_cycles ready_cycles first_phase_ns ready_cleared fast_restored
 print chop_after_p2_ns chop_before_p1_ns chop_margin_ns
-rusage time
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end

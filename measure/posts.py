@@ -12,7 +12,7 @@ from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, g
 from measure.settle import settling
 
 SPAN = 1e-6
-STOP = 4.7e-6
+STOP = 5.75e-6
 STEP = 0.05e-9
 READY_MARGIN = 0.2e-6
 IM3_TONES_HZ = (10e6, 11e6)
@@ -21,7 +21,7 @@ CLOCK_HZ = 20e6
 
 # two periods of the supply tone, so its phasor is not confused with the trend
 PSR_SPAN = 2e-6
-PSR_STOP = 5.7e-6
+PSR_STOP = 6.75e-6
 
 
 def clock_lines(tones, top):
