@@ -59,11 +59,12 @@ def bench_deck(name, extra_includes=()):
 
     The cells come from the corner's netlist, with the drawn core extracted, the
     supply from the corner's header, and the top levels that are not leaf blocks
-    are copied beside the deck.
+    are copied beside the deck. $ROOT is the project's root, as signoff sets it.
     """
     def expand(path):
         lines = []
         for line in open(path):
+            line = line.replace("$ROOT", ROOT)
             if re.match(r"\s*\.param\b", line, re.IGNORECASE):
                 line = re.sub(r"\bvdd\s*=\s*\S+", "", line)
                 if not line.split()[1:]:
