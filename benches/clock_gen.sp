@@ -10,8 +10,24 @@ xbias  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 
 *------------------------------------------------------------------ clock and run
 * ten periods, CLK held low from 0.5 to 1.3 us, then running again
-vclk1  clk_a 0     pulse(0 {vdd} 24.75n 0.5n 0.5n 24.5n 50n 10)
-vclk2  clk_s clk_a pulse(0 {vdd} 1.30475u 0.5n 0.5n 24.5n 50n)
+* one PWL source, because a pulse train with a pulse count can stop the transient
+* at a period boundary after its last pulse
+vclk   clk_s 0     pwl(
++ 0n 0
++ 24.75n 0  25.25n {vdd}  49.75n {vdd}  50.25n 0  74.75n 0  75.25n {vdd}  99.75n {vdd}  100.25n 0
++ 124.75n 0  125.25n {vdd}  149.75n {vdd}  150.25n 0  174.75n 0  175.25n {vdd}  199.75n {vdd}  200.25n 0
++ 224.75n 0  225.25n {vdd}  249.75n {vdd}  250.25n 0  274.75n 0  275.25n {vdd}  299.75n {vdd}  300.25n 0
++ 324.75n 0  325.25n {vdd}  349.75n {vdd}  350.25n 0  374.75n 0  375.25n {vdd}  399.75n {vdd}  400.25n 0
++ 424.75n 0  425.25n {vdd}  449.75n {vdd}  450.25n 0  474.75n 0  475.25n {vdd}  499.75n {vdd}  500.25n 0
++ 1304.75n 0  1305.25n {vdd}  1329.75n {vdd}  1330.25n 0  1354.75n 0  1355.25n {vdd}  1379.75n {vdd}  1380.25n 0
++ 1404.75n 0  1405.25n {vdd}  1429.75n {vdd}  1430.25n 0  1454.75n 0  1455.25n {vdd}  1479.75n {vdd}  1480.25n 0
++ 1504.75n 0  1505.25n {vdd}  1529.75n {vdd}  1530.25n 0  1554.75n 0  1555.25n {vdd}  1579.75n {vdd}  1580.25n 0
++ 1604.75n 0  1605.25n {vdd}  1629.75n {vdd}  1630.25n 0  1654.75n 0  1655.25n {vdd}  1679.75n {vdd}  1680.25n 0
++ 1704.75n 0  1705.25n {vdd}  1729.75n {vdd}  1730.25n 0  1754.75n 0  1755.25n {vdd}  1779.75n {vdd}  1780.25n 0
++ 1804.75n 0  1805.25n {vdd}  1829.75n {vdd}  1830.25n 0  1854.75n 0  1855.25n {vdd}  1879.75n {vdd}  1880.25n 0
++ 1904.75n 0  1905.25n {vdd}  1929.75n {vdd}  1930.25n 0  1954.75n 0  1955.25n {vdd}  1979.75n {vdd}  1980.25n 0
++ 2000n 0
++ )
 rclk   clk_s clk   50
 vrun   run_s 0     pwl(0 0 110n 0 110.5n {vdd})
 rrun   run_s run   1k
