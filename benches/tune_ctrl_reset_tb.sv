@@ -10,21 +10,24 @@ module tune_ctrl_reset_tb;
   logic clk;
   logic en;
   logic clk_ok;
+  logic still;
   logic clock_on = 1'b0;
 
-  logic [4:0] outputs;
+  logic [5:0] outputs;
 
-  string names [5] = '{"tune", "chop", "ready", "fast", "run"};
+  string names [6] = '{"tune", "chop", "ready", "fast", "run", "look"};
 
   tune_ctrl dut (
     .clk    (clk),
     .en     (en),
     .clk_ok (clk_ok),
+    .still  (still),
     .run    (outputs[4]),
     .fast   (outputs[3]),
     .ready  (outputs[2]),
     .chop   (outputs[1]),
-    .tune   (outputs[0])
+    .tune   (outputs[0]),
+    .look   (outputs[5])
   );
 
   //---------------------------------------------------------------- 20 MHz clock
@@ -46,14 +49,14 @@ module tune_ctrl_reset_tb;
   string case_name;
   bit    watching = 1'b0;
   int    checks   = 0;
-  int    first_unknown [5];
-  bit    unknown       [5];
+  int    first_unknown [6];
+  bit    unknown       [6];
 
   initial begin
     #5.5;
     forever begin
       if (watching)
-        for (int i = 0; i < 5; i++) begin
+        for (int i = 0; i < 6; i++) begin
           checks++;
           if ($isunknown(outputs[i]) && !unknown[i]) begin
             unknown[i]       = 1'b1;
@@ -80,7 +83,7 @@ module tune_ctrl_reset_tb;
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case given");
 
-    #1;
+    #1 still = 1'b1;
     if (case_name == "power_up_clock_held") begin
       en     = 1'b1;
       clk_ok = 1'b0;
@@ -113,7 +116,7 @@ module tune_ctrl_reset_tb;
     end
     cycles(RUN_CYCLES);
 
-    for (int i = 0; i < 5; i++)
+    for (int i = 0; i < 6; i++)
       if (unknown[i]) begin
         failures++;
         $display("unknown at %0d ns in %s: %s", first_unknown[i], case_name, names[i]);

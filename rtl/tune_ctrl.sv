@@ -1,19 +1,19 @@
 //------------------------------------------------------------------------------
-// tune_ctrl.sv  enable sequencing for the tuning loop
+// tune_ctrl.sv  enable sequencing and lock windows for the tuning loop
 //------------------------------------------------------------------------------
 module tune_ctrl (
   input  logic clk,
   input  logic en,
   input  logic clk_ok,
+  input  logic still,
   output logic run,
   output logic fast,
   output logic ready,
   output logic chop,
-  output logic tune
+  output logic tune,
+  output logic look
 );
 
-  localparam int FAST_CYCLES  = 48;
-  localparam int READY_CYCLES = 64;
   localparam int FRESH_CYCLES = 16;
 
   //---------------------------------------------------------------- asynchronous clear
@@ -48,34 +48,71 @@ module tune_ctrl (
   // set while the clock is missing, which includes power-up, and cleared by a clock
   // edge with EN low, so a start after EN has been low opens the gate at once.
   logic       warm;
-  logic [6:0] count;
+  logic [3:0] count;
+  logic       tune_start;
 
   always_ff @(posedge clk or negedge clk_ok)
     if (!clk_ok)      warm <= 1'b1;
     else if (!en)     warm <= 1'b0;
     else if (enabled) warm <= 1'b1;
 
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) tune <= 1'b0;
-    else if (enabled && (!warm || count == 7'(FRESH_CYCLES - 1))) tune <= 1'b1;
+  assign tune_start = enabled && !tune && (!warm || count == 4'(FRESH_CYCLES - 1));
 
-  //---------------------------------------------------------------- start-up count
-  // fast and READY are counted from the cycle the amplifier starts to integrate, so a
-  // restart that waits for fresh samples also waits longer for READY
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n)        tune <= 1'b0;
+    else if (tune_start) tune <= 1'b1;
+
+  //---------------------------------------------------------------- window count
+  // One counter times the fresh wait and then the 16-cycle lock windows. The edge
+  // that raises tune leaves it at zero, and look is high for the first cycle of
+  // every window, while the detector stores ref.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       count <= '0;
-      fast  <= 1'b1;
-      ready <= 1'b0;
-    end else if (enabled && !tune) begin
-      // the edge that raises tune leaves the count at zero
-      if (!warm || count == 7'(FRESH_CYCLES - 1)) count <= '0;
-      else                                        count <= count + 7'd1;
-    end else if (tune && !ready) begin
-      count <= count + 7'd1;
-      if (count == 7'(FAST_CYCLES - 1))  fast  <= 1'b0;
-      if (count == 7'(READY_CYCLES - 1)) ready <= 1'b1;
+      look  <= 1'b0;
+    end else if (enabled) begin
+      count <= tune_start ? 4'd0 : count + 4'd1;
+      look  <= tune_start || (tune && count == 4'd15);
     end
+
+  //---------------------------------------------------------------- still synchroniser
+  logic [1:0] still_sync;
+  logic       settled;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) still_sync <= 2'b00;
+    else          still_sync <= {still_sync[0], still};
+
+  assign settled = still_sync[1];
+
+  //---------------------------------------------------------------- lock flag and READY
+  // settled lags still by two edges, so a window is judged at the end of its second
+  // cycle, on still as taken at the edge that raised the next look. clean marks a
+  // window in which settled never fell. lock rises after a clean window and READY
+  // after a second one, and both fall as soon as settled does.
+  logic clean;
+  logic lock;
+  logic judge;
+
+  assign judge = tune && count == 4'd1;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
+      clean <= 1'b0;
+      lock  <= 1'b0;
+      ready <= 1'b0;
+    end else if (judge) begin
+      clean <= 1'b1;
+      lock  <= clean & settled;
+      ready <= clean & settled & lock;
+    end else if (!settled) begin
+      clean <= 1'b0;
+      lock  <= 1'b0;
+      ready <= 1'b0;
+    end
+
+  // the input bias is held on its diode while the loop is not locked
+  assign fast = ~lock;
 
   //---------------------------------------------------------------- replica chopper
   // chop swaps the replica's inputs and outputs once a clock period, on the
