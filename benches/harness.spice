@@ -11,6 +11,7 @@
 .include ../spice/error_amp.spice
 .include ../spice/rail_regulator.spice
 .include ../spice/pass_device.spice
+.include ../spice/lock_detect.spice
 .include ../build/tune_ctrl.spice
 .include ../spice/orgmtune.spice
 

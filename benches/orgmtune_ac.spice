@@ -8,9 +8,9 @@
 .subckt orgmtune_ac inp inn outp outn clk en ibias ready vrail vdd vss ref_amp ref fb
 
 *------------------------------------------------------------------ control
-* no clock runs in these analyses, so clk_ok is tied high at the logic and the
-* tuning amplifier integrates without waiting for tune
-xctrl  clk   en    vdd   run   fast  ready chop tune vdd vss       tune_ctrl
+* no clock runs in these analyses, so clk_ok and still are tied high at the logic
+* and the tuning amplifier integrates without waiting for tune
+xctrl  clk   en    vdd   vdd   run   fast  ready chop tune look vdd vss tune_ctrl
 xclock clk   run   p1    p1b   p2    p2b  clk_ok ibias vdd vss     clock_gen
 
 *------------------------------------------------------------------ signal path

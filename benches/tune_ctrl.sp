@@ -1,4 +1,4 @@
-* tune_ctrl testbench: run, fast and READY of the synthesised cells after enable
+* tune_ctrl testbench: run, fast, READY and look of the synthesised cells after enable
 .include ../build/tune_ctrl.spice
 .include ../spice/clock_gen.spice
 .include ../spice/gm_cell.spice
@@ -18,12 +18,17 @@ rclk   clk_s clk   50
 ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.9005u {vdd})
 ren    en_s  en    1k
 
+*------------------------------------------------------------------ lock detector output
+vstill still_s 0   {vdd}
+rstill still_s still 1k
+
 *------------------------------------------------------------------ logic and its loads
-xctrl  clk en clk_ok run fast ready chop tune vdd 0 tune_ctrl
+xctrl  clk en clk_ok still run fast ready chop tune look vdd 0 tune_ctrl
 xclock clk run p1 p1b p2 p2b clk_ok ibias vdd 0 clock_gen
 cfast  fast  0     60f
 cready ready 0     20f
 ctune  tune  0     20f
+clook  look  0     20f
 
 * the replica's chopper is the load of chop; its mirrors are left unbiased
 xrep   outp  outn  refp  refn  chop  0     vrail vrail vdd 0 replica
