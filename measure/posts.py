@@ -9,7 +9,7 @@ import numpy as np
 from measure.intermod import im3_above_dbc, im3_dbc
 from measure.record import RecordError, first_crossing, phasors, read_record, window
 from measure.response import PASSBAND_HZ, TONES_HZ, attenuation_db, cutoff_hz, gain_db
-from measure.settle import settling
+from measure.settle import ENABLE, settling
 
 SPAN = 1e-6
 STOP = 4.7e-6
@@ -102,12 +102,27 @@ def startup_figures(path):
     return {"settle_us": settle * 1e6, "vrail_v": final}
 
 
+def ready_figures(path):
+    """Settling, and the first rise of READY against the rail's last exit from 1 %."""
+    columns = read_record(path, ["vrail", "ready"])
+    time, ready = columns["time"], columns["ready"]
+    settle, final = settling(time, columns["vrail"])
+    if ready.max() < 1.0:
+        raise RecordError("READY never rose")
+    t_ready = first_crossing(time, ready, 0.5 * ready.max())
+    return {
+        "settle_us": settle * 1e6,
+        "vrail_v": final,
+        "ready_after_settle_us": (t_ready - ENABLE - settle) * 1e6,
+    }
+
+
 def main():
     figures = {
         "filter": filter_figures,
         "im3": im3_figures,
         "psr": psr_figures,
-        "startup": startup_figures,
+        "startup": ready_figures,
         "startup_offset": startup_figures,
     }[sys.argv[1]]
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from measure.posts import startup_figures
+from measure.posts import ready_figures, startup_figures
 from measure.record import RecordError
 from measure.settle import ENABLE, settling
 
@@ -22,9 +22,17 @@ def first_order(tau, stop=STOP, final=RAIL):
     return time, rail
 
 
-def write_startup(path, time, rail):
-    ready = np.where(time > 3e-6, 1.8, 0.0)
+def write_startup(path, time, rail, ready=None):
+    if ready is None:
+        ready = np.where(time > 3e-6, 1.8, 0.0)
     np.savetxt(path, np.column_stack([time, rail, ready]), header="time vrail ready", comments="")
+
+
+def ready_between(time, *spans):
+    ready = np.zeros_like(time)
+    for start, stop in spans:
+        ready[(time > start) & (time < stop)] = 1.8
+    return ready
 
 
 #---------------------------------------------------------------- known answers
@@ -129,3 +137,69 @@ def test_garbled_record_fails():
 def test_record_without_rail_fails():
     with pytest.raises(RecordError):
         startup_figures(os.path.join(CASES, "no_ready_column.dat"))
+
+
+#---------------------------------------------------------------- READY against settling
+# tau of 0.5 us settles to 1 % at 2.303 us after enable, at 2.403 us on the record
+SETTLED_AT = ENABLE + 0.5e-6 * np.log(100)
+
+
+def test_ready_after_settling(tmp_path):
+    path = tmp_path / "startup.dat"
+    time, rail = first_order(0.5e-6)
+    write_startup(path, time, rail, ready_between(time, (3.0e-6, STOP + 1)))
+    figures = ready_figures(path)
+    assert figures["ready_after_settle_us"] == pytest.approx((3.0e-6 - SETTLED_AT) * 1e6, abs=2e-3)
+    assert figures["settle_us"] == pytest.approx(0.5 * np.log(100), rel=0.01)
+
+
+def test_ready_before_settling_is_negative(tmp_path):
+    path = tmp_path / "startup.dat"
+    time, rail = first_order(0.5e-6)
+    write_startup(path, time, rail, ready_between(time, (1.5e-6, STOP + 1)))
+    assert ready_figures(path)["ready_after_settle_us"] == pytest.approx((1.5e-6 - SETTLED_AT) * 1e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("spans, first", [
+    (((1.0e-6, 1.2e-6), (3.0e-6, STOP + 1)), 1.0e-6),
+    (((3.0e-6, 3.5e-6), (4.0e-6, STOP + 1)), 3.0e-6),
+])
+def test_first_rise_of_ready_counts(tmp_path, spans, first):
+    path = tmp_path / "startup.dat"
+    time, rail = first_order(0.5e-6)
+    write_startup(path, time, rail, ready_between(time, *spans))
+    assert ready_figures(path)["ready_after_settle_us"] == pytest.approx((first - SETTLED_AT) * 1e6, abs=2e-3)
+
+
+def test_late_rail_exit_after_ready(tmp_path):
+    path = tmp_path / "startup.dat"
+    time, rail = first_order(0.5e-6)
+    rail = rail + np.where((time > 3.6e-6) & (time < 3.7e-6), 0.05, 0.0)
+    write_startup(path, time, rail, ready_between(time, (3.0e-6, STOP + 1)))
+    assert ready_figures(path)["ready_after_settle_us"] == pytest.approx(-0.7, abs=2e-3)
+
+
+def test_ready_never_rising_fails(tmp_path):
+    path = tmp_path / "startup.dat"
+    time, rail = first_order(0.5e-6)
+    write_startup(path, time, rail, np.zeros_like(time))
+    with pytest.raises(RecordError, match="READY"):
+        ready_figures(path)
+
+
+def test_ready_post_without_ready_column_fails(tmp_path):
+    path = tmp_path / "startup.dat"
+    time, rail = first_order(0.5e-6)
+    np.savetxt(path, np.column_stack([time, rail]), header="time vrail", comments="")
+    with pytest.raises(RecordError):
+        ready_figures(path)
+
+
+def test_ready_post_garbled_fails():
+    with pytest.raises(RecordError):
+        ready_figures(os.path.join(CASES, "startup_garbled.dat"))
+
+
+def test_ready_post_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        ready_figures(tmp_path / "startup.dat")
