@@ -79,19 +79,18 @@ module tune_ctrl_model (
 
       // the synchronised enable is seen from the edge after the second flop
       if (edges_since_release > SYNC_EDGES) begin
-        chop = !chop;
-
         if (tune) begin
           int seen;
           int judged;
 
+          chop = !chop;
           edges_since_tune++;
           seen = edges_since_tune - SYNC_EDGES;
           if (seen >= 1 && !still_taken[SYNC_EDGES - 1]) last_low = seen;
 
           judged = seen < 0 ? 0 : seen / WINDOW_CYCLES;
           fast   = !clean_since(judged);
-          ready  = clean_since(judged) && clean_since(judged - 1);
+          ready  = clean_since(judged);
           look   = edges_since_tune % WINDOW_CYCLES == 0;
         end else if (!samples_held ||
                      edges_since_release - SYNC_EDGES == FRESH_CYCLES) begin

@@ -15,7 +15,7 @@ module tune_ctrl_tb;
   localparam int  WINDOW_CYCLES  = 16;
   localparam int  SYNC_EDGES     = 2;
   localparam int  LOCK_EDGE      = WINDOW_CYCLES + SYNC_EDGES;
-  localparam int  READY_EDGE     = 2 * WINDOW_CYCLES + SYNC_EDGES;
+  localparam int  READY_EDGE     = LOCK_EDGE;
 
   // end_case values of ready_at besides an edge count
   localparam int  NO_READY       = -1;
@@ -123,8 +123,8 @@ module tune_ctrl_tb;
   // The model itself is held to the sequence 1 ns after every rising edge. Edges
   // are counted from the one that raises tune. still is recorded as the edge takes
   // it, and the logic sees each sample two edges later. The lock flag (fast low)
-  // and READY may rise only on the edge that judges a window, and need every
-  // sample of the last one or two windows high.
+  // and READY rise together, only on the edge that judges a window, and need every
+  // sample of the last window high.
   int tune_edges = -1;
   int ready_edge = -1;
   bit ready_seen = 1'b0;
@@ -172,7 +172,7 @@ module tune_ctrl_tb;
         expect_true(judge && high_from(seen - WINDOW_CYCLES + 1, seen),
                     $sformatf("the model's lock flag rose at edge %0d after tune", tune_edges));
       if (model_out[2] === 1'b1 && !ready_before)
-        expect_true(judge && high_from(seen - 2 * WINDOW_CYCLES + 1, seen),
+        expect_true(judge && high_from(seen - WINDOW_CYCLES + 1, seen),
                     $sformatf("the model's READY rose at edge %0d after tune", tune_edges));
       if (model_out[3] === 1'b0 && seen >= 1)
         expect_true(still_at[seen],
@@ -362,28 +362,28 @@ module tune_ctrl_tb;
     cycles(300);
     end_case();
 
-    // still rises inside window 10, so windows 11 and 12 are the clean ones
+    // still rises inside window 10, so window 11 is the first clean one
     begin_case("still_late");
     restart(1'b0);
     set_still(150, 1'b1);
     cycles(60);
-    end_case(194);
+    end_case(178);
 
     // window 7 starts with the sample of edge 97
     begin_case("still_in_time");
     restart(1'b0);
     set_still(96, 1'b1);
     cycles(50);
-    end_case(130);
+    end_case(114);
 
     begin_case("still_one_edge_late");
     restart(1'b0);
     set_still(97, 1'b1);
     cycles(60);
-    end_case(146);
+    end_case(130);
 
-    // the lock flag rises at edge 18 and falls at 23; a pulse inside a high phase
-    // meets no edge; READY rises at 66, falls at 73 and rises again at 114
+    // the lock flag and READY rise at edge 18 and fall at 23; a pulse inside a high
+    // phase meets no edge; they rise again at 50, fall at 73 and rise at 98
     begin_case("still_toggling");
     restart(1'b1);
     set_still(20, 1'b0);
@@ -394,7 +394,7 @@ module tune_ctrl_tb;
     set_still(70, 1'b0);
     set_still(71, 1'b1);
     cycles(50);
-    end_case(66);
+    end_case(18);
 
     begin_case("still_low");
     restart(1'b0);
@@ -425,7 +425,7 @@ module tune_ctrl_tb;
     cycles(80);
     end_case(ANY_WINDOW);
 
-    // EN falls while look is high, then READY comes 34 edges after the next tune
+    // EN falls while look is high, then READY comes 18 edges after the next tune
     begin_case("clear_in_look");
     restart(1'b1);
     after_tune(32);
@@ -443,7 +443,7 @@ module tune_ctrl_tb;
     wait_for_tune();
     set_still(70, 1'b1);
     cycles(60);
-    end_case(114);
+    end_case(98);
 
     $display("total: %0d checks, %0d failures", checks, failures);
     $display("end of run");

@@ -88,8 +88,9 @@ module tune_ctrl (
   //---------------------------------------------------------------- lock flag and READY
   // settled lags still by two edges, so a window is judged at the end of its second
   // cycle, on still as taken at the edge that raised the next look. clean marks a
-  // window in which settled never fell. lock rises after a clean window and READY
-  // after a second one, and both fall as soon as settled does.
+  // window in which settled never fell. The lock flag rises after a clean window and
+  // falls as soon as settled does. It ends fast and drives READY. A second window
+  // before READY put READY up to 2.5 us after the rail had settled.
   logic clean;
   logic lock;
   logic judge;
@@ -100,25 +101,25 @@ module tune_ctrl (
     if (!clear_n) begin
       clean <= 1'b0;
       lock  <= 1'b0;
-      ready <= 1'b0;
     end else if (judge) begin
       clean <= 1'b1;
       lock  <= clean & settled;
-      ready <= clean & settled & lock;
     end else if (!settled) begin
       clean <= 1'b0;
       lock  <= 1'b0;
-      ready <= 1'b0;
     end
 
   // the input bias is held on its diode while the loop is not locked
-  assign fast = ~lock;
+  assign fast  = ~lock;
+  assign ready = lock;
 
   //---------------------------------------------------------------- replica chopper
   // chop swaps the replica's inputs and outputs once a clock period, on the
-  // rising edge, as phase 2 ends; each state spans one p1 and one p2
+  // rising edge, as phase 2 ends; each state spans one p1 and one p2. It waits for
+  // tune, because a swap on the first phases after a clock loss, with the replica
+  // outputs still far from their loaded values, kicked the rail by 0.7 %.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) chop <= 1'b0;
-    else          chop <= enabled & ~chop;
+    else          chop <= tune & ~chop;
 
 endmodule
