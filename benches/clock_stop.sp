@@ -4,7 +4,7 @@
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ clock with a stop
-* 69 periods, so the last edge falls at 3.4375 us, after READY; edges return at 5.4625 us.
+* 75 periods, so the last edge falls at 3.7375 us, after READY; edges return at 5.7625 us.
 * The clock is one PWL source, because a pulse train with a pulse count stopped the
 * transient with "Timestep too small" at a period boundary after its last pulse.
 vstop  clks_s 0      pwl(
@@ -43,10 +43,10 @@ vstop  clks_s 0      pwl(
 + 3112.5n 0  3113n {vdd}  3137.5n {vdd}  3138n 0  3162.5n 0  3163n {vdd}  3187.5n {vdd}  3188n 0
 + 3212.5n 0  3213n {vdd}  3237.5n {vdd}  3238n 0  3262.5n 0  3263n {vdd}  3287.5n {vdd}  3288n 0
 + 3312.5n 0  3313n {vdd}  3337.5n {vdd}  3338n 0  3362.5n 0  3363n {vdd}  3387.5n {vdd}  3388n 0
-+ 3412.5n 0  3413n {vdd}  3437.5n {vdd}  3438n 0  5462.5n 0  5463n {vdd}  5487.5n {vdd}  5488n 0
-+ 5512.5n 0  5513n {vdd}  5537.5n {vdd}  5538n 0  5562.5n 0  5563n {vdd}  5587.5n {vdd}  5588n 0
-+ 5612.5n 0  5613n {vdd}  5637.5n {vdd}  5638n 0  5662.5n 0  5663n {vdd}  5687.5n {vdd}  5688n 0
-+ 5712.5n 0  5713n {vdd}  5737.5n {vdd}  5738n 0  5762.5n 0  5763n {vdd}  5787.5n {vdd}  5788n 0
++ 3412.5n 0  3413n {vdd}  3437.5n {vdd}  3438n 0  3462.5n 0  3463n {vdd}  3487.5n {vdd}  3488n 0
++ 3512.5n 0  3513n {vdd}  3537.5n {vdd}  3538n 0  3562.5n 0  3563n {vdd}  3587.5n {vdd}  3588n 0
++ 3612.5n 0  3613n {vdd}  3637.5n {vdd}  3638n 0  3662.5n 0  3663n {vdd}  3687.5n {vdd}  3688n 0
++ 3712.5n 0  3713n {vdd}  3737.5n {vdd}  3738n 0  5762.5n 0  5763n {vdd}  5787.5n {vdd}  5788n 0
 + 5812.5n 0  5813n {vdd}  5837.5n {vdd}  5838n 0  5862.5n 0  5863n {vdd}  5887.5n {vdd}  5888n 0
 + 5912.5n 0  5913n {vdd}  5937.5n {vdd}  5938n 0  5962.5n 0  5963n {vdd}  5987.5n {vdd}  5988n 0
 + 6012.5n 0  6013n {vdd}  6037.5n {vdd}  6038n 0  6062.5n 0  6063n {vdd}  6087.5n {vdd}  6088n 0
@@ -57,7 +57,10 @@ vstop  clks_s 0      pwl(
 + 6512.5n 0  6513n {vdd}  6537.5n {vdd}  6538n 0  6562.5n 0  6563n {vdd}  6587.5n {vdd}  6588n 0
 + 6612.5n 0  6613n {vdd}  6637.5n {vdd}  6638n 0  6662.5n 0  6663n {vdd}  6687.5n {vdd}  6688n 0
 + 6712.5n 0  6713n {vdd}  6737.5n {vdd}  6738n 0  6762.5n 0  6763n {vdd}  6787.5n {vdd}  6788n 0
-+ 6800n 0
++ 6812.5n 0  6813n {vdd}  6837.5n {vdd}  6838n 0  6862.5n 0  6863n {vdd}  6887.5n {vdd}  6888n 0
++ 6912.5n 0  6913n {vdd}  6937.5n {vdd}  6938n 0  6962.5n 0  6963n {vdd}  6987.5n {vdd}  6988n 0
++ 7012.5n 0  7013n {vdd}  7037.5n {vdd}  7038n 0  7062.5n 0  7063n {vdd}  7087.5n {vdd}  7088n 0
++ 7112.5n 0
 + )
 rstop  clks_s clks   50
 xdut   inp inn outp outn clks en ibias ready vrail vdd 0 orgmtune
@@ -70,27 +73,27 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vrail) v(ready) v(vdd) v(xdut.run)
 option klu
-tran 0.2n 6.8u 0 0.2n
+tran 0.2n 7.1125u 0 0.2n
 let half = v(vdd)[0]/2
-let stop = 3.4375u
-let back = 5.4625u
+let stop = 3.7375u
+let back = 5.7625u
 
 * lock before the stop
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran vrail_lock avg v(vrail) from=2.9u to=3.4u
+meas tran vrail_lock avg v(vrail) from=3.2u to=3.7u
 let ready_before_stop = t_ready lt stop
 
 * READY falls and the rail holds while the clock is away
 meas tran t_drop when v(ready)=$&half fall=1 td=$&stop
-meas tran vrail_high max v(vrail) from=$&stop to=6.8u
-meas tran vrail_low min v(vrail) from=$&stop to=6.8u
+meas tran vrail_high max v(vrail) from=$&stop to=7.1125u
+meas tran vrail_low min v(vrail) from=$&stop to=7.1125u
 let ready_drop_us = (t_drop - stop)*1e6
 let rail_hold_high_pct = (vrail_high/vrail_lock - 1)*100
 let rail_hold_low_pct = (vrail_low/vrail_lock - 1)*100
 
 * restart once the clock is back: the loop runs again and the rail stays locked
 meas tran t_run_again when v(xdut.run)=$&half rise=1 td=$&back
-meas tran vrail_end avg v(vrail) from=6.3u to=6.8u
+meas tran vrail_end avg v(vrail) from=6.6125u to=7.1125u
 let run_again_us = (t_run_again - back)*1e6
 let rail_end_pct = (vrail_end/vrail_lock - 1)*100
 print vrail_lock ready_before_stop ready_drop_us rail_hold_high_pct rail_hold_low_pct run_again_us rail_end_pct
