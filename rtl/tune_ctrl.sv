@@ -115,9 +115,8 @@ module tune_ctrl (
 
   //---------------------------------------------------------------- replica chopper
   // chop swaps the replica's inputs and outputs once a clock period, on the
-  // rising edge, as phase 2 ends; each state spans one p1 and one p2. It waits for
-  // tune, because a swap on the first phases after a clock loss, with the replica
-  // outputs still far from their loaded values, kicked the rail by 0.7 %.
+  // rising edge, as phase 2 ends; each state spans one p1 and one p2. It starts with
+  // tune, so the replica stays in one state through the fresh wait after a clock loss.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) chop <= 1'b0;
     else          chop <= tune & ~chop;
