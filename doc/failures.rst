@@ -211,6 +211,19 @@ rail carries 93 % of the variance, and the core's own mismatch leaves 0.75 %. Th
 therefore comes from the lock (the replica's gm against the core's average, sampler
 injection and amplifier offset), and it is not reduced yet.
 
+1.22 Rail kick at the restart after a clock stop
+------------------------------------------------
+
+With the lock detector and READY from the lock flag, the clock_stop testbench at tt read
+VRAIL 0.93 % above its lock, 36 ns after the phases ran again (signoff sim on commit
+65786af, extracted core). A clock held low keeps phase 2 on for about 120 ns, until the
+loss is seen, and the unloaded replica drove the plates of C_sc 0.58 V apart meanwhile.
+The park switch emptied the hold across a and b, but C_sc was isolated and kept that
+charge through the stop, so the first phases of the restart dumped it into the replica.
+The park gate k now also shorts the plates, and the testbench reads +0.44 % (signoff sim
+on commit a9fb5b0, tt, extracted core). The highest point is now 0.96 us after the clock
+returns, when tune closes the hold again.
+
 2 Testbenches and flow
 ======================
 
@@ -598,3 +611,10 @@ count of 64 cycles. The detector's block testbench, a schematic run, read edges 
 8.1 mV at the corners and tt samples (CI run of commit 465c66a), and the logic testbench
 0 failures (commit e20487d). The next step is the clock-loss case of the detector: what
 its comparators and the still gate do while look and the clock stand still.
+
+The abort came from the testbench's stopped clock, not from the detector. That clock was
+a PULSE source with a pulse count, which stopped the transient with "Timestep too small"
+at a period boundary after its last pulse. Written as one PWL source, the clock_stop
+testbench runs through with the detector restored: READY at 3.513 us, READY low 0.125 us
+after the stop, VRAIL +0.44 % and -0.37 % of its lock while the clock is away and
++0.036 % after the relock (signoff sim at tt on commit a9fb5b0, extracted core).

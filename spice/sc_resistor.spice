@@ -129,7 +129,7 @@ xck    k      vss    sky130_fd_pr__cap_mim_m3_1   w=22.2 l=22.2
 * about 300 ohm at full gate carries the two cells' short-circuit current
 xpkn   a      k      b      vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 * k also empties C_sc. A clock held low keeps phase 2 on until the clock loss is seen,
-* the unloaded replica drives the plates 0.67 V apart meanwhile, and C_sc kept that
+* the unloaded replica drives the plates about 0.6 V apart meanwhile, and C_sc kept that
 * charge through the stop. The first phases of the restart then dumped it into the
 * replica, and the rail rose 0.93 percent.
 xpkc   x      k      y      vss    sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
