@@ -107,5 +107,6 @@ meas tran q_rise integ i_ref from=$&kick_from to=$&kick_mid
 meas tran q_fall integ i_ref from=$&kick_mid to=$&kick_to
 let ref_kick_mv = max(abs(q_rise), abs(q_fall))/7.7p*1e3
 print ref_kick_mv
+shell python3 $ROOT/measure/cpu_time.py
 .endc
 .end
