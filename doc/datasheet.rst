@@ -30,8 +30,10 @@ arrive on a working supply, and falls about 120 ns after the clock stops. While 
 EN is low, tune_ctrl clears READY and its counters, the phases stop at the end of a whole
 phase 1, and the error amplifier's integrator holds. EN low also clears the integrator and
 the held samples, so a restart looks like the first start. After a clock loss, and after
-power-up, the integrator waits 16 cycles for fresh samples. fast is high for 48 cycles and
-READY rises 64 cycles after the integrator is released (section 4).
+power-up, the integrator waits 16 cycles for fresh samples. READY comes from a lock flag.
+lock_detect stores ref at the start of every 16-cycle window and compares its change over
+the window with edges of about 7 mV. The flag rises at the end of a window in which ref
+stayed inside, which ends fast and raises READY, and falls as soon as ref leaves (section 4).
 
 2 Ports
 =======
@@ -46,7 +48,7 @@ outp, outn    output     differential output at the last integrator, 250 fF a si
 clk           input      20 MHz reference, 1.8 V CMOS
 en            input      enable, active high, asynchronous
 ibias         input      10 uA sunk by the IP, from a source of at least 1 Mohm
-ready         output     high 64 clock cycles after the tuning integrator is released
+ready         output     high once ref has held within about 7 mV over a 16-cycle window
 vrail         output     tuned rail, for observation
 vdd, vss      supply     1.71 to 1.89 V, ground
 ============  =========  ==============================================================
@@ -76,8 +78,10 @@ error_amp       sp sn refp refn out en run ibias vdd vss    folded cascode DDA i
                                                             MIM, hold gate on run
 rail_regulator  ref fb gate en ibias vdd vss                folded cascode, pass gate capacitor to VDD
 pass_device     gate vrail en vdd vss                       PMOS pass, 50 pF MOS decoupling
-tune_ctrl       clk en clk_ok run fast ready chop tune      synchroniser, start-up count, chopper
-                vdd vss                                     toggle, integrator release (kit cells)
+tune_ctrl       clk en clk_ok still run fast ready chop     synchroniser, 4-bit window count, lock
+                tune look vdd vss                           flag, chopper toggle (kit cells)
+lock_detect     ref look still en ibias vdd vss             two auto-zeroed comparators on ref,
+                                                            window edges near 7 mV
 orgmtune        inp inn outp outn clk en ibias ready        top level, vq tied to vrail
                 vrail vdd vss
 ==============  ==========================================  =========================================
@@ -127,9 +131,14 @@ run                 follows the synchronised enable on the falling edge of clk, 
 tune                rises on the first synchronised edge after a start from EN low, or 16
                     cycles later after a clock loss or power-up, when the held samples are
                     stale
-fast                high from the clear until 48 cycles after tune rises
-READY               rises 64 cycles after tune rises; cleared at once by EN or clk_ok low
-chop                toggles on every rising edge while enabled, low while cleared
+look                high for the first cycle of every 16-cycle window from tune's rise,
+                    while lock_detect stores ref
+lock flag           rises at the end of a window in which still stayed high (judged two
+                    edges after the next look, through a two-flop synchroniser), falls
+                    as soon as the synchronised still falls
+fast                high until the lock flag rises, and again when it falls
+READY               the lock flag; cleared at once by EN or clk_ok low
+chop                toggles on every rising edge while tune is high, low while cleared
 ==================  ========================================================================
 
 The logic is verified in three ways, each a command testbench of signoff/orgmtune.toml.
