@@ -364,6 +364,30 @@ The tune_ctrl figures, chop_margin_ns among them, agree in every printed digit. 
 maximum step on the shorter record cut the CPU to 373 s but raised chop_margin_ns from 0.678 to 0.704 ns,
 and it was not kept. The core cutoff moved by 0.09 %, within the 0.1 % that 2.10 allows.
 
+2.12 Records after READY on lock
+--------------------------------
+
+READY on the lock flag was expected to come earlier than the count of 64 cycles
+(3.41 us) and so to shorten every record. It did not. The flag rises at the end of a
+16-cycle window, so READY lands on a grid of 0.8 us, and a loop that settles within 1 %
+at 2.1 to 2.3 us after EN is judged clean only in the window that ends at 3.51 us. At ss,
+1.71 V, 85 C and at ff, 1.89 V, 85 C with resistors and capacitors high the rail settles
+after 3.1 us, and READY comes one window later, at 4.31 us. The startup testbench read
+READY at 3.513 us at tt, ss_cold and ff_hot, 4.313 us at those two crossings, 3.513 us at
+ff, 1.71 V, 85 C and at ss with resistors and capacitors low, and 2.713 us at ff, 1.89 V,
+-20 C (signoff sim of startup at the corners and of crossings/orgmtune_crossings.toml on
+commit a9fb5b0, extracted core). The filter testbench at tt and 85 C read READY at
+4.313 us as well (signoff sim on commit 41ce887).
+
+The tones of filter and im3 now start at 4.5 us, and their 1 us window opens at 4.75 us,
+0.44 us after the latest READY. The records end at 5.75 us instead of 4.7 us, and the psr
+record with its 2 us window at 6.75 us instead of 5.7 us. The filter testbench at tt then
+took 679 s of CPU under load, against 630 s for the 4.7 us record under a similar load
+(2.10), and read 49.676 MHz, -0.451 dB and 17.535 dB against 49.681 MHz, -0.453 dB and
+17.532 dB (signoff sim on commit 41ce887, extracted core). Windows of 8 cycles would halve
+the grid, but they would also halve the change of ref that the detector's 7 mV edges
+see in a window, and they were not tried.
+
 3 Layout
 ========
 
