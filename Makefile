@@ -46,12 +46,16 @@ test: deps netlist layout
 	$(MAKE) --no-print-directory pending
 
 # the configurations run side by side, each into its own log, and each must end
-# in SIGNOFF PASS or SIGNOFF OPEN
+# in SIGNOFF PASS or SIGNOFF OPEN. signoff shares its jobs among the three planted
+# faults in whole numbers, so one job more than the cores lets the C_sc fault run
+# its three corners at once on 8 cores instead of two and then one.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	  ( signoff run $$config -j $(JOBS) > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
