@@ -149,16 +149,16 @@ The logic is verified in three ways, each a command testbench of signoff/orgmtun
   and return, and 60 EN glitches from a fixed seed, and checks that run moves only while
   clk is low. A reset test (benches/tune_ctrl_reset_tb.sv) starts from unknown state and
   fails on any unknown or floating output after the clear, on the RTL and on the
-  synthesised cells with the kit's Verilog models. It reads 0 failures (commit 1142d94).
+  synthesised cells with the kit's Verilog models. It reads 0 failures (CI run of commit b54c703).
 * logic_flow takes tune_ctrl through the stock OpenROAD flow on sky130hd (flow/) and times
   the routed block at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
   corners, each alone, with a 5 % derate and the flow's extracted parasitics. Worst setup
-  slack is 12.81 ns, worst hold slack 0.16 ns, with no routing, DRC or antenna violation
-  (commit 1142d94, about one minute on two cores). en and clk_ok are timed as synchronous
+  slack is 12.82 ns, worst hold slack 0.16 ns, with no routing, DRC or antenna violation
+  (CI run of commit b54c703, 1.7 CPU minutes). en and clk_ok are timed as synchronous
   to clk, so their release is checked as recovery and removal.
-* The transistor testbench tune_ctrl runs the synthesised cells with clock_gen: fast
-  falls 48.5 and READY rises 64.5 cycles after run rises, which is half a cycle before
-  the edge that raises tune (commit 1142d94, tt).
+* The transistor testbench tune_ctrl runs the synthesised cells with clock_gen, with
+  still tied high: fast falls and READY rises together 18.5 cycles after run rises, at
+  the judgement of the first window (signoff sim on commit a9fb5b0, tt).
 
 5 Layout of the core
 ====================
@@ -453,7 +453,9 @@ three corners and 19 minutes at the five crossings, and `python3 -m model.studie
 
 The testbenches under benches/ are listed below with the figures they print and the CPU
 time of one run on one core, measured with `signoff sim` on a machine shared by several
-runs. Every whole-circuit testbench simulates the extracted core.
+runs before the records were lengthened for READY on lock. The design review, section
+6.1, gives every run of the latest CI with its measured CPU minutes. Every whole-circuit
+testbench simulates the extracted core.
 
 ================  ================================================  ==========================  ==========
 Testbench         Circuit and stimulus                              Figures                     Minutes

@@ -397,3 +397,150 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
        at count 48 and rises again only with the clears.
      - logic_bench case still_low: 400 cycles with still low, no READY, and fast stays low
        against the model, whose count does not wrap (0 failures, commit e20487d).
+
+6 Findings of the review of the filter as built
+===============================================
+
+The filter as built was reviewed by reading and by runs of its testbenches. The findings
+below (numbered as in that review) concern the cost of CI, READY and the verdict. Each is
+covered by a run of the circuit of commit b54c703, whose CI run on a clean clone with an
+empty HOME gives the figures unless another run is named. The other findings of that
+review (D1, D4, D5, D7, D8 and D9) and the plan for the Q rail (Q1 to Q4 and Q6 to Q10)
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D2
+     - CI took 81 to 88 minutes on 8 cores and about 350 to 400 CPU minutes, so a
+       2-core machine would not finish within CI's 120 minutes.
+     - serious
+     - The C_sc fault moved to model_blocks, a command testbench of the model's block
+       runs, lock and ladder without the whole-circuit transient, which prints
+       model_blocks.cutoff_mhz for the row model_cutoff_band. Saved nodes cut to what
+       the figures read. The tune_ctrl record ends at 3.9 us and the core testbench locks
+       at a 2 ns maximum step. The maximum step of the whole-circuit transients was
+       chosen by a measured comparison and stays 0.2 ns (failure note 2.10). Every
+       testbench prints the CPU seconds of its run, and .ci/run prints the run table of
+       6.1 and its own wall and CPU minutes.
+     - CI of commit b54c703 on a clean clone with an empty HOME: 124 wall minutes on 8
+       cores and 861 CPU minutes, against 30 and 200. It passed (SIGNOFF PASS on
+       orgmtune and orgmtune_core, SIGNOFF OPEN on orgmtune_crossing_rows), but not
+       within the targets, and not within 120 minutes. model_blocks took 8 CPU minutes a
+       run against 22 for the model testbench. Under CI's load a whole-circuit run took
+       13 to 18 CPU minutes, about twice its time on an idle core. After that run the
+       own rows of the whole-circuit testbenches were put first in
+       signoff/orgmtune.toml and signoff runs with one job more than the cores, so the
+       C_sc fault's three corners run at once (its 824 s came from two at a time and
+       then one); neither change was measured by a CI run.
+   * - D3
+     - The clock_stop testbench aborted with "Timestep too small" at a period boundary
+       of its stopped clock, a PULSE source with a pulse count, and the lock detector
+       was reverted for it.
+     - serious
+     - Stopped and gated clocks in the clock_stop and clock_gen testbenches are one PWL
+       source each. lock_detect is restored, with 16-cycle windows and a 4-bit window
+       count in tune_ctrl. The lock flag rises after a window in which ref stayed within
+       the edges, ends fast and raises READY, and falls with the synchronised still or
+       with clk_ok. The rail kick at the restart came from charge left on C_sc and is
+       removed by the park switch (failure note 1.22).
+     - clock_stop at tt: READY rises at 3.513 us and falls 0.125 us after the stop,
+       VRAIL +0.44 % and -0.37 % of its lock while the clock is away (+0.93 % before the
+       C_sc park, failure note 1.22) and +0.036 % after the relock. startup:
+       ready_after_settle 1.30, 1.20 and 1.17 us at tt, ss_cold and ff_hot. power_up
+       -0.13 % and +0.10 mV at READY, en_restart overshoot 0.34 % and relock 2.02 us,
+       logic_bench 0 failures, logic_flow setup and hold slack 12.82 and 0.16 ns.
+   * - D6
+     - signoff ended in SIGNOFF PASS while the attenuation at 100 MHz missed its row at
+       ff, 1.89 V, 85 C with resistors and capacitors high, because that case stood in
+       signoff/pending under a key without a colon.
+     - serious
+     - signoff/orgmtune_crossing_rows.toml, a configuration of kind models in CI whose
+       one corner is that crossing, runs the filter testbench with the specification's
+       cutoff and attenuation rows. Its miss is listed as
+       orgmtune_crossing_rows:spec:atten_100m. Of the five crossings, only this one
+       misses a row (crossings/table.md, commit 49b8c59).
+     - SIGNOFF OPEN on orgmtune_crossing_rows: attenuation 14.93 dB and cutoff
+       52.22 MHz at that crossing. The other four crossings were not rerun on this
+       state. Their startup testbench was (READY 2.71 to 4.31 us, ready_after_settle
+       0.89 to 1.60 us, signoff sim on commit a9fb5b0, failure note 2.12), but not their
+       filter testbench with the later tones.
+   * - Q5
+     - The CPU budget does not close while READY waits for count 64 and the C_sc fault
+       reruns a whole-circuit transient at every corner.
+     - serious
+     - READY from the lock flag, the C_sc fault on model_blocks, and the run table from
+       measured minutes (6.1).
+     - READY on lock did not shorten the records. It lands on the 0.8 us grid of the
+       windows, at 3.513 us at the locked corners and 4.313 us at the slowest crossings,
+       later than the count of 64 (3.41 us), so the tones moved to 4.5 us and the
+       records grew by 1.05 us (failure note 2.12). The run table of 6.1 gives the
+       minutes. The filter testbench's 16 runs and psr's 12 take 462 of the 861 CPU
+       minutes.
+   * - Q11
+     - The 12 psr runs could ride in the filter testbench's mismatch samples, but the
+       filter record's 1 MHz bin carries third-order products of its tones well above
+       the supply leakage.
+     - serious
+     - psr keeps its own testbench. No tone grid for the filter testbench was tried in
+       this work, so the locked psr row stays on psr.
+     - psr, 12 samples in CI: 64.5 to 94.0 dB against at least 30 dB. Moving them
+       onto the filter testbench would save their 206 CPU minutes (6.1), the largest
+       lever left, once a tone grid is shown that leaves the filter's 1 MHz bin 20 dB
+       under the supply leakage.
+
+6.1 Run table
+-------------
+
+The table below lists the simulations of the CI run of commit b54c703, summed for each
+testbench from the CPU seconds that every run printed (measure/cpu_time.py), as
+doc/run_table.py read them from that run's folders under build/signoff. A fault's runs
+are listed under its patch. The rest of CI's CPU time goes to the tools that are not
+simulations (extraction, DRC, LVS, synthesis and the tests) and to signoff itself.
+
+======================  =================================  ====  ===========
+Configuration           Testbench                          Runs  CPU minutes
+======================  =================================  ====  ===========
+orgmtune                clock_gen                          3     1.5
+orgmtune                clock_stop                         1     18.3
+orgmtune                en_restart                         1     21.1
+orgmtune                filter                             16    256.6
+orgmtune                gm_cell_ao                         3     0.0
+orgmtune                im3                                3     40.6
+orgmtune                lock_detect                        7     0.4
+orgmtune                logic_bench                        1     0.0
+orgmtune                logic_bench under sync_one_stage   1     0.1
+orgmtune                logic_flow                         1     1.7
+orgmtune                loop                               3     1.0
+orgmtune                loop under miller_cap              3     1.1
+orgmtune                model                              3     65.1
+orgmtune                model_blocks                       3     23.9
+orgmtune                model_blocks under csc_row         3     21.5
+orgmtune                noise                              3     0.4
+orgmtune                power_up                           2     34.0
+orgmtune                psr                                12    205.5
+orgmtune                replica_cm                         3     0.0
+orgmtune                sc_resistor_r                      4     13.5
+orgmtune                startup                            3     46.9
+orgmtune                startup_offset                     3     47.4
+orgmtune                tune_ctrl                          3     23.5
+orgmtune_core           core                               3     19.7
+orgmtune_crossing_rows  filter                             1     13.3
+all                     simulations                        89    857.1
+all                     other tools (CI less simulations)        4.0
+all                     CI as .ci/run reports it                 861.1
+======================  =================================  ====  ===========
+
+Each whole-circuit run took 13 to 18 CPU minutes while eight or more ran at once, so
+the table holds about twice the CPU time of the same runs on an idle core. The next
+levers, with the minutes this run measured, are the psr runs on the filter testbench
+(206 CPU minutes, Q11), READY one window earlier, which would shorten the filter, im3,
+psr and model records by 0.8 us (12 to 14 % of their 568 CPU minutes), and a cheaper
+model_blocks, whose three runs under the C_sc fault were the last 14 minutes of the
+run.

@@ -21,56 +21,52 @@ drawn by a klayout.db script and every whole-circuit testbench simulates its ext
      [error_amp] <-- plate sample sp/sn, refp/refn -- [replica: gm_cell at the trip point, chopped]
           ^ IBIAS 10 uA, run (hold)                      | outp, outn
  CLK --[clock_gen]-- p1, p2, clk_ok -----------------> [sc_resistor, ping-pong plate sampler]
- EN ---[tune_ctrl]-- run, fast, tune, READY, chop
+ EN ---[tune_ctrl]-- run, fast, tune, READY, chop, look <-- still -- [lock_detect on ref]
 ```
 
 ## Results
 
-The table gives the figures of the whole circuit at the final state, with the extracted
-core in every whole-circuit testbench. They come from `signoff sim` runs of the testbench
-named in the first column. filter and tune_ctrl come from the circuit of
-commit b09c762, the final one. im3, psr, noise, startup, loop, power_up, clock_stop and
-model come from commit 49b8c59, the step before, which had the chopper's edge 0.24 to
-0.30 ns later; b09c762 moved the filter's cutoffs by less than 0.2 %. The logic rows come from
-commit 1142d94 and the core row of `signoff/orgmtune_core.toml` from commit 024679a;
-neither the logic nor the core has changed since. Mismatch figures span the four
-fixed-seed samples; the samples are drawn per device in netlist order and with each
-device's size, so they reshuffle whenever a block's devices change (the last change was
-in sc_resistor, replica and error_amp). The noise is an estimate from .noise with
-sc_equiv in place of the switched capacitor. The model's figures come from the gm-C model
-in model/, the others from transistors. en_restart and startup_offset were not run with
-`signoff sim` at this state; their rows run in CI. tune_ctrl and sc_resistor_r are block
-testbenches of the schematic. sc_resistor_r reads the sampled
-resistance +0.16, +0.20 and +0.51 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot
-(commit 49b8c59; it holds the chopper still).
+The table gives the figures of the whole circuit from one CI run, `.ci/run` on a clean
+clone of commit b54c703 with an empty HOME, read from its run folders under build/signoff.
+Every whole-circuit testbench simulates the extracted core, and the core row comes from
+`signoff/orgmtune_core.toml`. Mismatch figures span the four fixed-seed samples. The noise
+is an estimate from .noise with sc_equiv in place of the switched capacitor. The model's
+figures come from the gm-C model in model/, the others from transistors. tune_ctrl and
+sc_resistor_r are block testbenches of the schematic. sc_resistor_r reads the sampled
+resistance +0.16, +0.20 and +0.50 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot. The
+same run took 124 minutes on 8 cores and 861 CPU minutes (section 6 of the design review).
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Cutoff, MHz (filter) | 49.68 | 50.04 | 49.30 | 46.5 to 53.5 |
-| Cutoff with mismatch, MHz (filter, 4 samples) | 49.00 to 51.19 | 49.17 to 51.66 | 48.72 to 50.92 | 46.5 to 53.5 |
-| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 53.39 |  | 46.5 to 53.5 (own row) |
-| Attenuation at 100 MHz, dB (filter) | 17.53 | 17.75 | 16.36 | at least 15 |
-| Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 15.67 |  | at least 15 (own row) |
-| Passband at 5 MHz, dB (filter) | -0.45 | 0.00 | -1.62 | 0 +/- 1 (stretch) |
-| IM3, dBc (im3) | -48.8 | -45.8 | -43.7 | at most -40 |
-| Products above the tones, dBc (im3) | -34.5 | -32.8 | -36.9 | at most -40 (stretch) |
-| Supply rejection at 1 MHz, dB, worst sample (psr) | 69.9 |  |  | at least 30 |
-| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 82.7 | 72.5 | 92.7 | at most 300 |
-| Rail settling to 1 %, us (startup) | 1.77 | 1.77 | 2.07 | at most 5 |
-| Input common mode at READY, mV (startup) | -0.12 | -0.06 | -0.31 | +/- 5 (own row) |
-| Power, mW (startup) | 6.02 |  |  | at most 6.5 at tt |
+| Cutoff, MHz (filter) | 49.68 | 50.05 | 49.15 | 46.5 to 53.5 |
+| Cutoff with mismatch, MHz (filter, 4 samples) | 48.81 to 51.59 | 49.07 to 52.31 | 48.27 to 50.82 | 46.5 to 53.5 |
+| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 53.45 |  | 46.5 to 53.5 (own row) |
+| Attenuation at 100 MHz, dB (filter) | 17.54 | 17.74 | 16.44 | at least 15 |
+| Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 15.66 |  | at least 15 (own row) |
+| Attenuation at ff, 1.89 V, 85 C, R and C high, dB (filter, orgmtune_crossing_rows) |  |  | 14.93 | at least 15 (missed, pending) |
+| Passband at 5 MHz, dB (filter) | -0.45 | 0.00 | -1.60 | 0 +/- 1 (stretch) |
+| IM3, dBc (im3) | -48.8 | -45.6 | -43.9 | at most -40 |
+| Products above the tones, dBc (im3) | -34.5 | -32.8 | -36.8 | at most -40 (stretch) |
+| Supply rejection at 1 MHz, dB, worst sample (psr) | 65.9 | 64.5 | 69.3 | at least 30 |
+| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 85.2 | 75.3 | 90.6 | at most 300 |
+| Rail settling to 1 %, us (startup) | 2.12 | 2.22 | 2.24 | at most 5 |
+| READY after the rail's 1 % settling, us (startup) | 1.30 | 1.20 | 1.17 | 0 to 2 (own row) |
+| Input common mode at READY, mV (startup) | +0.03 | +0.02 | -0.06 | +/- 5 (own row) |
+| Power, mW (startup) | 6.04 |  |  | at most 6.5 at tt |
 | Tuning loop phase margin, deg (loop) | 70.9 | 71.9 | 72.3 | at least 45 |
-| Fast rail loop phase margin, deg (loop) | 74.5 | 77.3 | 76.6 | at least 45 (own row) |
+| Fast rail loop phase margin, deg (loop) | 74.5 | 77.3 | 76.7 | at least 45 (own row) |
 | VDD to VRAIL at 1 MHz, dB (loop) | -30.1 | -27.5 | -28.5 | at most -20 (own row) |
 | Rail impedance at 1 MHz, ohm (loop) | 4.9 | 4.7 | 6.2 | at most 15 (own row) |
-| Chopper edge inside the p2 to p1 gap, nearer margin, ns (tune_ctrl) | 0.68 | 0.85 | 0.65 | at least 0.5 (own row) |
-| Rail while CLK is held low, % of lock (clock_stop) | +0.95, -0.43 |  |  | +/- 1 (own rows) |
-| Rail and input CM at READY after power-up, %, mV (power_up) | -0.11, -0.04 |  |  | 1 %, 5 mV (own rows) |
-| Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 51.30 | 51.84 | 50.79 | 46.5 to 53.5 |
-| Model cutoff, MHz (model, gm-C model) | 50.52 | 51.28 | 49.91 | 46.5 to 53.5 (own row) |
-| Model against transistor cutoff, % (model) | 1.68 | 2.35 | 1.40 | at most 3 |
+| Lock window edges up and down, mV (lock_detect) | 7.21, 7.23 | 6.46, 6.94 | 6.73, 6.65 | 4 to 10 (own rows) |
+| Chopper edge inside the p2 to p1 gap, nearer margin, ns (tune_ctrl) | 0.71 | 0.87 | 0.65 | at least 0.5 (own row) |
+| Rail while CLK is held low, % of lock (clock_stop) | +0.44, -0.37 |  |  | +/- 1 (own rows) |
+| READY low after the clock stops, us (clock_stop) | 0.125 |  |  | at most 1 (own row) |
+| Rail and input CM at READY after power-up, %, mV (power_up) | -0.13, +0.10 |  |  | 1 %, 5 mV (own rows) |
+| Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 51.07 | 51.51 | 50.74 | 46.5 to 53.5 |
+| Model cutoff, MHz (model_blocks, gm-C model) | 50.52 | 51.28 | 49.91 | 46.5 to 53.5 (own row) |
+| Model against transistor cutoff, % (model) | 1.70 | 2.45 | 1.54 | at most 3 |
 | Logic testbench failures (logic_bench) | 0 |  |  | 0 |
-| Setup and hold slack, ns, routed (logic_flow) | 12.81, 0.16 |  |  | at least 0 |
+| Setup and hold slack, ns, routed (logic_flow) | 12.82, 0.16 |  |  | at least 0 |
 | Routing, DRC and antenna violations (logic_flow) | 0 |  |  | 0 |
 
 The core testbench reads 1.5 to 1.8 MHz above the filter testbench at the same corner,
