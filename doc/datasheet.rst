@@ -158,7 +158,7 @@ The logic is verified in three ways, each a command testbench of signoff/orgmtun
   to clk, so their release is checked as recovery and removal.
 * The transistor testbench tune_ctrl runs the synthesised cells with clock_gen, with
   still tied high: fast falls and READY rises together 18.5 cycles after run rises, at
-  the judgement of the first window (signoff sim on commit a9fb5b0, tt).
+  the judgement of the first window (signoff sim on commit a9fb5b0, tt, schematic).
 
 5 Layout of the core
 ====================

@@ -388,6 +388,28 @@ took 679 s of CPU under load, against 630 s for the 4.7 us record under a simila
 the grid, but they would also halve the change of ref that the detector's 7 mV edges
 see in a window, and they were not tried.
 
+2.13 Noise testbench without its outputs
+---------------------------------------
+
+When the testbenches were cut to save only what their figures read, the noise testbench
+got a save list as well. With a save list ngspice keeps none of the noise outputs and
+stops with "no data saved for Noise analysis; analysis not run". The save line was
+removed from that testbench again, and it reads 82.66 uVrms at tt (signoff sim on commit
+f8ed6b2, an estimate from .noise with sc_equiv).
+
+2.14 CI past its time
+---------------------
+
+The CI run of commit b54c703 took 124 minutes on 8 cores, past the 120 that CI allows,
+and 861 CPU minutes (design review, 6.1). The spec phase took 6551 s and the planted
+faults 824 s after it. signoff gives each of the three faults a whole share of its jobs,
+8 // 3 = 2, so the C_sc fault ran its three model_blocks corners two and then one at a
+time (a probe configuration with three faults of three corners each ran six at once
+with -j 8 and nine with -j 9). Fix: signoff runs with one job more than the cores, and
+the own rows of the whole-circuit testbenches come first in signoff/orgmtune.toml, so
+their long runs do not start behind the block runs. Neither change has been measured by
+a CI run.
+
 3 Layout
 ========
 
