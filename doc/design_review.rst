@@ -406,7 +406,7 @@ below (numbered as in that review) concern the cost of CI, READY and the verdict
 covered by a run of the circuit of commit b54c703, whose CI run on a clean clone with an
 empty HOME gives the figures unless another run is named. The other findings of that
 review (D1, D4, D5, D7, D8 and D9) and the plan for the Q rail (Q1 to Q4 and Q6 to Q10)
-are not built yet.
+are not built yet, so no test or run covers them. They are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
