@@ -467,10 +467,15 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        orgmtune_crossing_rows:spec:atten_100m. Of the five crossings, only this one
        misses a row (crossings/table.md, commit 49b8c59).
      - SIGNOFF OPEN on orgmtune_crossing_rows: attenuation 14.93 dB and cutoff
-       52.22 MHz at that crossing. The other four crossings were not rerun on this
-       state. Their startup testbench was (READY 2.71 to 4.31 us, ready_after_settle
-       0.89 to 1.60 us, signoff sim on commit a9fb5b0, failure note 2.12), but not their
-       filter testbench with the later tones.
+       52.22 MHz at that crossing. At the five crossings the filter testbench with the
+       later tones read cutoffs of 47.40 to 53.45 MHz (53.45 MHz at ss, 1.71 V, 85 C)
+       and attenuation of 14.93 to 19.30 dB, with READY at 2.71 to 4.31 us, and only
+       the case above misses a row. sc_resistor_r, lock_detect and tune_ctrl, the
+       blocks that changed, met their rows there (signoff sim of
+       crossings/orgmtune_crossings.toml on commit 7732d2f, extracted core;
+       crossings/table.md is still that of commit 49b8c59). Their startup testbench gave
+       ready_after_settle 0.89 to 1.60 us (signoff sim on commit a9fb5b0, failure
+       note 2.12).
    * - Q5
      - The CPU budget does not close while READY waits for count 64 and the C_sc fault
        reruns a whole-circuit transient at every corner.
