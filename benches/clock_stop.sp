@@ -73,7 +73,9 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vrail) v(ready) v(vdd) v(xdut.run)
 option klu
-tran 0.2n 7.1125u 0 0.2n
+* no tone above 1 MHz is measured here, so the step follows the truncation error
+* between the clock edges, at most 2 ns (failure note 2.15)
+tran 2n 7.1125u 0 2n
 let half = v(vdd)[0]/2
 let stop = 3.7375u
 let back = 5.7625u

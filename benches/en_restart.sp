@@ -17,7 +17,9 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vrail)
 option klu
-tran 0.2n 7u 0 0.2n
+* no tone above 1 MHz is measured here, so the step follows the truncation error
+* between the clock edges, at most 2 ns (failure note 2.15)
+tran 2n 7u 0 2n
 let restart = 3.50025u
 
 * lock before the gap

@@ -17,7 +17,9 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vrail) v(ready) v(xdut.corep) v(xdut.coren) v(vdd)
 option klu
-tran 0.2n 6u 0 0.2n
+* no tone above 1 MHz is measured here, so the step follows the truncation error
+* between the clock edges, at most 2 ns (failure note 2.15)
+tran 2n 6u 0 2n
 let final_from = 5u
 let final_to = 6u
 let ready_level = vecmax(v(vdd))/2

@@ -14,7 +14,9 @@ vinn   inn_s 0     0
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(ready)
 option klu
-tran 0.2n 6.75u 0 0.2n
+* no tone above 1 MHz is measured here, so the step follows the truncation error
+* between the clock edges, at most 2 ns (failure note 2.15)
+tran 2n 6.75u 0 2n
 let vsupply = v(vdd)
 let vout = v(outp) - v(outn)
 let ready = v(ready)

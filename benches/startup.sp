@@ -14,7 +14,9 @@ save v(vrail) v(ready) v(xdut.corep) v(xdut.coren) v(vdd) i(vdd)
 option klu
 
 * enable at 100.25 ns; the record runs 0.9 us past the 5 us settling limit
-tran 0.2n 6u 0 0.2n
+* no tone above 1 MHz is measured here, so the step follows the truncation error
+* between the clock edges, at most 2 ns (failure note 2.15)
+tran 2n 6u 0 2n
 let half = v(vdd)[0]/2
 let final_from = 5.2u
 let final_to = 6u

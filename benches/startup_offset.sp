@@ -20,7 +20,9 @@ let delvto_old = @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto]
 alter @m.xdut.xamp.xinsn.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_old - 50m
 
 option klu
-tran 0.2n 6u 0 0.2n
+* no tone above 1 MHz is measured here, so the step follows the truncation error
+* between the clock edges, at most 2 ns (failure note 2.15)
+tran 2n 6u 0 2n
 let forced_offset_mv = 50
 print forced_offset_mv
 
