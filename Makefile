@@ -48,14 +48,19 @@ test: deps netlist layout
 # the configurations run side by side, each into its own log, and each must end
 # in SIGNOFF PASS or SIGNOFF OPEN. signoff shares its jobs among the three planted
 # faults in whole numbers, so one job more than the cores lets the C_sc fault run
-# its three corners at once on 8 cores instead of two and then one.
+# its three corners at once on 8 cores instead of two and then one. The two small
+# configurations run one simulation at a time beside it: with a job count each, the
+# first whole-circuit runs shared 8 cores 13 ways and passed signoff's 30 minutes a
+# run (failure note 2.16).
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+MAIN_CONFIG := orgmtune
 
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config -j $(JOBS) > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	  jobs=1; [ "$$name" = "$(MAIN_CONFIG)" ] && jobs=$(JOBS); \
+	  ( signoff run $$config -j $$jobs > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

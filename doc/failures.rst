@@ -408,7 +408,112 @@ time (a probe configuration with three faults of three corners each ran six at o
 with -j 8 and nine with -j 9). Fix: signoff runs with one job more than the cores, and
 the own rows of the whole-circuit testbenches come first in signoff/orgmtune.toml, so
 their long runs do not start behind the block runs. Neither change has been measured by
-a CI run.
+a CI run of its own: the landing CI of commit 74bdade, which carried both, was stopped at
+CI's limit while signoff was still running ("ci wall minutes = 120" in its log), so the
+two changes were not enough. Fix, second part: 2.15.
+
+2.15 Maximum step of the testbenches without tones
+--------------------------------------------------
+
+Six whole-circuit testbenches measure no tone above 1 MHz: psr (a 1 MHz supply tone)
+and startup, startup_offset, power_up, en_restart and clock_stop (rail, READY and input
+bias in time). Their maximum step of 0.2 ns, taken over from the filter testbench, was
+raised to 2 ns, so that the step follows the truncation error between the clock edges.
+The filter, im3 and model testbenches keep 0.2 ns (2.10). A larger step was accepted if
+it kept the psr leakage phasor within 0.05 uV of the 0.2 ns run (40 dB under the 12 uV
+of the worst mismatch sample in CI, so that figure moves by less than 0.05 dB), rail
+figures within 0.05 % of the rail, READY within 1 ns, the input common mode within
+0.1 mV and the power within 0.2 %.
+
+Each testbench was run at 2 ns at tt, ss_cold and ff_hot without mismatch (signoff sim
+signoff/orgmtune.toml with the six names --corner tt,ss_cold,ff_hot --samples 0 on
+commit 74bdade with only the tran lines changed, extracted core), and startup also at
+0.5 ns. The 0.2 ns references are psr and startup from the same run folders with the
+tran line put back, run alone with ngspice, and, where marked (CI), the figures of the
+CI run of commit b54c703, printed to two or three digits in the README. The machine
+carried 7 to 16 runs at once on 8 cores, so the CPU seconds compare steps only roughly.
+
+==============  =======  ===========================  =========  =========  =========
+Testbench       Corner   Figure                       0.2 ns     0.5 ns     2 ns
+==============  =======  ===========================  =========  =========  =========
+psr             tt       leakage at 1 MHz, uV         0.084                 0.086
+psr             ss_cold  leakage at 1 MHz, uV         0.108                 0.103
+psr             ff_hot   leakage at 1 MHz, uV         0.087                 0.134
+psr             tt       CPU, s                       1167                  647
+startup         tt       settle_us                    2.1171     2.1168     2.1168
+startup         tt       ready_after_settle_us        1.2957     1.2960     1.2960
+startup         tt       vrail final, V               1.2306     1.2304     1.2303
+startup         tt       power_mw                     6.0397     6.0355     6.0327
+startup         tt       input_cm_error_mv            +0.032     +0.037     +0.048
+startup         tt       CPU, s                       1038       689        573
+startup         ss_cold  settle_us                    2.2166     2.1185     2.1185
+startup         ss_cold  ready_after_settle_us        1.1963     1.2944     1.2944
+startup         ss_cold  vrail final, V               1.4277     1.4273     1.4275
+startup         ss_cold  power_mw                     5.9088     5.8983     5.9050
+startup         ss_cold  input_cm_error_mv            +0.023     +0.019     -0.011
+startup         ff_hot   settle_us                    2.24 CI    2.2649     2.2657
+startup         ff_hot   ready_after_settle_us        1.17 CI    1.1478     1.1470
+startup         ff_hot   power_mw                     not run    6.5687     6.5732
+startup         ff_hot   input_cm_error_mv            -0.06 CI   -0.052     -0.021
+startup_offset  tt       settle_us                    not run               2.2178
+startup_offset  ss_cold  settle_us                    not run               2.3173
+startup_offset  ff_hot   settle_us                    not run               2.3177
+power_up        tt       rail_error_at_ready_pct      -0.13 CI              -0.121
+power_up        tt       input_cm_error_at_ready_mv   +0.10 CI              +0.121
+en_restart      tt       restart_overshoot_pct        0.34 CI               0.333
+en_restart      tt       relock_us                    2.02 CI               2.017
+clock_stop      tt       ready_drop_us                0.125 CI              0.124
+clock_stop      tt       rail_hold_high_pct           +0.44 CI              +0.430
+clock_stop      tt       rail_hold_low_pct            -0.37 CI              -0.378
+clock_stop      tt       rail_end_pct                 +0.036 CI             +0.031
+==============  =======  ===========================  =========  =========  =========
+
+READY came at 3.5130 us in every startup and psr run. The psr leakage, the rail, power,
+common-mode and READY figures held their criteria. The settling time moved by 0.0003 us
+at tt, by about +0.03 us at ff_hot against CI's 2.24 us (printed to two decimals), and
+by -0.098 us at ss_cold, where it is shorter at 0.5 and 2 ns. The rail there carries a
+ripple of about 0.5 % of the rail from the clock while it settles, and at 0.2 ns one
+trough at 2.317 us reaches 1.002 % under the final value, 0.002 % outside the band,
+while at 0.5 and 2 ns the same trough reaches 0.963 and 0.974 %. The last exit therefore
+moves back by one cycle of the ripple, 0.1 us, for a change of that trough of 0.03 % of
+the rail, within the criterion for rail figures. The settling time at ss_cold is as ill-
+conditioned at 0.2 ns, so this is a limit of the figure rather than of the step. The
+settle row keeps 2.8 us of margin to its 5 us, and ready_after_settle at ss_cold reads
+1.29 instead of 1.20 us against 0 to 2 us. The 0.2 ns references of startup_offset and
+of startup's power at ff_hot were started but stopped unfinished, to keep the CI run
+beside them within signoff's time per run (2.16), so those cells are empty and
+startup_offset's three settling times have no reference. 0.5 ns gave the same figures as
+2 ns and saved less, so 2 ns was kept. At tt the 2 ns runs of psr and startup took 45 %
+less CPU than the 0.2 ns ones.
+
+Three other levers were tried and not kept. Raising trtol from 7 to 20 in the filter
+testbench at tt moved the cutoff from 49.676 to 49.781 MHz (+0.21 %) and the attenuation
+from 17.535 to 17.482 dB (signoff sim on 74bdade with the option added); trtol only
+loosens the steps at the clock edges, so the lock point most likely depends on how
+finely the switched capacitor's edges are followed, which was not isolated by a run.
+sc_resistor_r at a 1 ns step instead of 0.1 ns read r_error_pct +0.43 % at tt against
++0.16 % in CI (signoff sim on 74bdade with the tran line changed, schematic). A larger
+step before READY and 0.2 ns after it within one run was looked for in ngspice 45: the
+source sets the maximum step only when a transient starts; in a small RC deck, a run
+stopped at 0.5 us, saved with snsave and resumed after snload of a deck with a 0.2 ns
+tmax took 351 points over its last 0.5 us, where 0.2 ns needs 2500, so it kept its first
+step; and breakpoints every 0.2 ns would cut the order to one and the step to a tenth
+after each of them, so the filter, im3 and model records keep 0.2 ns from their start.
+
+2.16 Runs past signoff's time per run
+-------------------------------------
+
+The first CI try of commit 5ad8518 failed in its first wave of whole-circuit runs: the
+crossing configuration's filter run and eight filter and im3 runs of orgmtune were
+stopped by signoff at 30 minutes of wall time, after 15.5 to 16 CPU minutes each. Three
+configurations ran side by side with nine jobs each, and four reference runs at 0.2 ns
+(note 2.15) ran beside them on the same 8 cores, so up to 14 simulations shared the
+cores. The CI run of commit b54c703 had passed with the same first wave because nothing
+else ran. Fix: the whole-circuit testbenches may take 60 minutes a run (minutes = 60 in
+signoff/orgmtune.toml and signoff/orgmtune_crossing_rows.toml; model 60 instead of 40,
+model_blocks 20 instead of 10), and the two small configurations run one simulation at a
+time beside orgmtune, so that about ten simulations share 8 cores. No other run was made
+on the machine during the CI run that followed.
 
 3 Layout
 ========
