@@ -403,8 +403,9 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
 
 The filter as built was reviewed by reading and by runs of its testbenches. The findings
 below (numbered as in that review) concern the cost of CI, READY and the verdict. Each is
-covered by a run of the circuit of commit b54c703, whose CI run on a clean clone with an
-empty HOME gives the figures unless another run is named. The other findings of that
+covered by a run of the circuit of commit 8b78417, whose CI run on a clean clone with an
+empty HOME gives the figures unless another run is named. Its circuit is that of commit
+b54c703; the testbenches without tones step at most 2 ns since (failure note 2.15). The other findings of that
 review (D1, D4, D5, D7, D8 and D9) and the plan for the Q rail (Q1 to Q4 and Q6 to Q10)
 are not built yet, so no test or run covers them. They are listed in signoff/pending.
 
@@ -425,20 +426,26 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        runs, lock and ladder without the whole-circuit transient, which prints
        model_blocks.cutoff_mhz for the row model_cutoff_band. Saved nodes cut to what
        the figures read. The tune_ctrl record ends at 3.9 us and the core testbench locks
-       at a 2 ns maximum step. The maximum step of the whole-circuit transients was
-       chosen by a measured comparison and stays 0.2 ns (failure note 2.10). Every
-       testbench prints the CPU seconds of its run, and .ci/run prints the run table of
-       6.1 and its own wall and CPU minutes.
-     - CI of commit b54c703 on a clean clone with an empty HOME: 124 wall minutes on 8
-       cores and 861 CPU minutes, against 30 and 200. It passed (SIGNOFF PASS on
-       orgmtune and orgmtune_core, SIGNOFF OPEN on orgmtune_crossing_rows), but not
-       within the targets, and not within 120 minutes. model_blocks took 8 CPU minutes a
-       run against 22 for the model testbench. Under CI's load a whole-circuit run took
-       13 to 18 CPU minutes, about twice its time on an idle core. After that run the
-       own rows of the whole-circuit testbenches were put first in
-       signoff/orgmtune.toml and signoff runs with one job more than the cores, so the
-       C_sc fault's three corners run at once (its 824 s came from two at a time and
-       then one); neither change was measured by a CI run.
+       at a 2 ns maximum step. The maximum step was chosen by measured comparisons: the
+       filter, im3 and model testbenches keep 0.2 ns (failure note 2.10), and psr,
+       startup, startup_offset, power_up, en_restart and clock_stop, which measure no
+       tone above 1 MHz, step at most 2 ns (failure note 2.15). The whole-circuit
+       testbenches may take 60 minutes a run, and the two small configurations run one
+       simulation at a time beside orgmtune (failure note 2.16). Every testbench prints
+       the CPU seconds of its run, and .ci/run prints the run table of 6.1 and its own
+       wall and CPU minutes.
+     - CI of commit 8b78417 on a clean clone with an empty HOME: 113 wall minutes on 8
+       cores and 827 CPU minutes, against 30 and 200. It passed (SIGNOFF PASS on
+       orgmtune and orgmtune_core, SIGNOFF OPEN on orgmtune_crossing_rows), within CI's
+       120 minutes but not within the targets. The CI of commit b54c703 had taken 124
+       minutes and 861 CPU minutes, and the landing CI of commit 74bdade, with the row
+       order and the extra job, was stopped at 120 minutes (failure note 2.14). The 2 ns
+       step took psr from 205.5 to 128.7 CPU minutes and the five start-up testbenches
+       from 167.7 to 107.1, but the runs at 0.2 ns took 23 to 46 % more CPU a run than
+       in the CI of b54c703 (a filter run 1095 to 1229 s, against 860 s with four runs
+       at once at tt on commit 74bdade), so the whole fell by only 34 CPU minutes. The
+       2 ns step moves the worst psr sample by up to 2.5 dB and the settling at ss_cold
+       by 0.1 us (failure note 2.15).
    * - D3
      - The clock_stop testbench aborted with "Timestep too small" at a period boundary
        of its stopped clock, a PULSE source with a pulse count, and the lock detector
@@ -450,12 +457,14 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        the edges, ends fast and raises READY, and falls with the synchronised still or
        with clk_ok. The rail kick at the restart came from charge left on C_sc and is
        removed by the park switch (failure note 1.22).
-     - clock_stop at tt: READY rises at 3.513 us and falls 0.125 us after the stop,
-       VRAIL +0.44 % and -0.37 % of its lock while the clock is away (+0.93 % before the
-       C_sc park, failure note 1.22) and +0.036 % after the relock. startup:
-       ready_after_settle 1.30, 1.20 and 1.17 us at tt, ss_cold and ff_hot. power_up
-       -0.13 % and +0.10 mV at READY, en_restart overshoot 0.34 % and relock 2.02 us,
-       logic_bench 0 failures, logic_flow setup and hold slack 12.82 and 0.16 ns.
+     - clock_stop at tt: READY rises at 3.513 us and falls 0.124 us after the stop,
+       VRAIL +0.43 % and -0.38 % of its lock while the clock is away (+0.93 % before the
+       C_sc park, failure note 1.22) and +0.031 % after the relock. startup:
+       ready_after_settle 1.30, 1.29 and 1.15 us at tt, ss_cold and ff_hot. power_up
+       -0.12 % and +0.12 mV at READY, en_restart overshoot 0.33 % and relock 2.02 us,
+       logic_bench 0 failures, logic_flow setup and hold slack 12.82 and 0.16 ns. With
+       the 0.2 ns step (CI of commit b54c703) they read 0.125 us, +0.44 % and -0.37 %,
+       +0.036 %, 1.30, 1.20 and 1.17 us, -0.13 % and +0.10 mV, 0.34 % and 2.02 us.
    * - D6
      - signoff ended in SIGNOFF PASS while the attenuation at 100 MHz missed its row at
        ff, 1.89 V, 85 C with resistors and capacitors high, because that case stood in
@@ -486,7 +495,7 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        windows, at 3.513 us at the locked corners and 4.313 us at the slowest crossings,
        later than the count of 64 (3.41 us), so the tones moved to 4.5 us and the
        records grew by 1.05 us (failure note 2.12). The run table of 6.1 gives the
-       minutes. The filter testbench's 16 runs and psr's 12 take 462 of the 861 CPU
+       minutes. The filter testbench's 16 runs and psr's 12 take 444 of the 827 CPU
        minutes.
    * - Q11
      - The 12 psr runs could ride in the filter testbench's mismatch samples, but the
@@ -495,15 +504,15 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
      - serious
      - psr keeps its own testbench. No tone grid for the filter testbench was tried in
        this work, so the locked psr row stays on psr.
-     - psr, 12 samples in CI: 64.5 to 94.0 dB against at least 30 dB. Moving them
-       onto the filter testbench would save their 206 CPU minutes (6.1), the largest
-       lever left, once a tone grid is shown that leaves the filter's 1 MHz bin 20 dB
-       under the supply leakage.
+     - psr, 12 samples in CI: 64.3 to 97.5 dB against at least 30 dB (64.5 to 94.0 dB
+       at 0.2 ns in the CI of commit b54c703). Moving them onto the filter testbench
+       would save their 129 CPU minutes (6.1) once a tone grid is shown that leaves the
+       filter's 1 MHz bin 20 dB under the supply leakage.
 
 6.1 Run table
 -------------
 
-The table below lists the simulations of the CI run of commit b54c703, summed for each
+The table below lists the simulations of the CI run of commit 8b78417, summed for each
 testbench from the CPU seconds that every run printed (measure/cpu_time.py), as
 doc/run_table.py read them from that run's folders under build/signoff. A fault's runs
 are listed under its patch. The rest of CI's CPU time goes to the tools that are not
@@ -512,40 +521,43 @@ simulations (extraction, DRC, LVS, synthesis and the tests) and to signoff itsel
 ======================  =================================  ====  ===========
 Configuration           Testbench                          Runs  CPU minutes
 ======================  =================================  ====  ===========
-orgmtune                clock_gen                          3     1.5
-orgmtune                clock_stop                         1     18.3
-orgmtune                en_restart                         1     21.1
-orgmtune                filter                             16    256.6
+orgmtune                clock_gen                          3     1.8
+orgmtune                clock_stop                         1     10.3
+orgmtune                en_restart                         1     13.3
+orgmtune                filter                             16    314.8
 orgmtune                gm_cell_ao                         3     0.0
-orgmtune                im3                                3     40.6
-orgmtune                lock_detect                        7     0.4
-orgmtune                logic_bench                        1     0.0
+orgmtune                im3                                3     55.5
+orgmtune                lock_detect                        7     0.3
+orgmtune                logic_bench                        1     0.1
 orgmtune                logic_bench under sync_one_stage   1     0.1
-orgmtune                logic_flow                         1     1.7
+orgmtune                logic_flow                         1     2.0
 orgmtune                loop                               3     1.0
-orgmtune                loop under miller_cap              3     1.1
-orgmtune                model                              3     65.1
-orgmtune                model_blocks                       3     23.9
-orgmtune                model_blocks under csc_row         3     21.5
-orgmtune                noise                              3     0.4
-orgmtune                power_up                           2     34.0
-orgmtune                psr                                12    205.5
+orgmtune                loop under miller_cap              3     1.2
+orgmtune                model                              3     83.7
+orgmtune                model_blocks                       3     21.8
+orgmtune                model_blocks under csc_row         3     20.8
+orgmtune                noise                              3     0.5
+orgmtune                power_up                           2     20.5
+orgmtune                psr                                12    128.7
 orgmtune                replica_cm                         3     0.0
-orgmtune                sc_resistor_r                      4     13.5
-orgmtune                startup                            3     46.9
-orgmtune                startup_offset                     3     47.4
-orgmtune                tune_ctrl                          3     23.5
-orgmtune_core           core                               3     19.7
-orgmtune_crossing_rows  filter                             1     13.3
-all                     simulations                        89    857.1
-all                     other tools (CI less simulations)        4.0
-all                     CI as .ci/run reports it                 861.1
+orgmtune                sc_resistor_r                      4     13.4
+orgmtune                startup                            3     30.1
+orgmtune                startup_offset                     3     32.9
+orgmtune                tune_ctrl                          3     22.9
+orgmtune_core           core                               3     27.4
+orgmtune_crossing_rows  filter                             1     19.4
+all                     simulations                        89    822.6
+all                     other tools (CI less simulations)        4.5
+all                     CI as .ci/run reports it                 827.1
 ======================  =================================  ====  ===========
 
-Each whole-circuit run took 13 to 18 CPU minutes while eight or more ran at once, so
-the table holds about twice the CPU time of the same runs on an idle core. The next
-levers, with the minutes this run measured, are the psr runs on the filter testbench
-(206 CPU minutes, Q11), READY one window earlier, which would shorten the filter, im3,
-psr and model records by 0.8 us (12 to 14 % of their 568 CPU minutes), and a cheaper
-model_blocks, whose three runs under the C_sc fault were the last 14 minutes of the
+The runs at 0.2 ns took 23 to 46 % more CPU each than in the CI of commit b54c703
+(filter 19.7 against 16.0 CPU minutes a run); the cause was not isolated. The next
+levers, with the minutes this run measured, are a 2 ns step before the tones of the
+filter, im3 and model testbenches, which ngspice 45 cannot change within one run (at tt
+the 2 ns step saved 45 % of the CPU of a start-up record, and 4.5 of the 5.75 us of
+those records come before the tones, of 473 CPU minutes; failure note 2.15), the psr
+runs on the filter testbench (129 CPU minutes, Q11), and READY one window earlier, which
+would shorten the filter, im3, psr and model records by 0.8 us. The C_sc fault's three
+model_blocks runs, 20.8 CPU minutes at three at a time, were the last minutes of the
 run.

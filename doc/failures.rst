@@ -389,7 +389,7 @@ the grid, but they would also halve the change of ref that the detector's 7 mV e
 see in a window, and they were not tried.
 
 2.13 Noise testbench without its outputs
----------------------------------------
+----------------------------------------
 
 When the testbenches were cut to save only what their figures read, the noise testbench
 got a save list as well. With a save list ngspice keeps none of the noise outputs and
@@ -415,23 +415,24 @@ two changes were not enough. Fix, second part: 2.15.
 2.15 Maximum step of the testbenches without tones
 --------------------------------------------------
 
-Six whole-circuit testbenches measure no tone above 1 MHz: psr (a 1 MHz supply tone)
-and startup, startup_offset, power_up, en_restart and clock_stop (rail, READY and input
-bias in time). Their maximum step of 0.2 ns, taken over from the filter testbench, was
-raised to 2 ns, so that the step follows the truncation error between the clock edges.
-The filter, im3 and model testbenches keep 0.2 ns (2.10). A larger step was accepted if
-it kept the psr leakage phasor within 0.05 uV of the 0.2 ns run (40 dB under the 12 uV
-of the worst mismatch sample in CI, so that figure moves by less than 0.05 dB), rail
-figures within 0.05 % of the rail, READY within 1 ns, the input common mode within
-0.1 mV and the power within 0.2 %.
+Six whole-circuit testbenches measure no tone above 1 MHz: psr (a 1 MHz supply tone) and
+startup, startup_offset, power_up, en_restart and clock_stop (rail, READY and input bias
+in time). Their maximum step of 0.2 ns, taken over from the filter testbench, was raised
+to 2 ns, so that the step follows the truncation error between the clock edges. The
+filter, im3 and model testbenches keep 0.2 ns (2.10). A larger step was accepted if it
+kept the psr leakage phasor within 0.05 uV of the 0.2 ns run (40 dB under the 12 uV of
+the worst mismatch sample in CI, so that an error that adds a floor would move that
+figure by less than 0.05 dB), rail figures within 0.05 % of the rail, READY within 1 ns,
+the input common mode within 0.1 mV and the power within 0.2 %.
 
 Each testbench was run at 2 ns at tt, ss_cold and ff_hot without mismatch (signoff sim
 signoff/orgmtune.toml with the six names --corner tt,ss_cold,ff_hot --samples 0 on
-commit 74bdade with only the tran lines changed, extracted core), and startup also at
-0.5 ns. The 0.2 ns references are psr and startup from the same run folders with the
-tran line put back, run alone with ngspice, and, where marked (CI), the figures of the
-CI run of commit b54c703, printed to two or three digits in the README. The machine
-carried 7 to 16 runs at once on 8 cores, so the CPU seconds compare steps only roughly.
+commit 74bdade with only the tran lines changed, extracted core). The 0.2 ns references
+of psr and startup and the 0.5 ns runs of startup are the same run folders with the tran
+line changed, run with ngspice outside signoff; where marked (CI), the 0.2 ns figure is
+that of the CI run of commit b54c703, printed to two or three digits in the results
+table of the project overview. The machine carried 7 to 16 runs at once on 8 cores, so
+the CPU seconds compare steps only roughly.
 
 ==============  =======  ===========================  =========  =========  =========
 Testbench       Corner   Figure                       0.2 ns     0.5 ns     2 ns
@@ -468,23 +469,35 @@ clock_stop      tt       rail_hold_low_pct            -0.37 CI              -0.3
 clock_stop      tt       rail_end_pct                 +0.036 CI             +0.031
 ==============  =======  ===========================  =========  =========  =========
 
-READY came at 3.5130 us in every startup and psr run. The psr leakage, the rail, power,
-common-mode and READY figures held their criteria. The settling time moved by 0.0003 us
-at tt, by about +0.03 us at ff_hot against CI's 2.24 us (printed to two decimals), and
-by -0.098 us at ss_cold, where it is shorter at 0.5 and 2 ns. The rail there carries a
-ripple of about 0.5 % of the rail from the clock while it settles, and at 0.2 ns one
-trough at 2.317 us reaches 1.002 % under the final value, 0.002 % outside the band,
-while at 0.5 and 2 ns the same trough reaches 0.963 and 0.974 %. The last exit therefore
-moves back by one cycle of the ripple, 0.1 us, for a change of that trough of 0.03 % of
-the rail, within the criterion for rail figures. The settling time at ss_cold is as ill-
-conditioned at 0.2 ns, so this is a limit of the figure rather than of the step. The
-settle row keeps 2.8 us of margin to its 5 us, and ready_after_settle at ss_cold reads
-1.29 instead of 1.20 us against 0 to 2 us. The 0.2 ns references of startup_offset and
-of startup's power at ff_hot were started but stopped unfinished, to keep the CI run
-beside them within signoff's time per run (2.16), so those cells are empty and
-startup_offset's three settling times have no reference. 0.5 ns gave the same figures as
-2 ns and saved less, so 2 ns was kept. At tt the 2 ns runs of psr and startup took 45 %
-less CPU than the 0.2 ns ones.
+READY came at 3.5130 us in every startup and psr run. At these corners the psr leakage
+and the rail, power, common-mode and READY figures held their criteria. The settling
+time moved by 0.0003 us at tt, by about +0.03 us at ff_hot against CI's 2.24 us (printed
+to two decimals), and by -0.098 us at ss_cold, where it is shorter at 0.5 and 2 ns. The
+rail there carries a ripple of about 0.5 % of the rail from the clock while it settles,
+and at 0.2 ns one trough at 2.317 us reaches 1.002 % under the final value, 0.002 %
+outside the band, while at 0.5 and 2 ns the same trough reaches 0.963 and 0.974 %. The
+last exit therefore moves back by one cycle of the ripple, 0.1 us, for a change of that
+trough of 0.03 % of the rail, within the criterion for rail figures. The settling time
+at ss_cold is as ill- conditioned at 0.2 ns, so this is a limit of the figure rather
+than of the step. The settle row keeps 2.8 us of margin to its 5 us, and
+ready_after_settle at ss_cold reads 1.29 instead of 1.20 us against 0 to 2 us. The 0.2
+ns references of startup_offset and of startup's power at ff_hot were started but
+stopped unfinished, to keep the CI run beside them within signoff's time per run (2.16),
+so those cells are empty and startup_offset's three settling times have no reference.
+0.5 ns gave the same figures as 2 ns and saved less, so 2 ns was kept. At tt the 2 ns
+runs of psr and startup took 45 % less CPU than the 0.2 ns ones.
+
+The criterion for psr held at the three corners without mismatch, on which the step was
+chosen, but it did not hold on the mismatch samples. In the CI run of commit 8b78417 the
+worst psr sample read 68.2, 64.3 and 66.8 dB at tt, ss_cold and ff_hot, against 65.9,
+64.5 and 69.3 dB at 0.2 ns in the CI run of commit b54c703, so the worst figure moved by
+up to 2.5 dB. The samples leak 10 to 12 uV, against a floor of 0.1 uV without mismatch,
+so the step changes the leakage by up to about 30 %, and a comparison at the corners
+without mismatch could not show it. The psr row keeps 34 dB of margin to its 30 dB, and
+the figure is now good to about 2.5 dB. A run of the samples at 0.2 or 0.5 ns, to bound
+the error sample by sample, was not made. The other five testbenches run no mismatch
+samples in CI; of their cases, startup_offset at its three corners and power_up at ff,
+1.71 V have no 0.2 ns reference.
 
 Three other levers were tried and not kept. Raising trtol from 7 to 20 in the filter
 testbench at tt moved the cutoff from 49.676 to 49.781 MHz (+0.21 %) and the attenuation
@@ -513,7 +526,8 @@ else ran. Fix: the whole-circuit testbenches may take 60 minutes a run (minutes 
 signoff/orgmtune.toml and signoff/orgmtune_crossing_rows.toml; model 60 instead of 40,
 model_blocks 20 instead of 10), and the two small configurations run one simulation at a
 time beside orgmtune, so that about ten simulations share 8 cores. No other run was made
-on the machine during the CI run that followed.
+on the machine during the CI run that followed. That run, of commit 8b78417, passed in
+113 minutes and 827 CPU minutes, with no run stopped.
 
 3 Layout
 ========

@@ -27,14 +27,17 @@ drawn by a klayout.db script and every whole-circuit testbench simulates its ext
 ## Results
 
 The table gives the figures of the whole circuit from one CI run, `.ci/run` on a clean
-clone of commit b54c703 with an empty HOME, read from its run folders under build/signoff.
+clone of commit 8b78417 with an empty HOME, read from its run folders under build/signoff.
 Every whole-circuit testbench simulates the extracted core, and the core row comes from
 `signoff/orgmtune_core.toml`. Mismatch figures span the four fixed-seed samples. The noise
 is an estimate from .noise with sc_equiv in place of the switched capacitor. The model's
 figures come from the gm-C model in model/, the others from transistors. tune_ctrl and
 sc_resistor_r are block testbenches of the schematic. sc_resistor_r reads the sampled
-resistance +0.16, +0.20 and +0.50 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot. The
-same run took 124 minutes on 8 cores and 861 CPU minutes (section 6 of the design review).
+resistance +0.16, +0.20 and +0.50 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot. The psr,
+startup, power_up and clock_stop figures come from a 2 ns maximum step, which moves the
+worst psr sample by up to 2.5 dB and the settling at ss_cold by 0.1 us against the 0.2 ns
+step of the other whole-circuit testbenches (design failures and fixes, 2.15). The same
+run took 113 minutes on 8 cores and 827 CPU minutes (section 6 of the design review).
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -47,21 +50,21 @@ same run took 124 minutes on 8 cores and 861 CPU minutes (section 6 of the desig
 | Passband at 5 MHz, dB (filter) | -0.45 | 0.00 | -1.60 | 0 +/- 1 (stretch) |
 | IM3, dBc (im3) | -48.8 | -45.6 | -43.9 | at most -40 |
 | Products above the tones, dBc (im3) | -34.5 | -32.8 | -36.8 | at most -40 (stretch) |
-| Supply rejection at 1 MHz, dB, worst sample (psr) | 65.9 | 64.5 | 69.3 | at least 30 |
+| Supply rejection at 1 MHz, dB, worst sample (psr) | 68.2 | 64.3 | 66.8 | at least 30 |
 | Output noise 1 to 50 MHz, uVrms, estimate (noise) | 85.2 | 75.3 | 90.6 | at most 300 |
-| Rail settling to 1 %, us (startup) | 2.12 | 2.22 | 2.24 | at most 5 |
-| READY after the rail's 1 % settling, us (startup) | 1.30 | 1.20 | 1.17 | 0 to 2 (own row) |
-| Input common mode at READY, mV (startup) | +0.03 | +0.02 | -0.06 | +/- 5 (own row) |
-| Power, mW (startup) | 6.04 |  |  | at most 6.5 at tt |
+| Rail settling to 1 %, us (startup) | 2.12 | 2.12 | 2.27 | at most 5 |
+| READY after the rail's 1 % settling, us (startup) | 1.30 | 1.29 | 1.15 | 0 to 2 (own row) |
+| Input common mode at READY, mV (startup) | +0.05 | -0.01 | -0.02 | +/- 5 (own row) |
+| Power, mW (startup) | 6.03 |  |  | at most 6.5 at tt |
 | Tuning loop phase margin, deg (loop) | 70.9 | 71.9 | 72.3 | at least 45 |
 | Fast rail loop phase margin, deg (loop) | 74.5 | 77.3 | 76.7 | at least 45 (own row) |
 | VDD to VRAIL at 1 MHz, dB (loop) | -30.1 | -27.5 | -28.5 | at most -20 (own row) |
 | Rail impedance at 1 MHz, ohm (loop) | 4.9 | 4.7 | 6.2 | at most 15 (own row) |
 | Lock window edges up and down, mV (lock_detect) | 7.21, 7.23 | 6.46, 6.94 | 6.73, 6.65 | 4 to 10 (own rows) |
 | Chopper edge inside the p2 to p1 gap, nearer margin, ns (tune_ctrl) | 0.71 | 0.87 | 0.65 | at least 0.5 (own row) |
-| Rail while CLK is held low, % of lock (clock_stop) | +0.44, -0.37 |  |  | +/- 1 (own rows) |
-| READY low after the clock stops, us (clock_stop) | 0.125 |  |  | at most 1 (own row) |
-| Rail and input CM at READY after power-up, %, mV (power_up) | -0.13, +0.10 |  |  | 1 %, 5 mV (own rows) |
+| Rail while CLK is held low, % of lock (clock_stop) | +0.43, -0.38 |  |  | +/- 1 (own rows) |
+| READY low after the clock stops, us (clock_stop) | 0.124 |  |  | at most 1 (own row) |
+| Rail and input CM at READY after power-up, %, mV (power_up) | -0.12, +0.12 |  |  | 1 %, 5 mV (own rows) |
 | Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 51.07 | 51.51 | 50.74 | 46.5 to 53.5 |
 | Model cutoff, MHz (model_blocks, gm-C model) | 50.52 | 51.28 | 49.91 | 46.5 to 53.5 (own row) |
 | Model against transistor cutoff, % (model) | 1.70 | 2.45 | 1.54 | at most 3 |
