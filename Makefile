@@ -49,9 +49,8 @@ test: deps netlist layout
 # in SIGNOFF PASS or SIGNOFF OPEN. signoff shares its jobs among the three planted
 # faults in whole numbers, so one job more than the cores lets the C_sc fault run
 # its three corners at once on 8 cores instead of two and then one. The two small
-# configurations run one simulation at a time beside it: with a job count each, the
-# first whole-circuit runs shared 8 cores 13 ways and passed signoff's 30 minutes a
-# run (failure note 2.16).
+# configurations run one simulation at a time beside it, so that about ten runs share
+# the cores (failure note 2.16).
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 MAIN_CONFIG := orgmtune
 

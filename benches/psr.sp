@@ -15,7 +15,8 @@ set num_threads=1
 save v(vdd) v(outp) v(outn) v(ready)
 option klu
 * no tone above 1 MHz is measured here, so the step follows the truncation error
-* between the clock edges, at most 2 ns (failure note 2.15)
+* between the clock edges, at most 2 ns; against 0.2 ns this moved the worst mismatch
+* sample by up to 2.5 dB (failure note 2.15)
 tran 2n 6.75u 0 2n
 let vsupply = v(vdd)
 let vout = v(outp) - v(outn)

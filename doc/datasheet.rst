@@ -453,9 +453,13 @@ three corners and 19 minutes at the five crossings, and `python3 -m model.studie
 
 The testbenches under benches/ are listed below with the figures they print and the CPU
 time of one run on one core, measured with `signoff sim` on a machine shared by several
-runs before the records were lengthened for READY on lock. The design review, section
-6.1, gives every run of the latest CI with its measured CPU minutes. Every whole-circuit
-testbench simulates the extracted core.
+runs before the records were lengthened for READY on lock, each at a 0.2 ns maximum
+step. psr, startup, startup_offset, power_up, en_restart and clock_stop now step at most
+2 ns, which cut their CPU at tt by about 45 % and moves the worst psr sample by up to 2.5 dB
+and the settling at ss_cold by 0.1 us (design failures and fixes, 2.15); filter, im3 and
+the model keep 0.2 ns. The design review, section 6.1, gives every run of the latest CI
+with its measured CPU minutes. Every whole-circuit testbench simulates the extracted
+core.
 
 ================  ================================================  ==========================  ==========
 Testbench         Circuit and stimulus                              Figures                     Minutes
