@@ -15,7 +15,9 @@ xbias  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 *------------------------------------------------------------------ clock and enable
 vclk   clk_s 0     pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
 rclk   clk_s clk   50
-ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 3.8u {vdd} 3.8005u 0 3.9u 0 3.9005u {vdd})
+* EN falls 0.39 us after READY (1.11 us at tt with still held high), so the record
+* covers the lock flag, its clear by EN and no more (failure note 2.17)
+ven    en_s  0     pwl(0 0 100n 0 100.5n {vdd} 1.5u {vdd} 1.5005u 0 1.6u 0 1.6005u {vdd})
 ren    en_s  en    1k
 
 *------------------------------------------------------------------ lock detector output
@@ -39,14 +41,14 @@ coutn  outn  0     1p
 set num_threads=1
 save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
 * the record stops as EN returns, since a second READY would come 3.3 us later
-tran 0.2n 3.9u
+tran 0.2n 1.6u
 let half = v(vdd)[0]/2
 meas tran t_run when v(run)=$&half rise=1
 meas tran t_fast when v(fast)=$&half fall=1
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_p1 when v(p1)=$&half rise=1
-meas tran ready_off find v(ready) at=3.85u
-meas tran fast_on find v(fast) at=3.85u
+meas tran ready_off find v(ready) at=1.55u
+meas tran fast_on find v(fast) at=1.55u
 let run_cycles = (t_run - 100n)/50n
 let fast_cycles = (t_fast - t_run)/50n
 let ready_cycles = (t_ready - t_run)/50n

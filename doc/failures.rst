@@ -529,6 +529,59 @@ time beside orgmtune, so that about ten simulations share 8 cores. No other run 
 on the machine during the CI run that followed. That run, of commit 8b78417, passed in
 113 minutes and 827 CPU minutes, with no run stopped.
 
+2.17 A fine step for the tones only
+-----------------------------------
+
+ngspice 45 keeps one maximum step through a run (2.15), so a step holder was tried: two
+1 pF capacitors on sine sources in quadrature, connected to nothing of the circuit, whose
+truncation error holds the step near a set value from a set time, without the breakpoints
+that would cut the order and the step after each of them. The filter testbench then ran
+at a 2 ns maximum step through the start-up. Runs on commit bc3434d, extracted core, no
+mismatch; the 0.2 ns references are signoff sim of the unchanged decks, the holder runs
+signoff sim or plain runs of a copy of its run folder with signoff's settings; two to
+sixteen runs shared the 8 cores, so CPU compares only runs of one batch.
+
+=========================  =========  ===========  ===========  ===========  ==========
+Case                       Corner     Cutoff       Atten (dB)   IM3 (dBc)    Rail (V)
+                                      (MHz)
+=========================  =========  ===========  ===========  ===========  ==========
+0.2 ns                     tt         49.6758      17.5352      -48.759      1.230621
+0.2 ns                     ss_cold    50.0522      17.7420      -45.632      1.427605
+0.2 ns                     ff_hot     49.1541      16.4358      -43.914      1.036020
+0.2 ns                     ss, 85 C   53.4479      15.6605                   1.379188
+634 MHz from 4.49 us       tt         49.6611      17.5417      -48.759      1.230510
+634 MHz from 4.49 us       ss_cold    50.0509      17.7408      -45.779      1.427601
+634 MHz from 4.49 us       ff_hot     49.2302      16.4016      -43.724      1.036559
+634 MHz from 4.49 us       ss, 85 C   53.4089      15.6804                   1.378754
+634 MHz from 3.5 us        ff_hot     49.1977      16.4165      -43.662      1.036338
+634 MHz from 3.5 us        ss_cold                              -45.707
+760 MHz from 3.5 us        tt         49.7015      17.5121                   1.230768
+760 MHz from 3.5 us        ss_cold    49.9752      17.7708      -45.700      1.427135
+760 MHz from 3.5 us        ff_hot     49.1407      16.4362      -43.650      1.035897
+760 MHz from 3.5 us        ss, 85 C   53.3958      15.6761                   1.378665
+=========================  =========  ===========  ===========  ===========  ==========
+
+The holder at 634 MHz held the step at 0.17 to 0.26 ns and, from 4.49 us, cut the CPU of
+the filter run at tt from 499 to 294 s (two runs at once). It moved the cutoff at ff_hot by
++0.155 % and IM3 there by +0.19 dB: the rail that the loop locks to depends on the step
+through the switched capacitor (0.05 % at ff_hot), and 0.25 us of fine steps before the
+window do not carry it back. From 3.5 us the rail came back within 0.03 %, but IM3 at
+ff_hot still moved by +0.25 dB. At 760 MHz the step was 0.15 to 0.19 ns, finer than the
+0.2 ns run, and the cutoff at ss_cold still moved by -0.154 % and IM3 at ff_hot by
++0.26 dB, while the CPU came within about 10 % of the 0.2 ns run. A change of the step
+sequence alone, even to a finer one, thus scatters the cutoff by about 0.15 % and IM3 by
+about 0.25 dB, more than the 0.1 % and 0.1 dB that a new step must hold against the
+0.2 ns run. No holder was kept; the filter, im3 and model testbenches step at most 0.2 ns
+from their start.
+
+The tune_ctrl testbench ran on for 2.7 us after READY (1.11 us at tt, with still held
+high) to clear READY with EN at 3.8 us. EN now falls at 1.5 us and the record ends at
+1.6 us. The step sequence up to then is that of the longer record, and chop_margin_ns,
+the one row on this testbench, read 0.7126, 0.8678 and 0.6484 ns at tt, ss_cold and
+ff_hot as before, with READY cleared and fast restored by EN at every corner; the run at
+tt took 120 s of CPU against 249 s (signoff sim on commit bc3434d with the deck changed,
+three runs at once).
+
 3 Layout
 ========
 
