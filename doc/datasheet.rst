@@ -491,7 +491,7 @@ filter_core_ac    input_bias and filter_core on a bench rail, .ac   cutoff_mhz, 
 error_amp_ol      error_amp into rail_regulator and pass device     gain_db, ugf_mhz            0.1
 pass_device_dc    pass device at 3.5 mA, gate at 0.2 V              drop_v, vrail_off_v         0.1
 clock_gen         clock_gen into 0.3 pF a phase, then a clock stop  gap_min_ns, clk_ok_loss_ns  0.4
-tune_ctrl         synthesised tune_ctrl with clock_gen              run, fast and READY cycles  4 to 5
+tune_ctrl         synthesised tune_ctrl with clock_gen, to 1.6 us   run, fast and READY cycles  2
 model             block runs of gm_cell, replica and sc_resistor_r  cutoff_mhz,                 9 to 11
                   (command), the model's lock and ladder, and the   cutoff_error_pct,
                   filter testbench of the whole circuit             vrail_v, gm_ms, ao

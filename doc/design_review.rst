@@ -403,9 +403,12 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
 
 The filter as built was reviewed by reading and by runs of its testbenches. The findings
 below (numbered as in that review) concern the cost of CI, READY and the verdict. Each is
-covered by a run of the circuit of commit 8b78417, whose CI run on a clean clone with an
+covered by a run of the circuit of commit f111fa1, whose CI run on a clean clone with an
 empty HOME gives the figures unless another run is named. Its circuit is that of commit
-b54c703; the testbenches without tones step at most 2 ns since (failure note 2.15). The other findings of that
+b54c703; the testbenches without tones step at most 2 ns since (failure note 2.15), and
+the tune_ctrl record ends 0.5 us after READY since f111fa1 (failure note 2.17). Every
+figure of that run agrees in every printed digit with the CI run of commit 8b78417, which
+ran the same circuit and decks except the tune_ctrl record. The other findings of that
 review (D1, D4, D5, D7, D8 and D9) and the plan for the Q rail (Q1 to Q4 and Q6 to Q10)
 are not built yet, so no test or run covers them. They are listed in signoff/pending.
 
@@ -425,17 +428,24 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
      - The C_sc fault moved to model_blocks, a command testbench of the model's block
        runs, lock and ladder without the whole-circuit transient, which prints
        model_blocks.cutoff_mhz for the row model_cutoff_band. Saved nodes cut to what
-       the figures read. The tune_ctrl record ends at 3.9 us and the core testbench locks
-       at a 2 ns maximum step. The maximum step was chosen by measured comparisons: the
+       the figures read. The core testbench locks at a 2 ns maximum step. The maximum step was chosen by measured comparisons: the
        filter, im3 and model testbenches keep 0.2 ns (failure note 2.10), and psr,
        startup, startup_offset, power_up, en_restart and clock_stop, which measure no
        tone above 1 MHz, step at most 2 ns (failure note 2.15). The whole-circuit
        testbenches may take 60 minutes a run, and the two small configurations run one
        simulation at a time beside orgmtune (failure note 2.16). Every testbench prints
        the CPU seconds of its run, and .ci/run prints the run table of 6.1 and its own
-       wall and CPU minutes.
-     - CI of commit 8b78417 on a clean clone with an empty HOME: 113 wall minutes on 8
-       cores and 827 CPU minutes, against 30 and 200. It passed (SIGNOFF PASS on
+       wall and CPU minutes. The tune_ctrl record ends 0.5 us after READY, at 1.6 us
+       instead of 3.9 us, with chop_margin_ns unchanged. A step
+       holder that would have kept 0.2 ns for the tones only was tried and not kept
+       (failure note 2.17).
+     - CI of commit f111fa1 on a clean clone with an empty HOME: 68 wall minutes on 8
+       cores and 498.2 CPU minutes, against 30 and 200. It passed (SIGNOFF PASS on
+       orgmtune and orgmtune_core, SIGNOFF OPEN on orgmtune_crossing_rows). The same
+       circuit had taken 113 minutes and 827 CPU minutes in the CI of commit 8b78417:
+       a filter run took 11.5 CPU minutes a run against 19.7, with the same decks, so
+       most of the difference lies in the load of the machine's host, not in the work
+       (6.1). The CI of commit 8b78417 passed (SIGNOFF PASS on
        orgmtune and orgmtune_core, SIGNOFF OPEN on orgmtune_crossing_rows), within CI's
        120 minutes but not within the targets. The CI of commit b54c703 had taken 124
        minutes and 861 CPU minutes, and the landing CI of commit 74bdade, with the row
@@ -495,7 +505,7 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        windows, at 3.513 us at the locked corners and 4.313 us at the slowest crossings,
        later than the count of 64 (3.41 us), so the tones moved to 4.5 us and the
        records grew by 1.05 us (failure note 2.12). The run table of 6.1 gives the
-       minutes. The filter testbench's 16 runs and psr's 12 take 444 of the 827 CPU
+       minutes. The filter testbench's 16 runs and psr's 12 take 264 of the 498 CPU
        minutes.
    * - Q11
      - The 12 psr runs could ride in the filter testbench's mismatch samples, but the
@@ -506,58 +516,73 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        this work, so the locked psr row stays on psr.
      - psr, 12 samples in CI: 64.3 to 97.5 dB against at least 30 dB (64.5 to 94.0 dB
        at 0.2 ns in the CI of commit b54c703). Moving them onto the filter testbench
-       would save their 129 CPU minutes (6.1) once a tone grid is shown that leaves the
+       would save their 81 CPU minutes (6.1) once a tone grid is shown that leaves the
        filter's 1 MHz bin 20 dB under the supply leakage.
 
 6.1 Run table
 -------------
 
-The table below lists the simulations of the CI run of commit 8b78417, summed for each
+The table below lists the simulations of the CI run of commit f111fa1, summed for each
 testbench from the CPU seconds that every run printed (measure/cpu_time.py), as
 doc/run_table.py read them from that run's folders under build/signoff. A fault's runs
 are listed under its patch. The rest of CI's CPU time goes to the tools that are not
-simulations (extraction, DRC, LVS, synthesis and the tests) and to signoff itself.
+simulations (extraction, DRC, LVS, synthesis and the tests) and to signoff itself. The
+last column gives the same testbench in the CI run of commit 8b78417.
 
-======================  =================================  ====  ===========
-Configuration           Testbench                          Runs  CPU minutes
-======================  =================================  ====  ===========
-orgmtune                clock_gen                          3     1.8
-orgmtune                clock_stop                         1     10.3
-orgmtune                en_restart                         1     13.3
-orgmtune                filter                             16    314.8
-orgmtune                gm_cell_ao                         3     0.0
-orgmtune                im3                                3     55.5
-orgmtune                lock_detect                        7     0.3
-orgmtune                logic_bench                        1     0.1
-orgmtune                logic_bench under sync_one_stage   1     0.1
-orgmtune                logic_flow                         1     2.0
-orgmtune                loop                               3     1.0
-orgmtune                loop under miller_cap              3     1.2
-orgmtune                model                              3     83.7
-orgmtune                model_blocks                       3     21.8
-orgmtune                model_blocks under csc_row         3     20.8
-orgmtune                noise                              3     0.5
-orgmtune                power_up                           2     20.5
-orgmtune                psr                                12    128.7
-orgmtune                replica_cm                         3     0.0
-orgmtune                sc_resistor_r                      4     13.4
-orgmtune                startup                            3     30.1
-orgmtune                startup_offset                     3     32.9
-orgmtune                tune_ctrl                          3     22.9
-orgmtune_core           core                               3     27.4
-orgmtune_crossing_rows  filter                             1     19.4
-all                     simulations                        89    822.6
-all                     other tools (CI less simulations)        4.5
-all                     CI as .ci/run reports it                 827.1
-======================  =================================  ====  ===========
+======================  =================================  ====  ===========  ===========
+Configuration           Testbench                          Runs  CPU minutes  8b78417
+======================  =================================  ====  ===========  ===========
+orgmtune                clock_gen                          3     1.7          1.8
+orgmtune                clock_stop                         1     6.6          10.3
+orgmtune                en_restart                         1     8.6          13.3
+orgmtune                filter                             16    183.6        314.8
+orgmtune                gm_cell_ao                         3     0.0          0.0
+orgmtune                im3                                3     31.4         55.5
+orgmtune                lock_detect                        7     0.3          0.3
+orgmtune                logic_bench                        1     0.1          0.1
+orgmtune                logic_bench under sync_one_stage   1     0.1          0.1
+orgmtune                logic_flow                         1     1.9          2.0
+orgmtune                loop                               3     0.8          1.0
+orgmtune                loop under miller_cap              3     1.0          1.2
+orgmtune                model                              3     49.5         83.7
+orgmtune                model_blocks                       3     15.4         21.8
+orgmtune                model_blocks under csc_row         3     14.1         20.8
+orgmtune                noise                              3     0.3          0.5
+orgmtune                power_up                           2     13.5         20.5
+orgmtune                psr                                12    80.8         128.7
+orgmtune                replica_cm                         3     0.0          0.0
+orgmtune                sc_resistor_r                      4     12.6         13.4
+orgmtune                startup                            3     18.7         30.1
+orgmtune                startup_offset                     3     21.9         32.9
+orgmtune                tune_ctrl                          3     5.7          22.9
+orgmtune_core           core                               3     16.3         27.4
+orgmtune_crossing_rows  filter                             1     10.6         19.4
+all                     simulations                        89    495.4        822.6
+all                     other tools (CI less simulations)        2.8          4.5
+all                     CI as .ci/run reports it                 498.2        827.1
+======================  =================================  ====  ===========  ===========
 
-The runs at 0.2 ns took 23 to 46 % more CPU each than in the CI of commit b54c703
-(filter 19.7 against 16.0 CPU minutes a run); the cause was not isolated. The next
-levers, with the minutes this run measured, are a 2 ns step before the tones of the
-filter, im3 and model testbenches, which ngspice 45 cannot change within one run (at tt
-the 2 ns step saved 45 % of the CPU of a start-up record, and 4.5 of the 5.75 us of
-those records come before the tones, of 473 CPU minutes; failure note 2.15), the psr
-runs on the filter testbench (129 CPU minutes, Q11), and READY one window earlier, which
-would shorten the filter, im3, psr and model records by 0.8 us. The C_sc fault's three
-model_blocks runs, 20.8 CPU minutes at three at a time, were the last minutes of the
-run.
+Only the tune_ctrl record changed between the two runs (22.9 to 5.7 CPU minutes, of
+which its shorter record explains about half: 249 against 120 s at tt in one batch,
+failure note 2.17). With the same decks, the other whole-circuit testbenches took 33 to
+45 % less CPU, model_blocks 29 to 32 % and sc_resistor_r 6 % less: a filter run 11.5 CPU
+minutes against 19.7, a psr run 6.7 against 10.7. Eight copies of
+the first microsecond of the filter testbench at tt, run at once on the idle machine,
+took 89 to 116 s of CPU each against 92 s for one alone, and four at once 73 to 79 s
+(plain ngspice runs in a copy of a signoff run folder on commit bc3434d), so eight runs
+sharing the cores cost at most about a quarter more. The 23 to 46 % rise between the CI
+runs of commits b54c703 and 8b78417, and the fall since, therefore lie in the load that
+the machine's host carried, which no setting of the project controls; CI's wall time
+follows it (68 and 113 minutes for the same work).
+
+The next levers, with the minutes this run measured, are these. The psr runs on the
+filter testbench would save 81 CPU minutes (Q11). READY one window earlier would
+shorten the filter, im3, psr and model records by 0.8 us of 5.75 to 6.75 us, about
+45 CPU minutes; it needs a loop that settles within 1 % before 2.6 us at every corner
+and sample, which waits for the two-stage error amplifier (D1 and D9). A finer step
+for the tones only, with 2 ns through the start-up, cut the CPU of a filter run by
+41 % but moved the cutoff by up to 0.155 % and IM3 by up to 0.26 dB against the 0.2 ns
+run, and a finer holder moved them as much; no step sequence other than the 0.2 ns one
+met the comparison of failure note 2.10 (failure note 2.17). The C_sc fault's three
+model_blocks runs, 14.1 CPU minutes at three at a time, and the signoff of orgmtune's
+faults, 297 s, were the last minutes of the run.

@@ -27,7 +27,7 @@ drawn by a klayout.db script and every whole-circuit testbench simulates its ext
 ## Results
 
 The table gives the figures of the whole circuit from one CI run, `.ci/run` on a clean
-clone of commit 8b78417 with an empty HOME, read from its run folders under build/signoff.
+clone of commit f111fa1 with an empty HOME, read from its run folders under build/signoff.
 Every whole-circuit testbench simulates the extracted core, and the core row comes from
 `signoff/orgmtune_core.toml`. Mismatch figures span the four fixed-seed samples. The noise
 is an estimate from .noise with sc_equiv in place of the switched capacitor. The model's
@@ -37,7 +37,9 @@ resistance +0.16, +0.20 and +0.50 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot
 startup, power_up and clock_stop figures come from a 2 ns maximum step, which moves the
 worst psr sample by up to 2.5 dB and the settling at ss_cold by 0.1 us against the 0.2 ns
 step of the other whole-circuit testbenches (design failures and fixes, 2.15). The same
-run took 113 minutes on 8 cores and 827 CPU minutes (section 6 of the design review).
+run took 68 minutes on 8 cores and 498 CPU minutes, against targets of 30 and 200; the
+same work had taken 113 minutes and 827 CPU minutes when the machine's host was busier
+(section 6 of the design review).
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
