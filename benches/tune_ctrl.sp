@@ -40,7 +40,7 @@ coutn  outn  0     1p
 .control
 set num_threads=1
 save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
-* the record stops as EN returns, since a second READY would come 3.3 us later
+* the record stops as EN returns
 tran 0.2n 1.6u
 let half = v(vdd)[0]/2
 meas tran t_run when v(run)=$&half rise=1

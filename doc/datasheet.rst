@@ -457,9 +457,11 @@ runs before the records were lengthened for READY on lock, each at a 0.2 ns maxi
 step. psr, startup, startup_offset, power_up, en_restart and clock_stop now step at most
 2 ns, which cut their CPU at tt by about 45 % and moves the worst psr sample by up to 2.5 dB
 and the settling at ss_cold by 0.1 us (design failures and fixes, 2.15); filter, im3 and
-the model keep 0.2 ns. The design review, section 6.1, gives every run of the latest CI
-with its measured CPU minutes. Every whole-circuit testbench simulates the extracted
-core.
+the model keep 0.2 ns. tune_ctrl's record now ends 0.5 us after READY, and its minutes
+come from signoff sim at tt, ss_cold and ff_hot on commit bc3434d with that deck, three
+runs at once (design failures and fixes, 2.17). The design review, section 6.1, gives
+every run of the latest CI with its measured CPU minutes. Every whole-circuit testbench
+simulates the extracted core.
 
 ================  ================================================  ==========================  ==========
 Testbench         Circuit and stimulus                              Figures                     Minutes
