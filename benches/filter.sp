@@ -1,11 +1,13 @@
 * filter testbench: cutoff and 100 MHz attenuation from a multitone after READY
-.param vdd=1.8 en_dc=0 tone=10m
+.param vdd=1.8 en_dc=0 tone=1m
 .include harness.spice
 xdut   inp inn outp outn clk en ibias ready vrail vdd 0 orgmtune
 vquiet vdd_t 0     0
 
 *------------------------------------------------------------------ multitone
-* nine tones of 10 mV a side on a 1 MHz grid, clear of multiples of 20 MHz
+* nine tones of 1 mV a side on a 1 MHz grid, clear of multiples of 20 MHz. At 1 mV the
+* tone gains no longer move with the level, so the cutoff is the small-signal one; at
+* 10 mV a side the cells compressed near the band edge and read it 0.9 to 1.8 MHz low.
 * The tones start from zero at 4.5 us, after the latest READY seen (4.31 us at
 * ss, 1.71 V, 85 C, one lock window later than the locked corners). Tones already
 * present when fast falls leave a step on the coupling capacitors that decays

@@ -3,6 +3,7 @@
 .include ../spice/clock_gen.spice
 .include ../spice/gm_cell.spice
 .include ../spice/replica.spice
+.include ../spice/sc_resistor.spice
 .param vdd=1.8
 
 *------------------------------------------------------------------ supplies
@@ -31,15 +32,19 @@ cfast  fast  0     60f
 cready ready 0     20f
 ctune  tune  0     20f
 clook  look  0     20f
+cchop  chop  0     20f
 
 * the replica's chopper is the load of chop; its mirrors are left unbiased
 xrep   outp  outn  refp  refn  chop  0     vrail vrail vdd 0 replica
-coutp  outp  0     1p
-coutn  outn  0     1p
+* sc_resistor loads the phases as in orgmtune; with the phases unloaded the nearer
+* margin of the chopper edges read 0.15 to 0.44 ns wider at the three corners
+xsc    outp  outn  p1    p1b   p2    p2b   vdd   0     sp    sn    sc_resistor
+csp    sp    0     2p
+csn    sn    0     2p
 
 .control
 set num_threads=1
-save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(vdd)
+save v(run) v(fast) v(ready) v(p1) v(p2) v(chop) v(xrep.chop_d) v(xrep.chop_db) v(xsc.p2_l) v(vdd)
 * the record stops as EN returns
 tran 0.2n 1.6u
 let half = v(vdd)[0]/2
@@ -56,13 +61,29 @@ let first_phase_ns = (t_p1 - t_run)*1e9
 let ready_cleared = ready_off lt half
 let fast_restored = fast_on gt half
 
-* the replica's delayed chopper edge against the gap between p2 and p1
-meas tran t_chop when v(xrep.chop_d)=$&half rise=2
-let t_before = t_chop - 10n
-meas tran t_p2_fall when v(p2)=$&half fall=1 from=$&t_before
-meas tran t_p1_rise when v(p1)=$&half rise=1 from=$&t_before
-let chop_after_p2_ns = (t_chop - t_p2_fall)*1e9
-let chop_before_p1_ns = (t_p1_rise - t_chop)*1e9
+* the replica's delayed chopper edges against the gap between p2 and p1: both
+* switch gates, chop_d and chop_db, at a rising and a falling swap, each edge after
+* p2 falls and before p1 rises
+meas tran ta_d when v(xrep.chop_d)=$&half rise=2
+meas tran ta_db when v(xrep.chop_db)=$&half fall=2
+meas tran tb_d when v(xrep.chop_d)=$&half fall=2
+meas tran tb_db when v(xrep.chop_db)=$&half rise=2
+let ta_first = (ta_d + ta_db - abs(ta_d - ta_db))/2
+let ta_last = (ta_d + ta_db + abs(ta_d - ta_db))/2
+let tb_first = (tb_d + tb_db - abs(tb_d - tb_db))/2
+let tb_last = (tb_d + tb_db + abs(tb_d - tb_db))/2
+let ta_before = ta_first - 10n
+let tb_before = tb_first - 10n
+meas tran ta_p2_fall when v(p2)=$&half fall=1 from=$&ta_before
+meas tran ta_p1_rise when v(p1)=$&half rise=1 from=$&ta_before
+meas tran tb_p2_fall when v(p2)=$&half fall=1 from=$&tb_before
+meas tran tb_p1_rise when v(p1)=$&half rise=1 from=$&tb_before
+let after_a = ta_first - ta_p2_fall
+let after_b = tb_first - tb_p2_fall
+let before_a = ta_p1_rise - ta_last
+let before_b = tb_p1_rise - tb_last
+let chop_after_p2_ns = 1e9*(after_a + after_b - abs(after_a - after_b))/2
+let chop_before_p1_ns = 1e9*(before_a + before_b - abs(before_a - before_b))/2
 let chop_margin_ns = (chop_after_p2_ns + chop_before_p1_ns - abs(chop_after_p2_ns - chop_before_p1_ns))/2
 print run_cycles fast_cycles ready_cycles first_phase_ns ready_cleared fast_restored
 print chop_after_p2_ns chop_before_p1_ns chop_margin_ns

@@ -31,24 +31,25 @@ xbp2   nor2_b back1 nor2_a vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=
 xbp3   nor2   runb  nor2_b vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *------------------------------------------------------------------ gap delays
-* four slow inverters (L 0.8) set the non-overlap gap
-xd1n1  d1_1   nor1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1p1  d1_1   nor1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1n2  d1_2   d1_1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1p2  d1_2   d1_1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1n3  d1_3   d1_2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1p3  d1_3   d1_2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1n4  back1  d1_3  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1p4  back1  d1_3  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four slow inverters (L 1.0) set the non-overlap gap; at L 0.8 it was too short at
+* ff, 1.89 V, -20 C for the replica's chopper edges to keep 0.5 ns from both of its ends
+xd1n1  d1_1   nor1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p1  d1_1   nor1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1n2  d1_2   d1_1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p2  d1_2   d1_1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1n3  d1_3   d1_2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p3  d1_3   d1_2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1n4  back1  d1_3  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1p4  back1  d1_3  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xd2n1  d2_1   nor2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2p1  d2_1   nor2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2n2  d2_2   d2_1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2p2  d2_2   d2_1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2n3  d2_3   d2_2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2p3  d2_3   d2_2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2n4  back2  d2_3  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=0.8  ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2p4  back2  d2_3  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=0.8  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n1  d2_1   nor2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p1  d2_1   nor2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n2  d2_2   d2_1  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p2  d2_2   d2_1  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n3  d2_3   d2_2  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p3  d2_3   d2_2  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2n4  back2  d2_3  vss   vss sky130_fd_pr__nfet_01v8  w=1    l=1.0  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2p4  back2  d2_3  vdd   vdd sky130_fd_pr__pfet_01v8  w=2    l=1.0  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------ phase drivers
 * 0.3 pF of switch gates a phase; p and pb come out one stage apart
