@@ -466,8 +466,8 @@ simulates the extracted core.
 ================  ================================================  ==========================  ==========
 Testbench         Circuit and stimulus                              Figures                     Minutes
 ================  ================================================  ==========================  ==========
-filter            whole circuit, nine tones from 5 to 103 MHz       cutoff_mhz, passband_db,    5 to 6
-                  after READY, 1 us window                          atten_100m_db
+filter            whole circuit, nine tones of 1 mV a side from 5   cutoff_mhz, passband_db,    5 to 6
+                  to 103 MHz after READY, 1 us window               atten_100m_db
 im3               whole circuit, 10 and 11 MHz, 150 mVpp each       im3_dbc, im3_above_dbc      3.5
 psr               whole circuit, 20 mV at 1 MHz on VDD, 2 us        psr_db                      3.5
                   window

@@ -224,6 +224,36 @@ The park gate k now also shorts the plates, and the testbench reads +0.44 % (sig
 on commit a9fb5b0, tt, extracted core). The highest point is now 0.96 us after the clock
 returns, when tune closes the hold again.
 
+1.23 Small-signal cutoff at ss, 1.71 V, 85 C
+-------------------------------------------
+
+At ss, 1.71 V, 85 C with resistors and capacitors high the small-signal cutoff of the
+locked circuit was 54.0 MHz against 53.5 MHz (.ac at the locked rail, and tones of 1 mV a
+side, on commit 49236de), while the cutoff rows read 53.2 to 53.4 MHz from tones that
+compressed the cells (2.18). error_amp's tail trim (4.6) had centred that large-signal
+reading, so the small-signal cutoff sat about 1.4 MHz above the middle of the window at
+the locked corners as well. The chopper's switch gates also crossed VDD/2 only 0.27 to
+0.37 ns before p1 rose in the whole circuit at tt, ss_cold, ff_hot and the two crossings
+at 85 C and at -20 C (a scratch testbench of orgmtune on commit 49236de), nearer than the
+tune_ctrl testbench had shown (2.18).
+
+Runs of the core testbench with a 5.5 us lock, in scratch copies with the extracted core:
+the chopper held still lowered the locked rail by 0.45 % at ss, 1.71 V, 85 C and 0.33 %
+at tt; a swap about 0.75 ns before p2 fell (first two delay inverters at L 0.5) by
+0.18 % and 0.05 %; chopper drivers twice as wide by under 0.03 %. The swap thus costs the
+replica an almost constant part of its gm, and its timing only a small part of the excess
+at slow and hot. The rest of the rail's 1.2 % excess there was not located. A wider
+gap alone (L 1.0) moved p2's fall later and put the swap on it (-0.02 to -0.05 ns).
+
+Fix: clock_gen's gap inverters at L 1.0 and the chopper's first two delay inverters at
+L 1.7, which put both switch gates 0.58 to 0.87 ns from both ends of the loaded gap
+(tune_ctrl at tt, ss_cold, ff_hot, ss at 85 C and ff at -20 C, signoff sim); and the
+sample tail 5.2 % wider instead of 1.45 %. The tail at 3.95 % with the old gap read
+53.09 MHz at ss, 1.71 V, 85 C and 48.00 MHz at ff, 1.89 V, -20 C. With both changes the
+core testbench reads 47.48 (ff, 1.89 V, -20 C) to 52.53 MHz (ss, 1.71 V, 85 C) over the
+three corners and five crossings, and 15.36 dB of attenuation at ff, 1.89 V, 85 C with
+resistors and capacitors high (scratch copies of commit 990e269).
+
 2 Testbenches and flow
 ======================
 
@@ -581,6 +611,24 @@ the one row on this testbench, read 0.7126, 0.8678 and 0.6484 ns at tt, ss_cold 
 ff_hot as before, with READY cleared and fast restored by EN at every corner; the run at
 tt took 120 s of CPU against 249 s (signoff sim on commit bc3434d with the deck changed,
 three runs at once).
+
+2.18 Tones that compressed and phases left unloaded
+--------------------------------------------------
+
+The filter testbench drove nine tones of 10 mV a side (40 mVpp differential each), which
+compress the cells near the band edge. At ss, 1.71 V, 85 C with resistors and capacitors
+high it read 53.18 MHz where tones of 1 mV a side read 54.05 MHz, and at the locked
+corners 1.4 to 1.8 MHz under the core testbench's .ac (commit 49236de). The cutoff rows
+therefore judged a large-signal figure and passed a small-signal miss. The tones are 1 mV
+a side now, where the gains no longer move with the level.
+
+The tune_ctrl testbench timed one edge of chop_d against phases that drove nothing but
+their wire loads, and read a nearer margin of 0.65 to 0.87 ns. With sc_resistor on the
+phases and both switch gates at both swaps it read 0.50, 0.43 and
+0.50 ns at tt, ss_cold and ff_hot and 0.37 ns at ff, 1.89 V, -20 C on the old circuit
+(signoff sim on commit 49236de with that deck; chop's 20 fF of wire load was added
+after). In the whole circuit the edges came 0.10 to 0.20 ns nearer to p1 than this
+testbench shows (1.23).
 
 3 Layout
 ========
