@@ -72,7 +72,7 @@ replica         outp outn refp refn chop ibias vrail vq     two gm_cells with ch
 sc_resistor     a b p1 p1b p2 p2b vdd vss sp sn             C_sc of 78 unit MIMs (18.0 pF), plate  
                                                             sampler
 sc_equiv        a b p1 p1b p2 p2b vdd vss sp sn             poly resistor of 1/(4 f C_sc) for AC
-clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.4 to 1.9
+clock_gen       clk run p1 p1b p2 p2b clk_ok ibias vdd vss  non-overlapping phases, gap 1.7 to 2.7
                                                             ns, missing-clock detector
 error_amp       sp sn refp refn out en run ibias vdd vss    folded cascode DDA into a grounded 7.7 pF
                                                             MIM, hold gate on run
@@ -196,8 +196,9 @@ comes from the extracted core. The plots below are drawn by doc/plots.py from th
 signoff/orgmtune.toml, and core of signoff/orgmtune_core.toml), all with the extracted core.
 They were not redrawn after commit 49b8c59, which changed the sampler's track switches,
 the chopper's input switches and the error amplifier's tail trim (design failures and
-fixes, 4.6); the cutoffs at the locked corners moved -0.5 to +0.1 % with it, and the
-README gives the figures of the final state.
+fixes, 4.6), nor after commit 990e269, which widened the phase gap, moved the chopper's
+swap and trimmed the tail to centre the small-signal cutoff about 2.7 % lower (design
+failures and fixes, 1.23). The README gives the figures of the final state.
 
 6.1 Main curves
 ---------------
@@ -232,44 +233,38 @@ clock period of sample delay the margin is 71.1 deg at 0.35 MHz.
 the crossings that the specification's ranges allow, outside CI, from
 crossings/orgmtune_crossings.toml. The ss corner at 1.71 V and -20 C is the locked ss_cold
 corner and is not repeated there. The table gives the main figures of its run on commit
-49b8c59, with the extracted core in every whole-circuit testbench (41 minutes, three runs
-at a time beside other runs on the same machine). signoff labels these rows "on the
-schematic", although the run's netlist holds the Magic extraction of filter_core (listed in
-signoff/pending). Every record is in crossings/table.md and crossings/values.csv.
+990e269, with the extracted core in every whole-circuit testbench (about 38 minutes, six
+runs at a time beside two scratch runs). signoff labels these rows "on the schematic", although the run's netlist
+holds the Magic extraction of filter_core (listed in signoff/pending). Every record is in
+crossings/table.md and crossings/values.csv.
 
 =========================  ===========  ===========  ============  ==============  ==============  ============
 Figure                     ss 1.71 V    ff 1.71 V    ff 1.89 V     ss, R and C     ff, R and C     Limit
                            85 C         85 C         -20 C         low, -20 C      high, 85 C
 =========================  ===========  ===========  ============  ==============  ==============  ============
-Cutoff, MHz                53.38        49.53        47.42         47.57           52.19           46.5 to 53.5
-Attenuation, dB            15.67        16.23        18.64         19.30           **14.94**       at least 15
-Passband, dB               -0.65        -1.61        -0.57         0.03            -1.68           0 +/- 1
-Settling, us               2.77         2.07         1.88          1.48            2.87            at most 5
-Input CM at READY, mV      -1.93        -0.36        -0.27         -0.07           -1.81           +/- 5
-Tuning loop PM, deg        76.8         72.9         64.6          65.7            76.3            at least 45
-Fast loop PM, deg          80.2         76.7         71.6          67.4            81.3            at least 45
-VDD to VRAIL, dB           -27.7        -27.6        -29.6         -28.5           -29.3           at most -20
-Sampled R error, %         -0.05        +0.19        +0.51         +0.55           +0.53           +/- 1
+Cutoff, MHz                52.79        49.51        47.53         47.55           51.85           46.5 to 53.5
+Attenuation, dB            16.14        16.60        18.90         19.55           15.37           at least 15
+Passband, dB               -0.50        -1.57        -0.55         0.03            -1.52           0 +/- 1
+Settling, us               3.02         2.22         1.73          1.52            3.02            at most 5
+Input CM at READY, mV      -0.02        +0.02        +0.00         +0.08           -0.02           +/- 5
+Tuning loop PM, deg        75.8         72.2         63.6          64.6            75.4            at least 45
+Fast loop PM, deg          79.4         76.7         71.3          66.9            81.2            at least 45
+VDD to VRAIL, dB           -28.1        -27.5        -29.4         -28.2           -29.2           at most -20
+Sampled R error, %         -0.09        +0.17        +0.50         +0.53           +0.49           +/- 1
+Non-overlap gap, ns        2.74         2.34         1.73          2.62            1.93            1 to 3
 clk_ok after the loss, ns  137.8        94.5         109.9         126.6           125.5           60 to 700
-Chopper edge margin, ns    0.76         0.66         0.52          0.77            **0.50**        at least 0.5
+Chopper edge margin, ns    0.69         0.66         0.52          0.64            0.58            at least 0.5
 =========================  ===========  ===========  ============  ==============  ==============  ============
 
-The cutoff holds at every crossing, from 47.42 MHz (ff, 1.89 V, -20 C) to 53.38 MHz (ss,
-1.71 V, 85 C), and the sampled resistance now holds at every crossing, within -0.05 and
-+0.55 % of 1/(4 f C_sc). Two figures miss in this run. The attenuation at 100 MHz is
-14.94 dB at ff, 1.89 V, 85 C with resistors and capacitors high, where Ao is lowest (the
-passband droops 1.68 dB with it); it is listed in signoff/pending. The chopper's edge came
-0.499 ns before p1 there, because the 12/0.15 input switches load its last stage, and it
-missed at the locked ff_hot corner as well (0.498 ns). Commit b09c762 makes the last long
-inverter of the chopper's delay L 1.0 and its driver 5/10 (design failures and fixes,
-4.7), and `make crossings` was not run again after it. `signoff sim` runs of its circuit
-gave a chopper edge margin of 0.90, 0.72, 0.56, 0.85 and 0.65 ns at the five crossings in
-the order of the table (tune_ctrl, a block testbench of the schematic), and the filter
-testbench, with the extracted core, gave 53.39, 47.49, 47.52 and 52.21 MHz at ss, 1.71 V,
-85 C, at ff, 1.89 V, -20 C and at the two R and C crossings, with 14.93 dB of attenuation
-at the last. replica_cm and sc_resistor_r hold the chopper still, so the changed delay
-does not reach them, and they were not run again. The replica common mode, the non-overlap gap
-and the rail impedance hold at every crossing (crossings/table.md, commit 49b8c59).
+The filter testbench's tones are 1 mV a side, so its cutoff is the small-signal one. The
+cutoff holds at every crossing, from 47.53 MHz (ff, 1.89 V, -20 C) to 52.79 MHz (ss,
+1.71 V, 85 C), and so does the attenuation at 100 MHz, at least 15.37 dB (ff, 1.89 V,
+85 C with resistors and capacitors high, where Ao is lowest and the passband droops
+1.52 dB). The chopper edge margin is read with sc_resistor on the phases. The replica
+common mode, the rail impedance and the lock detector's windows hold at every crossing
+as well (crossings/table.md). Of the stretch rows, the 4 % cutoff window misses at
+ss, 1.71 V, 85 C, at ff, 1.89 V, -20 C and at ss, 1.71 V, -20 C with R and C low, and
+the passband and Ao miss where Ao is low or negative (ao_every_corner in signoff/pending).
 
 6.3 Cutoff spread with mismatch
 -------------------------------
@@ -296,7 +291,8 @@ sampler injection and the amplifier's offset), not from the core. Every sample a
 by a factor of 2, and the case is listed in signoff/pending. The gm-C model's Monte Carlo
 (section 7.2) gives 2.29 %, with block sigmas taken at ff_hot. The 30-sample run was not
 repeated after commit 49b8c59; its changed switch and tail sizes draw different samples
-(the four samples of the filter testbench at tt now read 49.05 to 51.18 MHz).
+(the four samples of the filter testbench at tt, with tones of 1 mV a side, now read
+48.57 to 51.64 MHz, CI run of commit 207d55a).
 
 7 Model
 =======
@@ -364,14 +360,17 @@ not in the core or the capacitor ratio. Ao is the cell's differential gain, gm /
 a negative Ao at ss_cold means that the cross-coupled pair outweighs the output
 conductance there (listed in signoff/pending).
 
-`make model-studies` was not run again after commit 49b8c59, so sections 7.1 to 7.4
-describe the circuit of commit 024679a. At commit 49b8c59 the model testbench (`signoff
-sim`, model, one corner a run) gave 50.52, 51.28 and 49.91 MHz at tt, ss_cold and ff_hot
-against the circuit's 49.69, 50.10 and 49.22 MHz (filter, extracted core, in the same
-command), errors of +1.68, +2.35 and +1.40 %. The
-model reads the new sampler's lower resistance through sc_resistor_r and rises with it,
-but it leaves out error_amp's tail trim, which now lowers the circuit's cutoff about 1.2 %
-instead of 0.5 %.
+`make model-studies` was not run again after commit 49b8c59, so the table and sections
+7.2 to 7.4 describe the circuit of commit 024679a, whose filter testbench read the cutoff
+with tones of 10 mV a side. In the CI run of commit 207d55a the model testbench gave
+50.52, 51.28 and 49.91 MHz at tt, ss_cold and ff_hot against the circuit's small-signal
+49.54, 49.79 and 49.29 MHz (filter, extracted core, in the same command), errors of
++1.99, +2.99 and +1.26 %. At ss, 1.71 V, 85 C it gave 52.12 MHz against 52.79 MHz, an
+error of -1.25 % (signoff sim of crossings/orgmtune_crossings.toml on commit 207d55a),
+with its rail 7 mV under the circuit's (1.357 against 1.365 V). The model leaves out
+error_amp's tail trim, which lowers the circuit's cutoff about 4 %, and the replica's
+chopper, which raises the circuit's rail by 0.3 to 0.45 % (design failures and fixes,
+1.23); at ss_cold its error stands 0.01 % inside the model row's 3 %.
 
 7.2 Cutoff Monte Carlo
 ----------------------

@@ -518,6 +518,12 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        at 0.2 ns in the CI of commit b54c703). Moving them onto the filter testbench
        would save their 81 CPU minutes (6.1) once a tone grid is shown that leaves the
        filter's 1 MHz bin 20 dB under the supply leakage.
+   * - D10
+     - Cutoff rows read compressing 10 mV tones; the small-signal cutoff at ss, 1.71 V,
+       85 C was 54.0 MHz.
+     - minor
+     - 1 mV tones; wider gap, centred chopper swap, 5.2 % tail (failure note 1.23).
+     - cutoff_ss_hot 52.79 MHz (CI of commit 207d55a).
 
 6.1 Run table
 -------------

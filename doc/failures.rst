@@ -225,7 +225,7 @@ on commit a9fb5b0, tt, extracted core). The highest point is now 0.96 us after t
 returns, when tune closes the hold again.
 
 1.23 Small-signal cutoff at ss, 1.71 V, 85 C
--------------------------------------------
+--------------------------------------------
 
 At ss, 1.71 V, 85 C with resistors and capacitors high the small-signal cutoff of the
 locked circuit was 54.0 MHz against 53.5 MHz (.ac at the locked rail, and tones of 1 mV a
@@ -252,7 +252,10 @@ sample tail 5.2 % wider instead of 1.45 %. The tail at 3.95 % with the old gap r
 53.09 MHz at ss, 1.71 V, 85 C and 48.00 MHz at ff, 1.89 V, -20 C. With both changes the
 core testbench reads 47.48 (ff, 1.89 V, -20 C) to 52.53 MHz (ss, 1.71 V, 85 C) over the
 three corners and five crossings, and 15.36 dB of attenuation at ff, 1.89 V, 85 C with
-resistors and capacitors high (scratch copies of commit 990e269).
+resistors and capacitors high (scratch copies of commit 990e269). With tones of 1 mV a
+side the filter testbench reads 49.29 to 49.79 MHz at the locked corners and 52.79 MHz at
+ss, 1.71 V, 85 C (CI run of commit 207d55a), and 47.53 to 52.79 MHz over the crossings
+(make crossings on commit 990e269).
 
 2 Testbenches and flow
 ======================
@@ -613,7 +616,7 @@ tt took 120 s of CPU against 249 s (signoff sim on commit bc3434d with the deck 
 three runs at once).
 
 2.18 Tones that compressed and phases left unloaded
---------------------------------------------------
+---------------------------------------------------
 
 The filter testbench drove nine tones of 10 mV a side (40 mVpp differential each), which
 compress the cells near the band edge. At ss, 1.71 V, 85 C with resistors and capacitors

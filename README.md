@@ -27,56 +27,59 @@ drawn by a klayout.db script and every whole-circuit testbench simulates its ext
 ## Results
 
 The table gives the figures of the whole circuit from one CI run, `.ci/run` on a clean
-clone of commit f111fa1 with an empty HOME, read from its run folders under build/signoff.
+clone of commit 207d55a with an empty HOME, read from its run folders under build/signoff.
 Every whole-circuit testbench simulates the extracted core, and the core row comes from
 `signoff/orgmtune_core.toml`. Mismatch figures span the four fixed-seed samples. The noise
 is an estimate from .noise with sc_equiv in place of the switched capacitor. The model's
 figures come from the gm-C model in model/, the others from transistors. tune_ctrl and
 sc_resistor_r are block testbenches of the schematic. sc_resistor_r reads the sampled
-resistance +0.16, +0.20 and +0.50 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot. The psr,
+resistance +0.15, +0.18 and +0.50 % above 1/(4 f C_sc) at tt, ss_cold and ff_hot. The psr,
 startup, power_up and clock_stop figures come from a 2 ns maximum step, which moves the
 worst psr sample by up to 2.5 dB and the settling at ss_cold by 0.1 us against the 0.2 ns
 step of the other whole-circuit testbenches (design failures and fixes, 2.15). The same
-run took 68 minutes on 8 cores and 498 CPU minutes, against targets of 30 and 200; the
-same work had taken 113 minutes and 827 CPU minutes when the machine's host was busier
-(section 6 of the design review).
+run took 103 minutes on 8 cores and 733 CPU minutes, against targets of 30 and 200; the
+CI run of commit f111fa1 had taken 68 and 498 for nearly the same work (section 6 of the
+design review).
 
 | Figure (testbench) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Cutoff, MHz (filter) | 49.68 | 50.05 | 49.15 | 46.5 to 53.5 |
-| Cutoff with mismatch, MHz (filter, 4 samples) | 48.81 to 51.59 | 49.07 to 52.31 | 48.27 to 50.82 | 46.5 to 53.5 |
-| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 53.45 |  | 46.5 to 53.5 (own row) |
-| Attenuation at 100 MHz, dB (filter) | 17.54 | 17.74 | 16.44 | at least 15 |
-| Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 15.66 |  | at least 15 (own row) |
-| Attenuation at ff, 1.89 V, 85 C, R and C high, dB (filter, orgmtune_crossing_rows) |  |  | 14.93 | at least 15 (missed, pending) |
-| Passband at 5 MHz, dB (filter) | -0.45 | 0.00 | -1.60 | 0 +/- 1 (stretch) |
-| IM3, dBc (im3) | -48.8 | -45.6 | -43.9 | at most -40 |
-| Products above the tones, dBc (im3) | -34.5 | -32.8 | -36.8 | at most -40 (stretch) |
-| Supply rejection at 1 MHz, dB, worst sample (psr) | 68.2 | 64.3 | 66.8 | at least 30 |
-| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 85.2 | 75.3 | 90.6 | at most 300 |
-| Rail settling to 1 %, us (startup) | 2.12 | 2.12 | 2.27 | at most 5 |
-| READY after the rail's 1 % settling, us (startup) | 1.30 | 1.29 | 1.15 | 0 to 2 (own row) |
-| Input common mode at READY, mV (startup) | +0.05 | -0.01 | -0.02 | +/- 5 (own row) |
-| Power, mW (startup) | 6.03 |  |  | at most 6.5 at tt |
-| Tuning loop phase margin, deg (loop) | 70.9 | 71.9 | 72.3 | at least 45 |
-| Fast rail loop phase margin, deg (loop) | 74.5 | 77.3 | 76.7 | at least 45 (own row) |
-| VDD to VRAIL at 1 MHz, dB (loop) | -30.1 | -27.5 | -28.5 | at most -20 (own row) |
-| Rail impedance at 1 MHz, ohm (loop) | 4.9 | 4.7 | 6.2 | at most 15 (own row) |
+| Cutoff, MHz (filter) | 49.54 | 49.79 | 49.29 | 46.5 to 53.5 |
+| Cutoff with mismatch, MHz (filter, 4 samples) | 48.57 to 51.64 | 48.83 to 52.21 | 48.17 to 51.08 | 46.5 to 53.5 |
+| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 52.79 |  | 46.5 to 53.5 (own row) |
+| Attenuation at 100 MHz, dB (filter) | 17.86 | 18.13 | 16.72 | at least 15 |
+| Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 16.14 |  | at least 15 (own row) |
+| Attenuation at ff, 1.89 V, 85 C, R and C high, dB (filter, orgmtune_crossing_rows) |  |  | 15.37 | at least 15 |
+| Passband at 5 MHz, dB (filter) | -0.43 | 0.02 | -1.57 | 0 +/- 1 (stretch) |
+| IM3, dBc (im3) | -48.3 | -45.6 | -43.5 | at most -40 |
+| Products above the tones, dBc (im3) | -34.0 | -32.3 | -36.4 | at most -40 (stretch) |
+| Supply rejection at 1 MHz, dB, worst sample (psr) | 65.3 | 64.6 | 68.8 | at least 30 |
+| Output noise 1 to 50 MHz, uVrms, estimate (noise) | 86.4 | 76.5 | 91.8 | at most 300 |
+| Rail settling to 1 %, us (startup) | 2.07 | 2.12 | 2.22 | at most 5 |
+| READY after the rail's 1 % settling, us (startup) | 1.35 | 1.29 | 1.20 | 0 to 2 (own row) |
+| Input common mode at READY, mV (startup) | +0.03 | +0.03 | -0.00 | +/- 5 (own row) |
+| Power, mW (startup) | 5.80 |  |  | at most 6.5 at tt |
+| Tuning loop phase margin, deg (loop) | 69.8 | 70.5 | 71.5 | at least 45 |
+| Fast rail loop phase margin, deg (loop) | 74.1 | 76.5 | 76.5 | at least 45 (own row) |
+| VDD to VRAIL at 1 MHz, dB (loop) | -30.0 | -27.7 | -28.3 | at most -20 (own row) |
+| Rail impedance at 1 MHz, ohm (loop) | 5.1 | 4.8 | 6.5 | at most 15 (own row) |
 | Lock window edges up and down, mV (lock_detect) | 7.21, 7.23 | 6.46, 6.94 | 6.73, 6.65 | 4 to 10 (own rows) |
-| Chopper edge inside the p2 to p1 gap, nearer margin, ns (tune_ctrl) | 0.71 | 0.87 | 0.65 | at least 0.5 (own row) |
-| Rail while CLK is held low, % of lock (clock_stop) | +0.43, -0.38 |  |  | +/- 1 (own rows) |
+| Chopper edges inside the p2 to p1 gap, nearer margin, ns (tune_ctrl, phases loaded) | 0.61 | 0.63 | 0.61 | at least 0.5 (own row) |
+| Rail while CLK is held low, % of lock (clock_stop) | +0.43, -0.40 |  |  | +/- 1 (own rows) |
 | READY low after the clock stops, us (clock_stop) | 0.124 |  |  | at most 1 (own row) |
-| Rail and input CM at READY after power-up, %, mV (power_up) | -0.12, +0.12 |  |  | 1 %, 5 mV (own rows) |
-| Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 51.07 | 51.51 | 50.74 | 46.5 to 53.5 |
+| Rail and input CM at READY after power-up, %, mV (power_up) | -0.10, +0.11 |  |  | 1 %, 5 mV (own rows) |
+| Extracted core cutoff on the locked rail, MHz (core, orgmtune_core) | 49.67 | 49.91 | 49.20 | 46.5 to 53.5 |
 | Model cutoff, MHz (model_blocks, gm-C model) | 50.52 | 51.28 | 49.91 | 46.5 to 53.5 (own row) |
-| Model against transistor cutoff, % (model) | 1.70 | 2.45 | 1.54 | at most 3 |
+| Model against transistor cutoff, % (model) | 1.99 | 2.99 | 1.26 | at most 3 |
 | Logic testbench failures (logic_bench) | 0 |  |  | 0 |
 | Setup and hold slack, ns, routed (logic_flow) | 12.82, 0.16 |  |  | at least 0 |
 | Routing, DRC and antenna violations (logic_flow) | 0 |  |  | 0 |
 
-The core testbench reads 1.5 to 1.8 MHz above the filter testbench at the same corner,
-because it takes the small-signal AC response of a second core on the averaged rail,
-while the filter testbench measures the running circuit with its clock and chopper. The
+The filter testbench's tones are 1 mV a side, small enough that their gains no longer move
+with the level, so it reads the small-signal cutoff of the running circuit; the core
+testbench's .ac of a second core on the locked rail agrees within 0.13 MHz. The model
+reads 1.3 to 3.0 % above the transistors at the corners, 2.99 % at ss_cold against the
+limit of 3 %; it leaves out error_amp's tail trim, which lowers the circuit's cutoff
+about 4 %. The
 crossings, the Monte Carlo runs, the dynamic range and the comparison with an unregulated
 rail are given in the datasheet, sections 6 and 7.
 
