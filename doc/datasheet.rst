@@ -368,7 +368,9 @@ with tones of 10 mV a side. In the CI run of commit 207d55a the model testbench 
 +1.99, +2.99 and +1.26 %. At ss, 1.71 V, 85 C it gave 52.12 MHz against 52.79 MHz, an
 error of -1.25 % (signoff sim of crossings/orgmtune_crossings.toml on commit 207d55a),
 with its rail 7 mV under the circuit's (1.357 against 1.365 V). The model leaves out
-error_amp's tail trim, which lowers the circuit's cutoff about 4 %, and the replica's
+error_amp's tail trim, which lowers the circuit's cutoff by about 4 % (estimated from the
+2.0 % that 2.5 % more tail width gave at tt, scratch runs of the core testbench with the
+extracted core), and the replica's
 chopper, which raises the circuit's rail by 0.3 to 0.45 % (design failures and fixes,
 1.23); at ss_cold its error stands 0.01 % inside the model row's 3 %.
 

@@ -402,7 +402,8 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
 ===============================================
 
 The filter as built was reviewed by reading and by runs of its testbenches. The findings
-below (numbered as in that review) concern the cost of CI, READY and the verdict. Each is
+below (numbered as in that review, and N1 found after it) concern the cost of CI, READY
+and the verdict. Each is
 covered by a run of the circuit of commit f111fa1, whose CI run on a clean clone with an
 empty HOME gives the figures unless another run is named. Its circuit is that of commit
 b54c703; the testbenches without tones step at most 2 ns since (failure note 2.15), and
@@ -518,12 +519,12 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
        at 0.2 ns in the CI of commit b54c703). Moving them onto the filter testbench
        would save their 81 CPU minutes (6.1) once a tone grid is shown that leaves the
        filter's 1 MHz bin 20 dB under the supply leakage.
-   * - D10
+   * - N1
      - Cutoff rows read compressing 10 mV tones; the small-signal cutoff at ss, 1.71 V,
        85 C was 54.0 MHz.
      - minor
      - 1 mV tones; wider gap, centred chopper swap, 5.2 % tail (failure note 1.23).
-     - cutoff_ss_hot 52.79 MHz (CI of commit 207d55a).
+     - cutoff_ss_hot 52.79 MHz (CI of commit 207d55a, extracted core).
 
 6.1 Run table
 -------------

@@ -234,7 +234,8 @@ compressed the cells (2.18). error_amp's tail trim (4.6) had centred that large-
 reading, so the small-signal cutoff sat about 1.4 MHz above the middle of the window at
 the locked corners as well. The chopper's switch gates also crossed VDD/2 only 0.27 to
 0.37 ns before p1 rose in the whole circuit at tt, ss_cold, ff_hot and the two crossings
-at 85 C and at -20 C (a scratch testbench of orgmtune on commit 49236de), nearer than the
+at 85 C and at -20 C (a scratch testbench of orgmtune on commit 49236de, extracted
+core), nearer than the
 tune_ctrl testbench had shown (2.18).
 
 Runs of the core testbench with a 5.5 us lock, in scratch copies with the extracted core:
@@ -246,8 +247,10 @@ at slow and hot. The rest of the rail's 1.2 % excess there was not located. A wi
 gap alone (L 1.0) moved p2's fall later and put the swap on it (-0.02 to -0.05 ns).
 
 Fix: clock_gen's gap inverters at L 1.0 and the chopper's first two delay inverters at
-L 1.7, which put both switch gates 0.58 to 0.87 ns from both ends of the loaded gap
-(tune_ctrl at tt, ss_cold, ff_hot, ss at 85 C and ff at -20 C, signoff sim); and the
+L 1.7, which put both switch gates 0.52 to 0.69 ns from both ends of the loaded gap
+(tune_ctrl, a testbench of the schematic, at the corners in the CI run of commit 207d55a
+and at the crossings in make crossings on commit 990e269);
+and the
 sample tail 5.2 % wider instead of 1.45 %. The tail at 3.95 % with the old gap read
 53.09 MHz at ss, 1.71 V, 85 C and 48.00 MHz at ff, 1.89 V, -20 C. With both changes the
 core testbench reads 47.48 (ff, 1.89 V, -20 C) to 52.53 MHz (ss, 1.71 V, 85 C) over the
@@ -629,7 +632,8 @@ The tune_ctrl testbench timed one edge of chop_d against phases that drove nothi
 their wire loads, and read a nearer margin of 0.65 to 0.87 ns. With sc_resistor on the
 phases and both switch gates at both swaps it read 0.50, 0.43 and
 0.50 ns at tt, ss_cold and ff_hot and 0.37 ns at ff, 1.89 V, -20 C on the old circuit
-(signoff sim on commit 49236de with that deck; chop's 20 fF of wire load was added
+(signoff sim on commit 49236de with that deck, a block testbench of the schematic; chop's
+20 fF of wire load was added
 after). In the whole circuit the edges came 0.10 to 0.20 ns nearer to p1 than this
 testbench shows (1.23).
 

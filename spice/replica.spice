@@ -12,10 +12,10 @@ xcell2 cinp   cinn   coutp  coutn  vrail  vq     vss    gm_cell
 *------------------------------------------------------------------ chopper
 * inputs and outputs swap together once a clock period, so the sample keeps its sign
 * while the cell's own offset current alternates and averages out on the hold
-* chop moves as p2 begins to end; three long inverters carry the swap into the gap,
-* after p2 has fallen and before p1 starts. L 1.7, 1.7 and 1.0 put both switch gates
-* 0.58 to 0.87 ns from both ends of the gap into the loaded phases at the corners and
-* crossings; L 1.3, 1.3 and 1.0 left 0.37 ns before p1 at ff, 1.89 V, -20 C
+* chop moves on the rising clock edge, before p2 falls; three long inverters carry the
+* swap into the gap, after p2 has fallen and before p1 starts. L 1.7, 1.7 and 1.0 put
+* both switch gates 0.52 to 0.69 ns from both ends of the gap into the loaded phases at
+* the corners and crossings; L 1.3, 1.3 and 1.0 left 0.37 ns before p1 at ff, 1.89 V, -20 C
 xd1n   chop_1  chop    vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=1.7   ad=0.29  as=0.29  pd=2.58   ps=2.58
 xd1p   chop_1  chop    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=1.7   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xd2n   chop_2  chop_1  vss    vss  sky130_fd_pr__nfet_01v8  w=1   l=1.7   ad=0.29  as=0.29  pd=2.58   ps=2.58

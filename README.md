@@ -78,8 +78,9 @@ The filter testbench's tones are 1 mV a side, small enough that their gains no l
 with the level, so it reads the small-signal cutoff of the running circuit; the core
 testbench's .ac of a second core on the locked rail agrees within 0.13 MHz. The model
 reads 1.3 to 3.0 % above the transistors at the corners, 2.99 % at ss_cold against the
-limit of 3 %; it leaves out error_amp's tail trim, which lowers the circuit's cutoff
-about 4 %. The
+limit of 3 %; it leaves out error_amp's tail trim, which lowers the circuit's cutoff by
+about 4 %, estimated from the 2.0 % that 2.5 % more tail width gave at tt (scratch runs of
+the core testbench, extracted core). The
 crossings, the Monte Carlo runs, the dynamic range and the comparison with an unregulated
 rail are given in the datasheet, sections 6 and 7.
 
