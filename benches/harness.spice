@@ -19,6 +19,7 @@
 * vdd_s carries any supply tone; 0.2 ohm stands for the package and grid
 vdd    vdd_s vdd_t {vdd}
 rvdd   vdd_s vdd   0.2
+* 10 uA beside 1 Mohm to VDD: the pin takes 10 uA plus (VDD - V(ibias))/1 Mohm, 11.0 uA at tt
 ib     vdd   ibias 10u
 rib    vdd   ibias 1meg
 

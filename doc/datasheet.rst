@@ -53,6 +53,27 @@ vrail         output     tuned rail, for observation
 vdd, vss      supply     1.71 to 1.89 V, ground
 ============  =========  ==============================================================
 
+The whole-circuit testbenches drive ibias with an ideal 10 uA source beside 1 Mohm to VDD,
+so the pin takes 10.9 to 11.1 uA at the corners below (11.0 uA at tt), and they raise EN
+0.1 us into a record that starts from the DC operating point with the supply up. With
+10 uA at the pin, and with EN raised soon after power-up, the rail settles later and READY
+as late or later, the rail within the specification's 5 us. The table gives the rail's 1 %
+settling and READY, both from EN (from the end of the supply ramp where EN is tied to
+VDD), in us. The rows with 10 uA at the pin are scratch runs of the startup deck on commit
+326f41a with the extracted core, in copies of signoff sim run folders with the 1 Mohm left
+out and a 20 ns supply ramp added; the first row is signoff sim of the startup testbench
+on the same commit.
+
+===================================  ==========  ===========  ===========  ===========  ==============
+Start                                ibias pin   tt           ss_cold      ff_hot       ss 1.71 V 85 C
+===================================  ==========  ===========  ===========  ===========  ==============
+EN 0.1 us into a settled supply      11 uA       2.07, 3.41   2.12, 3.41   2.22, 3.41   3.02, 4.21
+EN 0.1 us into a settled supply      10 uA       2.32, 3.41                             3.42, 5.01
+EN 2 us after the supply ramp        10 uA       2.35, 3.44
+EN 0.3 us after the supply ramp      10 uA       3.05, 4.24   3.45, 5.04   3.05, 4.24   4.05, 5.84
+EN tied to VDD                       10 uA                                              4.45, 5.84
+===================================  ==========  ===========  ===========  ===========  ==============
+
 3 Blocks
 ========
 
@@ -215,8 +236,10 @@ is shown below. IM3 is -48.3 dBc and the products above the tones -34.6 dBc.
 
 .. image:: plot_im3_spectrum.png
 
-VRAIL from enable at the three corners (startup testbench) is shown below, with READY
-marked at 3.41 us.
+VRAIL after EN at the three corners is shown below, with READY marked 3.41, 3.41 and
+3.41 us after EN (startup testbench, signoff sim on commit 326f41a, extracted core; a
+10 uA source beside 1 Mohm into ibias and EN on a supply settled from its DC operating
+point, section 2).
 
 .. image:: plot_startup.png
 
@@ -245,7 +268,7 @@ Figure                     ss 1.71 V    ff 1.71 V    ff 1.89 V     ss, R and C  
 Cutoff, MHz                52.79        49.51        47.53         47.55           51.85           46.5 to 53.5
 Attenuation, dB            16.14        16.60        18.90         19.55           15.37           at least 15
 Passband, dB               -0.50        -1.57        -0.55         0.03            -1.52           0 +/- 1
-Settling, us               3.02         2.22         1.73          1.52            3.02            at most 5
+Settling, us (a)           3.02         2.22         1.73          1.52            3.02            at most 5
 Input CM at READY, mV      -0.02        +0.02        +0.00         +0.08           -0.02           +/- 5
 Tuning loop PM, deg        75.8         72.2         63.6          64.6            75.4            at least 45
 Fast loop PM, deg          79.4         76.7         71.3          66.9            81.2            at least 45
@@ -255,6 +278,9 @@ Non-overlap gap, ns        2.74         2.34         1.73          2.62         
 clk_ok after the loss, ns  137.8        94.5         109.9         126.6           125.5           60 to 700
 Chopper edge margin, ns    0.69         0.66         0.52          0.64            0.58            at least 0.5
 =========================  ===========  ===========  ============  ==============  ==============  ============
+
+(a) From EN, with the startup testbench's 10 uA source beside 1 Mohm into ibias and EN on
+a supply settled from its DC operating point (section 2).
 
 The filter testbench's tones are 1 mV a side, so its cutoff is the small-signal one. The
 cutoff holds at every crossing, from 47.53 MHz (ff, 1.89 V, -20 C) to 52.79 MHz (ss,

@@ -27,6 +27,7 @@ from measure.posts import IM3_TONES_HZ, SPAN, STEP, STOP, ready_window  # noqa: 
 from measure.posts import tone_gains as filter_tone_gains  # noqa: E402
 from measure.record import RecordError, first_crossing, phasors, read_record, window  # noqa: E402
 from measure.response import PASSBAND_HZ, TONES_HZ  # noqa: E402
+from measure.settle import ENABLE  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -245,20 +246,23 @@ def startup_plot(runs, out):
         records[corner] = columns, t_ready
         sources.append(path)
 
+    # time runs from EN's rise, the reference of the settling row and of READY
     figure, axes = new_figure()
     end = 0.0
     for corner, (columns, t_ready) in records.items():
         time, rail = columns["time"], columns["vrail"]
-        end = max(end, time[-1])
+        end = max(end, time[-1] - ENABLE)
         colour = COLOURS[corner]
-        axes.plot(time * 1e6, rail, color=colour, linewidth=1, label=f"{corner}, READY at {t_ready * 1e6:.2f} us")
-        axes.plot(t_ready * 1e6, np.interp(t_ready, time, rail), "v", color=colour, markersize=7)
+        after = (t_ready - ENABLE) * 1e6
+        axes.plot((time - ENABLE) * 1e6, rail, color=colour, linewidth=1,
+                  label=f"{corner}, READY {after:.2f} us after EN")
+        axes.plot(after, np.interp(t_ready, time, rail), "v", color=colour, markersize=7)
 
     axes.set_xlim(0, end * 1e6)
     axes.set_ylim(bottom=0)
-    axes.set_xlabel("Time (us)")
+    axes.set_xlabel("Time after EN (us)")
     axes.set_ylabel("VRAIL (V)")
-    axes.set_title("VRAIL from enable, startup testbench, extracted core, READY marked", fontsize=10)
+    axes.set_title("VRAIL after EN, startup testbench, extracted core, READY marked", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="lower right")
     save(figure, out / "plot_startup.png", sources)

@@ -54,8 +54,8 @@ design review).
 | Products above the tones, dBc (im3) | -34.0 | -32.3 | -36.4 | at most -40 (stretch) |
 | Supply rejection at 1 MHz, dB, worst sample (psr) | 65.3 | 64.6 | 68.8 | at least 30 |
 | Output noise 1 to 50 MHz, uVrms, estimate (noise) | 86.4 | 76.5 | 91.8 | at most 300 |
-| Rail settling to 1 %, us (startup) | 2.07 | 2.12 | 2.22 | at most 5 |
-| READY after the rail's 1 % settling, us (startup) | 1.35 | 1.29 | 1.20 | 0 to 2 (own row) |
+| Rail settling to 1 % after EN, us (startup; 10 uA source beside 1 Mohm into ibias, EN on a supply settled from its DC operating point) | 2.07 | 2.12 | 2.22 | at most 5 |
+| READY after the rail's 1 % settling, us (startup; 10 uA source beside 1 Mohm into ibias, EN on a supply settled from its DC operating point) | 1.35 | 1.29 | 1.20 | 0 to 2 (own row) |
 | Input common mode at READY, mV (startup) | +0.03 | +0.03 | -0.00 | +/- 5 (own row) |
 | Power, mW (startup) | 5.80 |  |  | at most 6.5 at tt |
 | Tuning loop phase margin, deg (loop) | 69.8 | 70.5 | 71.5 | at least 45 |
@@ -73,6 +73,16 @@ design review).
 | Logic testbench failures (logic_bench) | 0 |  |  | 0 |
 | Setup and hold slack, ns, routed (logic_flow) | 12.82, 0.16 |  |  | at least 0 |
 | Routing, DRC and antenna violations (logic_flow) | 0 |  |  | 0 |
+
+The startup figures hold for the testbench's bias and start. Its ideal 10 uA source sits
+beside 1 Mohm to VDD, so the ibias pin takes 11.0 uA at tt (10.9 to 11.1 uA at the
+corners) against the port table's 10 uA, and EN rises 0.1 us into a record that starts
+from the DC operating point with the supply up. With 10 uA at the pin and EN 0.3 us after
+a 20 ns supply ramp, the rail settles to 1 % in 3.05, 3.45 and 3.05 us at tt, ss_cold and
+ff_hot, and READY rises 4.24, 5.04 and 4.24 us after EN. At ss, 1.71 V, 85 C, R and C
+high, the figures are 4.05 and 5.84 us, and 4.45 and 5.84 us from the ramp's end with EN
+tied to VDD. These are scratch runs of the startup deck on commit 326f41a, extracted core
+(datasheet, section 2). The rail settles within the specification's 5 us in each of them.
 
 The filter testbench's tones are 1 mV a side, small enough that their gains no longer move
 with the level, so it reads the small-signal cutoff of the running circuit; the core
