@@ -54,15 +54,15 @@ vdd, vss      supply     1.71 to 1.89 V, ground
 ============  =========  ==============================================================
 
 The whole-circuit testbenches drive ibias with an ideal 10 uA source beside 1 Mohm to VDD,
-so the pin takes 10.9 to 11.1 uA at the corners below (11.0 uA at tt), and they raise EN
-0.1 us into a record that starts from the DC operating point with the supply up. With
-10 uA at the pin, and with EN raised soon after power-up, the rail settles later and READY
-as late or later, the rail within the specification's 5 us. The table gives the rail's 1 %
-settling and READY, both from EN (from the end of the supply ramp where EN is tied to
-VDD), in us. The rows with 10 uA at the pin are scratch runs of the startup deck on commit
-326f41a with the extracted core, in copies of signoff sim run folders with the 1 Mohm left
-out and a 20 ns supply ramp added; the first row is signoff sim of the startup testbench
-on the same commit.
+so the pin takes 10.9 to 11.1 uA at the corners below (11.0 uA at tt, operating points of
+the first row's runs), and they raise EN 0.1 us into a record that starts from the DC
+operating point with the supply up. With 10 uA at the pin, and with EN raised soon after
+power-up, the rail settles later and READY as late or later, the rail within the
+specification's 5 us. The table gives the rail's 1 % settling and READY, both from EN
+(from the end of the supply ramp where EN is tied to VDD), in us. The rows with 10 uA at
+the pin are scratch runs of the startup deck on commit 326f41a with the extracted core, in
+copies of signoff sim run folders with the 1 Mohm left out and a 20 ns supply ramp added;
+the first row is signoff sim of the startup testbench on the same commit.
 
 ===================================  ==========  ===========  ===========  ===========  ==============
 Start                                ibias pin   tt           ss_cold      ff_hot       ss 1.71 V 85 C

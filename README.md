@@ -74,15 +74,13 @@ design review).
 | Setup and hold slack, ns, routed (logic_flow) | 12.82, 0.16 |  |  | at least 0 |
 | Routing, DRC and antenna violations (logic_flow) | 0 |  |  | 0 |
 
-The startup figures hold for the testbench's bias and start. Its ideal 10 uA source sits
-beside 1 Mohm to VDD, so the ibias pin takes 11.0 uA at tt (10.9 to 11.1 uA at the
-corners) against the port table's 10 uA, and EN rises 0.1 us into a record that starts
-from the DC operating point with the supply up. With 10 uA at the pin and EN 0.3 us after
-a 20 ns supply ramp, the rail settles to 1 % in 3.05, 3.45 and 3.05 us at tt, ss_cold and
-ff_hot, and READY rises 4.24, 5.04 and 4.24 us after EN. At ss, 1.71 V, 85 C, R and C
-high, the figures are 4.05 and 5.84 us, and 4.45 and 5.84 us from the ramp's end with EN
-tied to VDD. These are scratch runs of the startup deck on commit 326f41a, extracted core
-(datasheet, section 2). The rail settles within the specification's 5 us in each of them.
+The startup figures hold for the testbench's bias and start: an ideal 10 uA source beside
+1 Mohm to VDD, so the ibias pin takes 10.9 to 11.1 uA (operating points of signoff sim of
+startup on commit 326f41a) against the port table's 10 uA, and EN on a supply settled from
+its DC operating point. With 10 uA at the pin and EN soon after power-up the rail settles
+later, at worst in 4.45 us at ss, 1.71 V, 85 C with EN tied to VDD, within the
+specification's 5 us, and READY rises up to 5.84 us after EN (scratch runs of the startup
+deck on commit 326f41a, extracted core; datasheet, section 2, gives every case).
 
 The filter testbench's tones are 1 mV a side, small enough that their gains no longer move
 with the level, so it reads the small-signal cutoff of the running circuit; the core
