@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlist layout layout-picture main test signoff pending crossings montecarlo model-studies clean
+.PHONY: all deps netlist layout layout-picture main test signoff pending crossings montecarlo crossing_mismatch model-studies clean
 
 all: netlist
 
@@ -79,7 +79,7 @@ pending:
 # and figures beside its configuration, to be committed with the design they judge
 RUNS ?= 3
 
-LONG_RUNS := crossings montecarlo
+LONG_RUNS := crossings montecarlo crossing_mismatch
 
 $(LONG_RUNS): deps netlist layout
 	mkdir -p build

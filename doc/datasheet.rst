@@ -282,11 +282,12 @@ Chopper edge margin, ns    0.69         0.66         0.52          0.64         
 (a) From EN, with the startup testbench's 10 uA source beside 1 Mohm into ibias and EN on
 a supply settled from its DC operating point (section 2).
 
-The filter testbench's tones are 1 mV a side, so its cutoff is the small-signal one. The
-cutoff holds at every crossing, from 47.53 MHz (ff, 1.89 V, -20 C) to 52.79 MHz (ss,
-1.71 V, 85 C), and so does the attenuation at 100 MHz, at least 15.37 dB (ff, 1.89 V,
-85 C with resistors and capacitors high, where Ao is lowest and the passband droops
-1.52 dB). The chopper edge margin is read with sc_resistor on the phases. The replica
+The filter testbench's tones are 1 mV a side, so its cutoff is the small-signal one.
+Without mismatch the cutoff holds at every crossing, from 47.53 MHz (ff, 1.89 V, -20 C)
+to 52.79 MHz (ss, 1.71 V, 85 C), and so does the attenuation at 100 MHz, at least
+15.37 dB (ff, 1.89 V, 85 C with resistors and capacitors high, where Ao is lowest and the
+passband droops 1.52 dB). With the fixed-seed mismatch samples the cutoff fails the limit
+at both of those crossings (section 6.4, signoff/pending). The chopper edge margin is read with sc_resistor on the phases. The replica
 common mode, the rail impedance and the lock detector's windows hold at every crossing
 as well (crossings/table.md). Of the stretch rows, the 4 % cutoff window misses at
 ss, 1.71 V, 85 C, at ff, 1.89 V, -20 C and at ss, 1.71 V, -20 C with R and C low, and
@@ -319,6 +320,27 @@ by a factor of 2, and the case is listed in signoff/pending. The gm-C model's Mo
 repeated after commit 49b8c59; its changed switch and tail sizes draw different samples
 (the four samples of the filter testbench at tt, with tones of 1 mV a side, now read
 48.57 to 51.64 MHz, CI run of commit 207d55a).
+
+6.4 Cutoff with mismatch at the extreme crossings
+-------------------------------------------------
+
+`make crossing_mismatch` runs the filter testbench over fixed-seed mismatch samples at the
+two crossings of the highest and the lowest cutoff without mismatch, outside CI, from
+crossing_mismatch/orgmtune_crossing_mismatch.toml. Its run on the circuit of commit
+480efd7, with the extracted core, is recorded in crossing_mismatch/record.md, and the
+table gives its spread.
+
+=================================  =======  ===================  =========  ==============  ==============
+Crossing                           Samples  Lowest to highest    Mean       Sigma           Outside limit
+=================================  =======  ===================  =========  ==============  ==============
+ss, 1.71 V, 85 C, R and C high     8        51.50 to 54.44 MHz   53.20 MHz  1.00 MHz        3 above
+ff, 1.89 V, -20 C, R and C low     16       46.19 to 50.35 MHz   47.91 MHz  1.19 MHz        2 below
+=================================  =======  ===================  =========  ==============  ==============
+
+The cutoff with mismatch fails the specification's 46.5 to 53.5 MHz at both crossings,
+and the miss is listed in signoff/pending. Without mismatch the corners alone span 47.53
+to 52.79 MHz, which leaves 1.03 MHz below and 0.71 MHz above, less than the samples'
+deviations.
 
 7 Model
 =======

@@ -402,7 +402,7 @@ are those of the reverted circuit, which also had the interdigitated loads of 3.
 ===============================================
 
 The filter as built was reviewed by reading and by runs of its testbenches. The findings
-below (numbered as in that review, and N1 found after it) concern the cost of CI, READY
+below (numbered as in that review, and N1 and N2 found after it) concern the cost of CI, READY
 and the verdict. Each is
 covered by a run of the circuit of commit f111fa1, whose CI run on a clean clone with an
 empty HOME gives the figures unless another run is named. Its circuit is that of commit
@@ -525,6 +525,12 @@ are not built yet, so no test or run covers them. They are listed in signoff/pen
      - minor
      - 1 mV tones; wider gap, centred chopper swap, 5.2 % tail (failure note 1.23).
      - cutoff_ss_hot 52.79 MHz (CI of commit 207d55a, extracted core).
+   * - N2
+     - Cutoff with mismatch misses at the extreme crossings; CI samples only tt, ss_cold
+       and ff_hot.
+     - serious
+     - make crossing_mismatch; not mended (failure note 1.24).
+     - 51.50 to 54.44 and 46.19 to 50.35 MHz (crossing_mismatch/record.md).
 
 6.1 Run table
 -------------

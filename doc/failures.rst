@@ -260,6 +260,61 @@ side the filter testbench reads 49.29 to 49.79 MHz at the locked corners and 52.
 ss, 1.71 V, 85 C (CI run of commit 207d55a), and 47.53 to 52.79 MHz over the crossings
 (make crossings on commit 990e269).
 
+1.24 Cutoff with mismatch at the extreme crossings
+--------------------------------------------------
+
+The cutoff held at every corner and crossing without mismatch, and in the four samples at
+tt, ss_cold and ff_hot that CI runs, but the crossings ran without mismatch. The filter
+testbench's fixed-seed samples at the two crossings of the extreme cutoff (`make
+crossing_mismatch`, run with five runs at a time on the circuit of commit 480efd7,
+extracted core) read 51.50 to 54.44 MHz over 8 samples at ss, 1.71 V, 85 C with R and C
+high, three of them above 53.5 MHz, and 46.19 to 50.35 MHz over 16 samples at ff,
+1.89 V, -20 C with R and C low, two of them below 46.5 MHz. Without mismatch these
+crossings read 52.79 and 47.53 MHz, so the corners alone leave 0.71 and 1.03 MHz to the
+limits against sigmas of 1.00 and 1.19 MHz (crossing_mismatch/record.md).
+
+Cause: the corners' own spread is too wide for the mismatch. Much of it comes from the
+capacitor corner. With process, supply and temperature the same, resistors and capacitors
+high against low raise the cutoff 4.7 % at ss, 1.71 V, -20 C and 5.2 % at ff, 1.89 V,
+85 C (filter testbench, crossings record of commit 990e269 against the CI run of commit
+207d55a). The loop sets gm to 4 f C_sc, and C_sc is all
+MIM, whose capacitance per area moves about 11.5 % between the kit's corners. The
+integrators, however, also carry the cells' gate, junction and wiring capacitance, which
+does not follow the MIM corner; if about a fifth of their capacitance is of that kind, it
+accounts for the 4.7 % (an estimate from the MIM corner alone). The rest of the spread
+comes with temperature: ss, 1.71 V, 85 C reads 6.0 % above ss_cold (52.79 against
+49.79 MHz, same records).
+
+Attempts, in scratch copies of commit 480efd7. Each was run with the core testbench with
+a 5.5 us lock, extracted core, without mismatch. The unchanged circuit reads 49.65 MHz at
+tt, 52.53 at ss, 1.71 V, 85 C, 47.48 at ff, 1.89 V, -20 C, 49.95 at ss_cold and 49.30 at
+ff_hot.
+
+1. Four replica cells, driven at half the reference from taps at a quarter and three
+   quarters of the string, so that the cells' mismatch and their large-signal curvature
+   weigh less. This read 51.92, 56.87 and 50.07 MHz at tt and the two crossings. The
+   spread between the crossings grew from 10.1 % to 13.6 % of 50 MHz, so it was left out.
+   Its cause was not located.
+2. 2 pF of MIM from refp and from refn to ground, so that the chopper's swaps take the
+   gates' charge from a capacitor instead of through 7.5 kohm. This read 49.66, 52.50 and
+   47.61 MHz, no change, so it was left out.
+3. 800 um2 of lvt nFET gate from each plate of C_sc to ground, a non-MIM part like the
+   integrators'. With 62 MIM units this read 47.30, 49.34 and 46.38 MHz, a spread of 5.9 %
+   between the crossings. With 58 units it read 44.56 MHz at tt, since fewer units lower
+   gm. With 66 units it read the following:
+   - tt 50.08 MHz
+   - ss, 1.71 V, 85 C 52.41 MHz
+   - ff, 1.89 V, -20 C 49.03 MHz
+   - ss_cold 49.71 MHz
+   - ff_hot 50.58 MHz
+
+   That spans 6.8 % over those five corners, against 10.1 %. The low end gains 1.55 MHz,
+   but the high end at ss and 85 C stays. This attempt is not carried into sc_equiv, the
+   model, the C_sc fault case or the mismatch samples yet, so it is not in the circuit.
+
+The miss stands in signoff/pending as cutoff_mismatch_crossings. The next steps are
+attempt 3 brought through the model and the samples, and the rise with temperature at ss.
+
 2 Testbenches and flow
 ======================
 

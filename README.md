@@ -45,7 +45,7 @@ design review).
 |---|---|---|---|---|
 | Cutoff, MHz (filter) | 49.54 | 49.79 | 49.29 | 46.5 to 53.5 |
 | Cutoff with mismatch, MHz (filter, 4 samples) | 48.57 to 51.64 | 48.83 to 52.21 | 48.17 to 51.08 | 46.5 to 53.5 |
-| Cutoff at ss, 1.71 V, 85 C, MHz (filter) |  | 52.79 |  | 46.5 to 53.5 (own row) |
+| Cutoff at ss, 1.71 V, 85 C, MHz (filter, without mismatch) |  | 52.79 |  | 46.5 to 53.5 (own row) |
 | Attenuation at 100 MHz, dB (filter) | 17.86 | 18.13 | 16.72 | at least 15 |
 | Attenuation at ss, 1.71 V, 85 C, dB (filter) |  | 16.14 |  | at least 15 (own row) |
 | Attenuation at ff, 1.89 V, 85 C, R and C high, dB (filter, orgmtune_crossing_rows) |  |  | 15.37 | at least 15 |
@@ -117,8 +117,10 @@ doc/run_table.py, and with its own wall and CPU minutes. Each testbench prints t
 seconds of its run (measure/cpu_time.py) as the last line of its log.
 
 The longer runs are make targets outside CI: `make crossings` (block, filter and startup
-testbenches at the corner crossings) and `make montecarlo` (the filter testbench at tt over
-30 fixed-seed samples) write their records beside their configurations; `make
+testbenches at the corner crossings), `make montecarlo` (the filter testbench at tt over
+30 fixed-seed samples) and `make crossing_mismatch` (the filter testbench's fixed-seed
+samples at the crossings of the highest and the lowest cutoff) write their records beside
+their configurations; `make
 model-studies` runs the model testbench at the corners and crossings and then the model's
 cutoff Monte Carlo, two-tone sweep and unregulated comparison into build/model; `make
 plots` runs the testbenches behind the datasheet's plots and draws them with
@@ -137,5 +139,5 @@ doc/plots.py.
 | measure/ | cutoff, attenuation, IM3, supply-rejection and settling measurements used as post scripts |
 | tests/ | pytest tests of the measurements, the model and the logic testbench's parser; tests/cases/ holds the inputs that the project writes, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations (orgmtune, kind models; orgmtune_core, kind analog; orgmtune_crossing_rows, the crossings that miss a row), the locked limits and the pending list |
-| crossings/, montecarlo/ | configurations and records of the runs outside CI |
+| crossings/, montecarlo/, crossing_mismatch/ | configurations and records of the runs outside CI |
 | doc/ | datasheet, design review, design failures, the plots and doc/plots.py that draws them |
