@@ -109,8 +109,11 @@ packages of `requirements.txt` are installed by pip).
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list. The configuration
-`signoff/orgmtune_crossing_rows.toml` holds the corner crossings that still miss a row of
-the specification, so CI reads `SIGNOFF OPEN` while any of them misses.
+`signoff/orgmtune_crossing_rows.toml` holds the crossing where a row without mismatch once
+missed, so CI reads `SIGNOFF OPEN` while it misses. The cutoff with mismatch misses at ss,
+1.71 V, 85 C and at ff, 1.89 V, -20 C, but those samples run only in `make
+crossing_mismatch`, outside CI, so CI's `SIGNOFF PASS` does not cover them; the miss is
+listed in `signoff/pending` as cutoff_mismatch_crossings.
 
 `.ci/run` ends with the CPU minutes of every simulation, read from the run folders by
 doc/run_table.py, and with its own wall and CPU minutes. Each testbench prints the CPU
@@ -138,6 +141,6 @@ doc/plots.py.
 | benches/ | ngspice testbenches (harness.spice holds the supplies, clock and loads of the whole-circuit benches), and the Icarus testbenches of tune_ctrl with their script |
 | measure/ | cutoff, attenuation, IM3, supply-rejection and settling measurements used as post scripts |
 | tests/ | pytest tests of the measurements, the model and the logic testbench's parser; tests/cases/ holds the inputs that the project writes, tests/faults/ the planted faults |
-| signoff/ | sign-off configurations (orgmtune, kind models; orgmtune_core, kind analog; orgmtune_crossing_rows, the crossings that miss a row), the locked limits and the pending list |
+| signoff/ | sign-off configurations (orgmtune, kind models; orgmtune_core, kind analog; orgmtune_crossing_rows, the crossing where a row once missed), the locked limits and the pending list |
 | crossings/, montecarlo/, crossing_mismatch/ | configurations and records of the runs outside CI |
 | doc/ | datasheet, design review, design failures, the plots and doc/plots.py that draws them |
