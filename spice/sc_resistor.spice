@@ -17,9 +17,9 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 *------------------------------------------------------------------ switched capacitor
-* 78 units of the core's 10.6 um MIM make C_sc 18.0 pF, so R is 693 ohm at 20 MHz for the
-* replica's two cells. The count centres the extracted core between ff_hot and ss at 85 C,
-* and each unit moves the cutoff 1.3 percent.
+* 66 units of the core's 10.6 um MIM, about 15.2 pF, and the gate share below make C_sc
+* about 18 pF, so R is near 690 ohm at 20 MHz for the replica's two cells. Each unit
+* moves the cutoff about 1.4 percent.
 xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc2   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc3   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
@@ -86,18 +86,23 @@ xcsc63  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc64  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc65  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc66  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc67  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc68  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc69  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc70  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc71  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc72  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc73  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc74  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc75  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc76  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc77  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-xcsc78  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+
+*------------------------------------------------------------------ gate share of C_sc
+* The integrators hold about a fifth of their capacitance in the cells' gates, junctions
+* and wires, which do not follow the MIM corner, while C_sc was all MIM, so the cutoff
+* moved with the MIM corner. 800 um2 of lvt nFET gate from each plate to ground, about
+* 3 pF across the plates at tt, gives C_sc a share that follows the transistors: it
+* narrowed the core testbench's cutoff spread over tt, ss_cold, ff_hot and the two
+* extreme crossings from 10.1 to 6.8 percent. L 4 keeps the channel's own resistance
+* under 1 percent of a phase's settling.
+xgx1   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgx2   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgx3   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgx4   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgy1   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgy2   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgy3   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgy4   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 *------------------------------------------------------------------ hold across a and b
 * 25 pF in nine plates, above C_sc, so a - b never reverses when the plates flip
