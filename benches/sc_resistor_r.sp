@@ -85,6 +85,11 @@ option klu
 let r_first = 0
 let r_last = 0
 let plate_cm_lock = 0
+let v_low = 0
+let v_high = 0
+let c_low = 0
+let c_mid = 0
+let c_high = 0
 
 * two gaps, same sample
 foreach gap 1 3
@@ -108,20 +113,33 @@ foreach gap 1 3
   end
 end
 
-* C_sc at the plates' common mode of the 3 ns run: the MIM from its area, the gate
-* share from the copy by .ac
+* C_sc at the plates of the 3 ns run. The MIM comes from its area. The gate share is
+* nonlinear, so each plate's charge step from b to a is taken by Simpson's rule over
+* three .ac points of the copy, at the common mode and half the sample either side.
 let plate_cm = (v(xdut.x)+v(xdut.y))/2
 meas tran plate_cm_v avg plate_cm from=3u to=4u
 let plate_cm_lock = plate_cm_v
-alter vcg dc = $&plate_cm_v
+let v_low = plate_cm_v - spn_late/2
+let v_high = plate_cm_v + spn_late/2
+alter vcg dc = $&v_low
 ac lin 1 1meg 1meg
-let c_gate_plate = abs(imag(i(vcg)))/(2*pi*1e6)
+let c_low = abs(imag(i(vcg)))/(2*pi*1e6)
+alter vcg dc = $&plate_cm_lock
+ac lin 1 1meg 1meg
+let c_mid = abs(imag(i(vcg)))/(2*pi*1e6)
+alter vcg dc = $&v_high
+ac lin 1 1meg 1meg
+let c_high = abs(imag(i(vcg)))/(2*pi*1e6)
+let c_gate_plate = (c_low + 4*c_mid + c_high)/6
 let c_mim_f = 1/(4*f_clock*@rmim[resistance])
 let c_sc_f = c_mim_f + c_gate_plate/2
 let r_ideal_ohm = 1/(4*f_clock*c_sc_f)
 let c_sc_pf = c_sc_f*1e12
 let c_gate_pf = c_gate_plate*1e12/2
-print plate_cm_lock c_sc_pf c_gate_pf
+let c_low_pf = c_low*1e12
+let c_mid_pf = c_mid*1e12
+let c_high_pf = c_high*1e12
+print plate_cm_lock c_sc_pf c_gate_pf c_low_pf c_mid_pf c_high_pf
 
 let err_first = (r_first/r_ideal_ohm - 1)*100
 let err_last = (r_last/r_ideal_ohm - 1)*100

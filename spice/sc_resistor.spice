@@ -153,14 +153,15 @@ xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad
 
 *------------------------------------------------------------------ sampler A
 * tracks x and y in late phase 1 and dumps in phase 2
-* 4/0.15 track switches: their channel charge reads the sample high in proportion to
-* the plate voltage, 6/0.15 by about 1.8 % (R +1.0 % at ff, 1.71 V, 85 C); 3/0.15 lagged
-* the plates and read R 1.2 % low at ss, 1.71 V, 85 C; 4/0.15 reads -0.05 to +0.55 %
-* over the locked corners and the crossings
-xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* 5/0.15 track switches: their channel charge reads the sample high in proportion to
+* the plate voltage, 6/0.15 by about 1.8 % against 4/0.15 (R +1.0 % at ff, 1.71 V, 85 C,
+* C_sc all MIM); 3/0.15 lagged the plates and read R 1.2 % low at ss, 1.71 V, 85 C. With
+* the gate share on the plates 4/0.15 read R 1.21 % low there, and 5/0.15 reads -0.59 to
+* -0.05 % at tt, ss_cold, ff_hot and ss at 85 C
+xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsa3n  ap     p2     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa3p  ap     p2b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa4n  an     p2     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -170,10 +171,10 @@ xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
 
 *------------------------------------------------------------------ sampler B
 * tracks y and x in late phase 2, when x sits on b, and dumps in phase 1
-xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsb3n  bp     p1     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb3p  bp     p1b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb4n  bn     p1     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
