@@ -13,23 +13,14 @@
 .param width   = {period/2-gap_ns*1n-edge}
 
 *------------------------------------------------------------------ switched capacitor value
-* The kit's MIM is an area term only, so c_mim is C_sc's MIM exactly. It must follow the
+* The kit's MIM is an area term only, so this is C_sc exactly. It must follow the
 * plate count and size of the xcsc instances in sc_resistor.
 .param f_clock = {1/period}
-.csparam f_clock = {1/period}
-.param n_plate = 66
+.param n_plate = 78
 .param w_plate = 10.6
-.param c_mim   = {n_plate*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)**2}
-rmim   mim    0      {1/(4*f_clock*c_mim)}
-
-* C_sc's gate share depends on the plates' voltage, so a copy of one plate's four gates
-* (xgx1 to xgx4 of sc_resistor) is read by .ac at the plates' locked common mode; the
-* two plates' shares are in series across x and y
-vcg    cg     0      dc 0.6 ac 1
-xcg1   0      cg     0      0      sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcg2   0      cg     0      0      sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcg3   0      cg     0      0      sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xcg4   0      cg     0      0      sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+.param c_sc    = {n_plate*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)**2}
+.param r_ideal = {1/(4*f_clock*c_sc)}
+rideal ideal  0      {r_ideal}
 
 *------------------------------------------------------------------ supplies, bias and enable
 vdd    vdd    0      {vdd}
@@ -80,16 +71,11 @@ cw_sn    sn    0     15f
 
 .control
 set num_threads=1
-save sp sn vrail vma#branch vmb#branch xdut.x xdut.y
+save sp sn vrail vma#branch vmb#branch
 option klu
 let r_first = 0
+let err_first = 0
 let r_last = 0
-let plate_cm_lock = 0
-let v_low = 0
-let v_high = 0
-let c_low = 0
-let c_mid = 0
-let c_high = 0
 
 * two gaps, same sample
 foreach gap 1 3
@@ -103,48 +89,19 @@ foreach gap 1 3
   meas tran spn_early avg v_spn from=3u to=3.5u
   meas tran vrail_lock avg v(vrail) from=3u to=4u
   let r_last = spn_late/i_late
+  let r_ideal_ohm = @rideal[resistance]
+  let err_last = (r_last/r_ideal_ohm - 1)*100
   let drift_ppm = (spn_late-spn_early)/spn_late*1e6
   let i_ua = i_late*1e6
   echo "r_gap{$gap}_ohm = $&r_last"
+  echo "r_error_gap{$gap}_pct = $&err_last"
   echo "vrail_gap{$gap}_v = $&vrail_lock"
   print i_ua drift_ppm
   if r_first = 0
     let r_first = r_last
+    let err_first = err_last
   end
 end
-
-* C_sc at the plates of the 3 ns run. The MIM comes from its area. The gate share is
-* nonlinear, so each plate's charge step from b to a is taken by Simpson's rule over
-* three .ac points of the copy, at the common mode and half the sample either side.
-let plate_cm = (v(xdut.x)+v(xdut.y))/2
-meas tran plate_cm_v avg plate_cm from=3u to=4u
-let plate_cm_lock = plate_cm_v
-let v_low = plate_cm_v - spn_late/2
-let v_high = plate_cm_v + spn_late/2
-alter vcg dc = $&v_low
-ac lin 1 1meg 1meg
-let c_low = abs(imag(i(vcg)))/(2*pi*1e6)
-alter vcg dc = $&plate_cm_lock
-ac lin 1 1meg 1meg
-let c_mid = abs(imag(i(vcg)))/(2*pi*1e6)
-alter vcg dc = $&v_high
-ac lin 1 1meg 1meg
-let c_high = abs(imag(i(vcg)))/(2*pi*1e6)
-let c_gate_plate = (c_low + 4*c_mid + c_high)/6
-let c_mim_f = 1/(4*f_clock*@rmim[resistance])
-let c_sc_f = c_mim_f + c_gate_plate/2
-let r_ideal_ohm = 1/(4*f_clock*c_sc_f)
-let c_sc_pf = c_sc_f*1e12
-let c_gate_pf = c_gate_plate*1e12/2
-let c_low_pf = c_low*1e12
-let c_mid_pf = c_mid*1e12
-let c_high_pf = c_high*1e12
-print plate_cm_lock c_sc_pf c_gate_pf c_low_pf c_mid_pf c_high_pf
-
-let err_first = (r_first/r_ideal_ohm - 1)*100
-let err_last = (r_last/r_ideal_ohm - 1)*100
-echo "r_error_gap1_pct = $&err_first"
-echo "r_error_gap3_pct = $&err_last"
 let r_gap_change_pct = (r_last - r_first)/r_first*100
 let r_error_pct = err_first
 if abs(err_last) > abs(err_first)

@@ -309,11 +309,40 @@ ff_hot.
    - ff_hot 50.58 MHz
 
    That spans 6.8 % over those five corners, against 10.1 %. The low end gains 1.55 MHz,
-   but the high end at ss and 85 C stays. This attempt is not carried into sc_equiv, the
-   model, the C_sc fault case or the mismatch samples yet, so it is not in the circuit.
+   but the high end at ss and 85 C stays.
+4. Attempt 3 carried through the circuit and the samples, in commits 32bb8fb and 2e3e50e,
+   which were then reverted. It had 66 MIM units with the gate share, and the sample tail
+   7.75 % wider instead of 5.2 %, to centre the cutoff. The core testbench then read:
+   - tt 49.08 MHz
+   - ss, 1.71 V, 85 C 51.32 MHz
+   - ff, 1.89 V, -20 C 48.08 MHz
+   - ss, 1.71 V, -20 C with R and C low 48.76 MHz
+   - ff, 1.89 V, 85 C with R and C high 50.09 MHz
 
-The miss stands in signoff/pending as cutoff_mismatch_crossings. The next steps are
-attempt 3 brought through the model and the samples, and the rise with temperature at ss.
+   sc_resistor_r took the gate share by .ac of a copy of one plate's gates at the plates'
+   common mode; a transient charge step of the copy agreed with that to 0.1 %. With the
+   gate share the 4 um track switches read R 1.21 % below 1/(4 f C_sc) at ss, 1.71 V,
+   85 C, against the own row's 1 %. 5 um switches read -0.59 to -0.05 % at tt, ss_cold,
+   ff_hot and ss at 85 C.
+
+   The model had locked to the sampled R without the amplifier's trim, and at ss_cold it
+   read 4.60 % above the transistors against the 3 % row. With error_amp_ol's
+   systematic offset in its lock (-5.39 % of the tap voltage at tt, -6.36 % at ss_cold)
+   it read -2.21, -2.35 and -1.46 % at tt, ss_cold and ff_hot.
+
+   `make crossing_mismatch` on commit 2e3e50e (six runs at a time, extracted core) read
+   49.92 to 52.85 MHz over the 8 samples at ss, 1.71 V, 85 C (sigma 0.87 MHz), all inside
+   the window. Over the 16 samples at ff, 1.89 V, -20 C it read 45.50 to 51.19 MHz (mean
+   47.84, sigma 1.43 MHz), with samples 9, 11 and 15 below 46.5 MHz (45.87, 46.30 and
+   45.50 MHz). The worst sample there was 1.35 % below the limit, against 0.67 % before,
+   so the change was left out. The new devices move the seeds' draws, so these are
+   other chips than before. The ff spread grew, however, and its mean stayed where it
+   was, although the cutoff without mismatch there rose about 1.2 %.
+
+The miss stands in signoff/pending as cutoff_mismatch_crossings. Attempt 4 shows that a
+narrower corner spread does not close the window at ff, 1.89 V, -20 C while the samples'
+sigma there is 1.2 to 1.4 MHz. The next step is the lock's own mismatch: the replica's
+two cells, its trip-point diodes and the amplifier's offset.
 
 2 Testbenches and flow
 ======================

@@ -36,15 +36,13 @@ def main(argv=None):
         #-------------------------------------------------------- block runs
         table = blocks.rail_table(folder)
         resistance = blocks.sampled_resistance(folder)
-        offset = blocks.amplifier_offset(folder)
         capacitors = blocks.core_capacitors(netlist, table.c_unit)
 
         #-------------------------------------------------------- lock, then ladder
-        rail, model = ladder.tuned_ladder(table, resistance, capacitors, offset=offset)
+        rail, model = ladder.tuned_ladder(table, resistance, capacitors)
         cell = ladder.cell_at(table, rail)
         cutoff = model.cutoff_hz() / 1e6
         figure("r_sampled_ohm", resistance)
-        figure("amp_offset_pct", offset * 100)
         figure("vrail_v", rail)
         figure("gm_ms", cell.gm * 1e3)
         figure("ao", cell.ao)

@@ -217,30 +217,6 @@ def parse_resistance(output):
     return float(np.mean(ohms))
 
 
-#---------------------------------------------------------------- amplifier offset
-# error_amp_ol holds 150 mV on the reference pair (0.695 and 0.545 V)
-TAP_V = 0.150
-
-
-def amplifier_offset(folder):
-    """error_amp's systematic input offset, as a fraction of the tap voltage.
-
-    The lock then holds the sample at vid (1 + offset): the sample tail's trim and the
-    mirror's drain voltages are part of the loop, not an error of the model.
-    """
-    return parse_offset(run_deck(folder, "error_amp_ol.sp", bench_deck("error_amp_ol.sp")))
-
-
-def parse_offset(output):
-    values = re.findall(rf"^offset_mv\s+=\s+({NUMBER})\s*$", output, re.MULTILINE)
-    if len(values) != 1:
-        raise BlockError(f"error_amp_ol printed {len(values)} offset lines")
-    offset_mv = float(values[0])
-    if not abs(offset_mv) < 30:
-        raise BlockError(f"error_amp_ol offset of {offset_mv} mV is not a trimmed amplifier's")
-    return offset_mv * 1e-3 / TAP_V
-
-
 #---------------------------------------------------------------- extracted core
 NODES = {"inp": ("in", 1), "inn": ("in", -1), "n1p": ("n1", 1), "n1n": ("n1", -1),
          "n2p": ("n2", 1), "n2n": ("n2", -1), "outp": ("out", 1), "outn": ("out", -1)}

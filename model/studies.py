@@ -38,7 +38,6 @@ class Corner:
         self.name = os.path.basename(folder.rstrip("/"))
         self.table = blocks.parse_blocks(open(os.path.join(folder, "blocks.log")).read())
         self.resistance = blocks.parse_resistance(open(os.path.join(folder, "sc_resistor_r.log")).read())
-        self.offset = blocks.parse_offset(open(os.path.join(folder, "error_amp_ol.log")).read())
         self.capacitors = blocks.core_capacitors(os.path.join(folder, "cells.spice"), self.table.c_unit)
         header = open(os.path.join(folder, "header.spice")).read()
         self.vdd = float(re.search(r"^\.param vdd=([0-9.]+)", header, re.MULTILINE).group(1))
@@ -46,10 +45,8 @@ class Corner:
         match = re.search(r"^transistor_cutoff_mhz = ([-+0-9.eE]+)", command, re.MULTILINE)
         self.transistor_mhz = float(match.group(1)) if match else None
 
-    def regulated_mhz(self, offset=0.0, **draw):
-        """Cutoff of the lock with the amplifier's systematic offset and a drawn one."""
-        return ladder.tuned_ladder(self.table, self.resistance, self.capacitors,
-                                   offset=self.offset + offset, **draw)[1].cutoff_hz() / 1e6
+    def regulated_mhz(self, **draw):
+        return ladder.tuned_ladder(self.table, self.resistance, self.capacitors, **draw)[1].cutoff_hz() / 1e6
 
     def unregulated_mhz(self, cell_scales=None):
         rail = min(self.vdd, self.table.rail[-1])

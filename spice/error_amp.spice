@@ -29,11 +29,11 @@ xncas  ncas   ncas   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=8     
 
 *------------------------------------------------------------------ tail sources
 * 10 uA each at 0.18 V overdrive, 512 um2 for the tail match
-* the sample pair's tail is 7.75 % wider, which lowers the cutoff: 2.55 % more width
+* the sample pair's tail is 5.2 % wider, which lowers the cutoff: 2.5 % more width
 * lowered it 2.0 % at tt. It centres the small-signal cutoff between ff at 1.89 V and
-* -20 C (lowest) and ss at 1.71 V and 85 C (highest), leaving room for the mismatch
-* samples' reach of about 1.3 MHz below and 1.7 MHz above; a C_sc unit moves it 1.4 %
-xtails tail_s pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=68.96 l=8     ad=20.0   as=20.0   pd=138.5   ps=138.5
+* -20 C (lowest) and ss at 1.71 V and 85 C (highest), where a C_sc unit moves it in
+* steps of 1.3 %
+xtails tail_s pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=67.33 l=8     ad=19.53  as=19.53  pd=135.24  ps=135.24
 xtailr tail_r pbias  vdd    vdd    sky130_fd_pr__pfet_01v8      w=64    l=8     ad=18.56  as=18.56  pd=128.58  ps=128.58
 
 *------------------------------------------------------------------ input pairs

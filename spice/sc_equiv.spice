@@ -6,13 +6,10 @@
 *------------------------------------------------------------------ corner tracking length
 * the length follows the kit's MIM and high_po corner parameters, so R stays 1/(4 f C_sc)
 * temper cannot reach a kit subcircuit parameter, so the body TC (+0.05 %/K) is not tracked
-* c_gate is C_sc's gate share across the plates at tt (sc_resistor_r); its movement with
-* the transistor corner is not followed here
 .param f_clock    = 20e6
-.param units      = 66
+.param units      = 78
 .param w_plate    = 10.6
-.param c_gate     = 2.8e-12
-.param c_sc       = {units*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)*(w_plate+sw_cap_mim_dw*1e6)+c_gate}
+.param c_sc       = {units*sw_cap_mim_ca*(w_plate+sw_cap_mim_dw*1e6)*(w_plate+sw_cap_mim_dw*1e6)}
 .param r_target   = {1/(4*f_clock*c_sc)}
 .param w_res      = 2
 .param w_body     = {w_res-0.001+sw_polycd*2e6+2*sw_polycd}

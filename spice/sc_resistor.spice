@@ -17,9 +17,9 @@ xfdn   a      p2     y      vss    sky130_fd_pr__nfet_01v8      w=12   l=0.15 ad
 xfdp   a      p2b    y      vdd    sky130_fd_pr__pfet_01v8      w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 *------------------------------------------------------------------ switched capacitor
-* 66 units of the core's 10.6 um MIM, about 15.2 pF, and the gate share below make C_sc
-* about 18 pF, so R is near 690 ohm at 20 MHz for the replica's two cells. Each unit
-* moves the cutoff about 1.4 percent.
+* 78 units of the core's 10.6 um MIM make C_sc 18.0 pF, so R is 693 ohm at 20 MHz for the
+* replica's two cells. The count centres the extracted core between ff_hot and ss at 85 C,
+* and each unit moves the cutoff 1.3 percent.
 xcsc1   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc2   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc3   x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
@@ -86,23 +86,18 @@ xcsc63  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc64  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc65  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 xcsc66  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-
-*------------------------------------------------------------------ gate share of C_sc
-* The integrators hold about a fifth of their capacitance in the cells' gates, junctions
-* and wires, which do not follow the MIM corner, while C_sc was all MIM, so the cutoff
-* moved with the MIM corner. 800 um2 of lvt nFET gate from each plate to ground, about
-* 3 pF across the plates at tt, gives C_sc a share that follows the transistors: it
-* narrowed the core testbench's cutoff spread over tt, ss_cold, ff_hot and the two
-* extreme crossings from 10.1 to 6.8 percent. L 4 keeps the channel's own resistance
-* under 1 percent of a phase's settling.
-xgx1   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgx2   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgx3   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgx4   vss    x      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgy1   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgy2   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgy3   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgy4   vss    y      vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=50   l=4    ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcsc67  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc68  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc69  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc70  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc71  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc72  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc73  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc74  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc75  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc76  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc77  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+xcsc78  x      y      sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 *------------------------------------------------------------------ hold across a and b
 * 25 pF in nine plates, above C_sc, so a - b never reverses when the plates flip
@@ -153,15 +148,14 @@ xl4p   p2_l   p2_lb  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad
 
 *------------------------------------------------------------------ sampler A
 * tracks x and y in late phase 1 and dumps in phase 2
-* 5/0.15 track switches: their channel charge reads the sample high in proportion to
-* the plate voltage, 6/0.15 by about 1.8 % against 4/0.15 (R +1.0 % at ff, 1.71 V, 85 C,
-* C_sc all MIM); 3/0.15 lagged the plates and read R 1.2 % low at ss, 1.71 V, 85 C. With
-* the gate share on the plates 4/0.15 read R 1.21 % low there, and 5/0.15 reads -0.59 to
-* -0.05 % at tt, ss_cold, ff_hot and ss at 85 C
-xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 4/0.15 track switches: their channel charge reads the sample high in proportion to
+* the plate voltage, 6/0.15 by about 1.8 % (R +1.0 % at ff, 1.71 V, 85 C); 3/0.15 lagged
+* the plates and read R 1.2 % low at ss, 1.71 V, 85 C; 4/0.15 reads -0.05 to +0.55 %
+* over the locked corners and the crossings
+xsa1n  x      p1_l   ap     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsa1p  x      p1_lb  ap     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsa2n  y      p1_l   an     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsa2p  y      p1_lb  an     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsa3n  ap     p2     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa3p  ap     p2b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsa4n  an     p2     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -171,10 +165,10 @@ xcan   an     vss    sky130_fd_pr__cap_mim_m3_1   w=22.2  l=22.2
 
 *------------------------------------------------------------------ sampler B
 * tracks y and x in late phase 2, when x sits on b, and dumps in phase 1
-xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=5    l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsb1n  y      p2_l   bp     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsb1p  y      p2_lb  bp     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsb2n  x      p2_l   bn     vss    sky130_fd_pr__nfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsb2p  x      p2_lb  bn     vdd    sky130_fd_pr__pfet_01v8      w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xsb3n  bp     p1     sp     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb3p  bp     p1b    sp     vdd    sky130_fd_pr__pfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xsb4n  bn     p1     sn     vss    sky130_fd_pr__nfet_01v8      w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58

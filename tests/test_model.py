@@ -183,27 +183,6 @@ def test_resistance_missing_or_garbled_fails(output):
         blocks.parse_resistance(output)
 
 
-def test_offset_is_a_fraction_of_the_tap_voltage():
-    assert blocks.parse_offset("offset_mv = -9.0\niamp_ua = 62.6\n") == pytest.approx(-0.06)
-    assert blocks.parse_offset("offset_mv = 4.5e+00\n") == pytest.approx(0.03)
-
-
-@pytest.mark.parametrize("output", ["iamp_ua = 62.6\n", "offset_mv = -9.0x\n", "offset_mv = -9.0\noffset_mv = -8.0\n",
-                                    "offset_mv = 150\n", "offset_mv = \n", ""])
-def test_offset_missing_or_garbled_fails(output):
-    with pytest.raises(blocks.BlockError):
-        blocks.parse_offset(output)
-
-
-def test_lock_holds_the_sample_at_the_tap_voltage_times_one_plus_offset():
-    table = blocks.parse_blocks(cases.block_log())
-    resistance = 700.0
-    for offset in (-0.06, 0.03):
-        # 2 gm(rail) R = 1 + offset, gm = 2e-3 (rail - 0.5)^2
-        expected = 0.5 + np.sqrt((1 + offset) / (2 * resistance * 2e-3))
-        assert ladder.lock_rail(table, resistance, offset=offset) == pytest.approx(expected, abs=2e-3)
-
-
 #---------------------------------------------------------------- extracted capacitors
 def test_core_capacitors_count_units_and_skip_shorted_ones(tmp_path):
     path = tmp_path / "cells.spice"
