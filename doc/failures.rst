@@ -312,7 +312,9 @@ ff_hot.
    but the high end at ss and 85 C stays.
 4. Attempt 3 carried through the circuit and the samples, in commits 32bb8fb and 2e3e50e,
    which were then reverted. It had 66 MIM units with the gate share, and the sample tail
-   7.75 % wider instead of 5.2 %, to centre the cutoff. The core testbench then read:
+   7.75 % wider instead of 5.2 %, to centre the cutoff. The core testbench (5.5 us lock,
+   scratch copies of commit 480efd7 with these two changes, extracted core, no mismatch)
+   then read:
    - tt 49.08 MHz
    - ss, 1.71 V, 85 C 51.32 MHz
    - ff, 1.89 V, -20 C 48.08 MHz
@@ -320,15 +322,19 @@ ff_hot.
    - ff, 1.89 V, 85 C with R and C high 50.09 MHz
 
    sc_resistor_r took the gate share by .ac of a copy of one plate's gates at the plates'
-   common mode; a transient charge step of the copy agreed with that to 0.1 %. With the
-   gate share the 4 um track switches read R 1.21 % below 1/(4 f C_sc) at ss, 1.71 V,
-   85 C, against the own row's 1 %. 5 um switches read -0.59 to -0.05 % at tt, ss_cold,
-   ff_hot and ss at 85 C.
+   common mode; a transient charge step of the copy (plain ngspice at ss, 85 C) agreed
+   with that to 0.1 %. With the gate share the 4 um track switches read R 1.21 % below
+   1/(4 f C_sc) at ss, 1.71 V, 85 C, against the own row's 1 % (signoff sim in a scratch
+   copy of commit 32bb8fb). 5 um switches read -0.59 to -0.05 % at tt, ss_cold, ff_hot
+   and ss at 85 C (the same with the change of commit 2e3e50e).
 
    The model had locked to the sampled R without the amplifier's trim, and at ss_cold it
-   read 4.60 % above the transistors against the 3 % row. With error_amp_ol's
-   systematic offset in its lock (-5.39 % of the tap voltage at tt, -6.36 % at ss_cold)
-   it read -2.21, -2.35 and -1.46 % at tt, ss_cold and ff_hot.
+   read 4.60 % above the transistors against the 3 % row (signoff sim of model in a
+   scratch copy of commit 32bb8fb). With error_amp_ol's systematic offset in its lock
+   (-5.39 % of the tap voltage at tt, -6.36 % at ss_cold) it read -2.21, -2.35 and
+   -1.46 % at tt, ss_cold and ff_hot (the same in a clean copy of commit 2e3e50e); the
+   model's figures come from the model, the others from transistors with the extracted
+   core.
 
    `make crossing_mismatch` on commit 2e3e50e (six runs at a time, extracted core) read
    49.92 to 52.85 MHz over the 8 samples at ss, 1.71 V, 85 C (sigma 0.87 MHz), all inside
